@@ -1,0 +1,15 @@
+"""The fixed cells that the project builds and signs off."""
+
+from .otp import bitcell
+from .primitives import array
+
+
+def prim_array():
+    return array.generate("prim_array", device="sg13_lv_nmos", w=2.0, l=0.13, ng=2, count=4, dummies=1)
+
+
+def otp_bitcell():
+    return bitcell.generate("otp_bitcell", w=8.0, l=0.5, ng=4, link_w=0.5, link_l=1.5)
+
+
+CELLS = {"prim_array": prim_array, "otp_bitcell": otp_bitcell}

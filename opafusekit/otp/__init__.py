@@ -1,0 +1,1 @@
+"""Blocks of the otp64 trim store."""

@@ -1,0 +1,3 @@
+.subckt cell SL BL RWLB WWLB
+XM1 BL RWLB S WWLB sg13_hv_pmos w=8u l=abc ng=4
+.ends cell

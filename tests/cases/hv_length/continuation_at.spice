@@ -1,0 +1,8 @@
+* l= on a continuation line
+.subckt cell SL BL RWLB WWLB
+XM1 BL RWLB S WWLB sg13_hv_pmos
+* fingers chosen by the trip Monte Carlo
++ w=8u
++ l=0.5u ng=4
+R1 SL S 40
+.ends cell

@@ -1,0 +1,6 @@
+* short l= on a continuation line
+.subckt cell SL BL RWLB WWLB
+XM1 BL RWLB S WWLB sg13_hv_pmos w=8u
++ l=0.45u ng=4
+R1 SL S 40
+.ends cell

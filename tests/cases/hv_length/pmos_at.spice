@@ -1,0 +1,5 @@
+* sg13_hv_pmos at its minimum
+.subckt cell SL BL RWLB WWLB
+XM1 BL RWLB S WWLB sg13_hv_pmos w=8u l=0.5u ng=4
+R1 SL S 40
+.ends cell

@@ -1,0 +1,96 @@
+# Run in klayout: klayout -zz -r tests/klayout_probe.py -rd probe=NAME -rd out=FILE.json
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import pya
+
+from opafusekit.cells import CELLS
+from opafusekit.export import export
+from opafusekit.tech import templates
+from opafusekit.tech.layers import METALS, gds_layer
+
+SAMPLES = [
+    ("sg13_hv_pmos", {"w": 8.0, "l": 0.5, "ng": 4}),
+    ("sg13_hv_nmos", {"w": 2.0, "l": 0.6, "ng": 1}),
+    ("sg13_lv_nmos", {"w": 2.0, "l": 0.13, "ng": 2}),
+    ("sg13_lv_pmos", {"w": 3.0, "l": 0.13, "ng": 3}),
+    ("rsil", {"w": 0.5, "l": 1.5}),
+    ("rppd", {"w": 0.5, "l": 4.0}),
+    ("ntap1", {"w": 1.0, "l": 1.0}),
+    ("ptap1", {"w": 1.0, "l": 1.0}),
+]
+
+
+def boxes(cell, layer, datatype):
+    index = cell.layout().find_layer(layer, datatype)
+    if index is None:
+        return []
+    region = pya.Region(cell.begin_shapes_rec(index)).merged()
+    return [[[b.left, b.bottom], [b.right, b.top]] for b in (p.bbox() for p in region.each())]
+
+
+def pcell_view(device, params, template):
+    """The PCell drawn directly, apart from the template's own reading of it."""
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    cell = layout.create_cell(template.pcell, "SG13_dev", template.pcell_params(params))
+    box = cell.bbox()
+    return {
+        "bbox": [[box.left, box.bottom], [box.right, box.top]],
+        "metal1": boxes(cell, 8, 0),
+        "metal1_pins": boxes(cell, 8, 2),
+        "poly": boxes(cell, 5, 0),
+    }
+
+
+def probe_templates():
+    found = templates()
+    result = []
+    for device, params in SAMPLES:
+        template = found[device]
+        pins = template.pins(params)
+        result.append({
+            "device": device,
+            "params": params,
+            "template_bbox": template.bbox(params).tolist(),
+            "template_pins": {name: [pin.layer[0], pin.xy.tolist()] for name, pin in pins.items()},
+            "pcell": pcell_view(device, params, template),
+        })
+    return result
+
+
+def probe_ports():
+    result = {}
+    for name, build in CELLS.items():
+        design = build()
+        layout, cell = export(design, cellname=name)
+        pins = [[pin.netname, pin.layer[0]] for pin in design.pins.values()]
+        labels = []
+        for metal in METALS:
+            text_index = layout.find_layer(*gds_layer(metal, "label"))
+            draw_index = layout.find_layer(*gds_layer(metal))
+            if text_index is None:
+                continue
+            drawn = pya.Region(cell.shapes(draw_index)) if draw_index is not None else pya.Region()
+            for shape in cell.shapes(text_index).each():
+                if not shape.is_text():
+                    continue
+                point = shape.text.trans.disp
+                on_metal = not drawn.interacting(pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
+                labels.append([shape.text.string, metal, on_metal])
+        result[name] = {"pins": pins, "labels": labels}
+    return result
+
+
+PROBES = {"templates": probe_templates, "ports": probe_ports}
+
+try:
+    data = PROBES[probe]()
+    with open(out, "w") as handle:
+        json.dump(data, handle)
+except Exception as error:
+    print(f"klayout_probe.py: {type(error).__name__}: {error}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,142 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from opafusekit import tech  # noqa: E402
+from opafusekit.otp import bitcell  # noqa: E402
+from opafusekit.primitives import array  # noqa: E402
+from opafusekit.tech.templates import check_mos, check_tap  # noqa: E402
+
+
+def run_probe(name, tmp_path):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    out = tmp_path / f"{name}.json"
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", os.path.join(ROOT, "tests", "klayout_probe.py"), "-rd", f"probe={name}",
+         "-rd", f"out={out}"],
+        capture_output=True, text=True, timeout=300, cwd=ROOT,
+    )
+    assert result.returncode == 0, result.stderr + result.stdout
+    return json.loads(out.read_text())
+
+
+# Generator parameters
+
+def test_width_below_kit_minimum():
+    with pytest.raises(ValueError, match="below the kit minimum of 0.15 um"):
+        array.check("sg13_lv_nmos", 0.14, 0.13, 1, 4, 1)
+    with pytest.raises(ValueError, match="below the kit minimum of 0.3 um"):
+        check_mos("sg13_hv_pmos", 0.29, 0.5, 1)
+
+
+def test_width_at_kit_minimum():
+    array.check("sg13_lv_nmos", 0.15, 0.13, 1, 4, 1)
+
+
+def test_fingers_off_the_grid():
+    with pytest.raises(ValueError, match="off the 10 nm grid"):
+        array.check("sg13_lv_nmos", 1.0, 0.13, 3, 4, 1)
+    with pytest.raises(ValueError, match="off the 10 nm grid"):
+        bitcell.generate(w=8.01, ng=4)
+
+
+def test_finger_below_kit_minimum():
+    with pytest.raises(ValueError, match="a finger of 0.25 um is below"):
+        check_mos("sg13_hv_pmos", 1.0, 0.5, 4)
+
+
+def test_count_zero():
+    with pytest.raises(ValueError, match="at least one device"):
+        array.check("sg13_lv_nmos", 2.0, 0.13, 2, 0, 1)
+
+
+def test_negative_dummies_and_zero_fingers():
+    with pytest.raises(ValueError, match="dummies"):
+        array.check("sg13_lv_nmos", 2.0, 0.13, 2, 4, -1)
+    with pytest.raises(ValueError, match="fingers = 0"):
+        array.check("sg13_lv_nmos", 2.0, 0.13, 0, 4, 1)
+
+
+def test_length_below_kit_minimum():
+    with pytest.raises(ValueError, match="L = 0.12 um is below"):
+        array.check("sg13_lv_nmos", 2.0, 0.12, 2, 4, 1)
+
+
+def test_bit_cell_length():
+    with pytest.raises(ValueError, match="at least 0.5 um"):
+        bitcell.generate(l=0.49)
+
+
+def test_unknown_device():
+    with pytest.raises(ValueError, match="unknown MOS device"):
+        array.check("sg13_xx_nmos", 2.0, 0.13, 2, 4, 1)
+
+
+def test_narrow_ntap():
+    with pytest.raises(ValueError, match="minimum side of 1.0 um"):
+        check_tap("ntap1", 0.99, 1.0)
+    check_tap("ntap1", 1.0, 1.0)
+
+
+def test_unknown_kit():
+    with pytest.raises(ValueError, match="unknown kit 'nokit'"):
+        tech.load("nokit")
+
+
+def test_unknown_kit_in_the_generator(tmp_path):
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", os.path.join(ROOT, "opafusekit", "make_gds.py"), "-rd", "kit=nokit",
+         "-rd", "cell=prim_array", "-rd", f"out={tmp_path / 'x.gds'}"],
+        capture_output=True, text=True, timeout=300, cwd=ROOT,
+    )
+    assert result.returncode != 0
+    assert "unknown kit 'nokit'" in result.stderr
+    assert not (tmp_path / "x.gds").exists()
+
+
+# Templates against their PCells
+
+def inside(box, outer):
+    return outer[0][0] <= box[0][0] and outer[0][1] <= box[0][1] and box[1][0] <= outer[1][0] and box[1][1] <= outer[1][1]
+
+
+def test_template_size_and_pins_equal_the_pcell(tmp_path):
+    for sample in run_probe("templates", tmp_path):
+        device, params, pcell = sample["device"], sample["params"], sample["pcell"]
+        assert sample["template_bbox"] == pcell["bbox"], device
+        pins = sample["template_pins"]
+        metal = {n: xy for n, (layer, xy) in pins.items() if layer == "Metal1"}
+        gates = {n: xy for n, (layer, xy) in pins.items() if layer == "GatPoly"}
+        if device.startswith("sg13_"):
+            ng = params["ng"]
+            assert len(gates) == ng and len(metal) == ng + 1, device
+            assert sorted(metal.values()) == sorted(b for b in pcell["metal1"] if b in metal.values())
+            assert all(g in pcell["poly"] for g in gates.values()), device
+            order = sorted(metal, key=lambda n: metal[n][0][0])
+            assert order[0] == "S0" and order[1] == "D0", device
+        else:
+            assert not gates
+            assert all(any(inside(p, m) for m in pcell["metal1"]) for p in pcell["metal1_pins"]), device
+            assert sorted(metal.values()) == sorted(pcell["metal1"]), device
+
+
+# Exported ports
+
+def test_every_port_is_a_label_on_metal_in_the_top_cell(tmp_path):
+    found = run_probe("ports", tmp_path)
+    expected = {"prim_array": array.PORTS, "otp_bitcell": bitcell.PORTS}
+    for cell, ports in expected.items():
+        pins = found[cell]["pins"]
+        labels = found[cell]["labels"]
+        assert sorted(name for name, _ in pins) == sorted(ports), cell
+        for name, layer in pins:
+            assert [name, layer, True] in labels, f"{cell}: port {name} has no label on drawn {layer}"
+        assert all(on_metal for _, _, on_metal in labels), cell
