@@ -1,4 +1,4 @@
-# Run in klayout: klayout -zz -r opafusekit/make_gds.py -rd cell=NAME -rd out=PATH
+# Run in klayout: klayout -zz -r opafusekit/make_gds.py -rd cell=NAME -rd out=PATH [-rd kit=NAME]
 import os
 import sys
 
@@ -11,21 +11,21 @@ from opafusekit.export import write_gds
 
 def main():
     name = globals().get("cell")
-    out = globals().get("out")
-    if not name or not out:
-        raise SystemExit("make_gds.py needs -rd cell=NAME -rd out=PATH")
+    path = globals().get("out")
+    if not name or not path:
+        raise ValueError("make_gds.py needs -rd cell=NAME -rd out=PATH")
     tech.load(globals().get("kit") or tech.KIT)
     if name not in CELLS:
-        raise SystemExit(f"unknown cell {name}; known: {', '.join(CELLS)}")
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    write_gds(CELLS[name](), out, cellname=name)
-    print(f"wrote {out}")
+        raise ValueError(f"unknown cell {name}; known: {', '.join(CELLS)}")
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    write_gds(CELLS[name](), path, cellname=name)
+    print(f"wrote {path}")
 
 
+# KLayout exits 0 on a SystemExit that carries a message, so every failure leaves through sys.exit(1).
 try:
     main()
-except SystemExit:
-    raise
 except Exception as error:
     print(f"make_gds.py: {type(error).__name__}: {error}", file=sys.stderr)
+    sys.stderr.flush()
     sys.exit(1)
