@@ -1,0 +1,62 @@
+# opafusekit build, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+SYSTEM_PYTHON ?= /usr/bin/python3
+
+CELLS = prim_array otp_bitcell
+
+VENV = build/venv
+VENV_STAMP = $(VENV)/.installed
+VENV_PYTHON = $(VENV)/bin/python
+VENV_SITE = $(CURDIR)/$(VENV)/lib/python3.13/site-packages
+
+# KLayout runs the system Python 3.13, so laygo2 and matplotlib reach it
+# through the venv's site-packages and not through the venv's interpreter.
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$(VENV_SITE)
+
+GENERATOR_SOURCES := $(shell find opafusekit -name '*.py' 2>/dev/null)
+GDS = $(CELLS:%=build/gds/%.gds)
+
+.DELETE_ON_ERROR:
+.PHONY: all build signoff test latchup clean distclean
+
+all: build
+	$(MAKE) --no-print-directory signoff
+
+build: $(VENV_STAMP) $(GDS)
+
+signoff:
+	signoff run signoff/otp64.toml
+
+test: $(VENV_STAMP)
+	@$(KLAYOUT_ENV) $(VENV_PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
+	exit $$status
+
+latchup:
+	@echo "make latchup: the latch-up check is not built yet" >&2
+	@exit 1
+
+# Virtual environment
+
+$(VENV_STAMP):
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet laygo2==0.6.9 matplotlib pytest
+	touch $@
+
+# Layouts
+
+build/gds/%.gds: $(GENERATOR_SOURCES) $(VENV_STAMP)
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(KLAYOUT_ENV) klayout -zz -r opafusekit/make_gds.py -rd cell=$* -rd out=$@
+	@test -s $@ || { echo "make: klayout wrote no $@" >&2; exit 1; }
+
+# Cleaning
+
+clean:
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
+
+distclean:
+	rm -rf build

@@ -1,0 +1,83 @@
+# opafusekit
+
+opafusekit is a small layout kit for IHP SG13G2 and the first block built with it. The kit is a set of laygo2 generators for five analog primitives (device array with dummies, mirror, diff pair, guard ring and strap), built on our own SG13G2 templates and grids over the PDK's SG13_dev PCells.
+
+The block, `otp64`, is a 64-bit eFuse OTP trim store for a duty-cycled biopotential front-end. When the chip wakes it asserts EN, and the block reads all 64 fuses into a latch bank, raises DONE and powers its read path down. Only the latches leak until the next wake. Each bit is a thick-oxide PMOS (sg13_hv_pmos) in its row's N-well with an rsil poly link from the source line to the PMOS source, and the source-to-well junction is the program selector. The cell follows the PMOS-diode eFuse cell of the paper "Design of a PMOS-diode type eFuse OTP memory IP" (Sections 1 and 2). The bit lines are read by a precharge, a pull-down and a clocked inverter, and the pull-down is biased from a replica cell, so that the read trip follows a reference resistor rather than the thick-oxide PMOS.
+
+## Getting started
+
+We need these tools on the machine:
+
+| tool | used for |
+|---|---|
+| `signoff` | DRC, LVS, extraction, the specification rows and the planted faults |
+| KLayout 0.30.8 | running the generators (`klayout -zz`) with the PDK's SG13_dev PCells |
+| `/usr/bin/python3` (3.13) with `venv` | the Python that KLayout runs, and the project's virtual environment |
+| ngspice, Magic, Netgen | called by `signoff` |
+| IHP SG13G2 PDK | found under `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk) |
+
+Two commands cover normal work, both run from the top of the repository:
+
+```
+make        # builds every layout, then runs signoff on signoff/otp64.toml
+make test   # runs the pytest suite
+```
+
+Either one creates the virtual environment `build/venv` on first use and installs laygo2 0.6.9, matplotlib and pytest into it from PyPI. KLayout does not use the venv's interpreter. It runs the system Python 3.13 and picks up the venv's site-packages through `KLAYOUT_PYTHONPATH`, which the Makefile sets.
+
+The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` (`make` still succeeds), and SIGNOFF FAIL or SIGNOFF ERROR makes `make` fail. The reports and every tool's log are kept in `build/signoff/otp64/`.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `all` (default) | `build`, then `signoff` |
+| `build` | the venv, and `build/gds/CELL.gds` for every cell in `CELLS` |
+| `signoff` | `signoff run signoff/otp64.toml` on what is already built |
+| `test` | the venv, then `pytest -q tests` |
+| `latchup` | the project's latch-up and guard-ring check (not built yet, so it fails) |
+| `clean` | removes everything under `build/` except the venv |
+| `distclean` | removes `build/` |
+
+`CELLS` names the layouts that the generators can draw so far (now `prim_array` and `otp_bitcell`). Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. The schematics in `netlists/` are written by hand and need no build step.
+
+## Sign-off
+
+`signoff/otp64.toml` includes the locked specification `signoff/otp64.limits.toml` (corners, rows and planted faults), which is copied unchanged and must never be edited. The configuration adds what follows the implementation: the eight cells, each with its layout in `build/gds/` and its schematic in `netlists/`, and the four benches.
+
+| cell | judged by |
+|---|---|
+| prim_array, prim_mirror, prim_diffpair, prim_guardring, prim_strap | drc, lvs, pex |
+| otp_bitcell | drc, lvs, pex, stretch row cell_area |
+| otp_column | drc, lvs, pex, bench trip |
+| otp64 | drc, lvs, pex, benches load, program and powerup |
+
+Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that signoff runs once per corner and sample on the extracted netlist. Our own rows go in `signoff/otp64.toml`, never in the locked file. So far there is one, `powerup_disturb_supply`, which limits the current that flows from VDDLV into VDDHV while VDDHV is held at 0 V (figure `powerup.hv_backfeed_ua`, at most 1 uA).
+
+`signoff/pending` holds the rows that are not met yet, one per line with its reason. It starts as the locked list, and a row is removed as soon as nothing under it fails, because signoff fails on a pending row that covers nothing. We may drop or narrow rows, but the only rows we may add are those whose reason starts with `tool:`. `signoff lock` checks both files against the locked copies.
+
+## Repository
+
+| path | contents |
+|---|---|
+| opafusekit/tech/ | SG13G2 layers, PCell-backed templates, placement and routing grids |
+| opafusekit/primitives/ | the five primitive generators |
+| opafusekit/otp/ | bit cell, column, reference, drivers, decode, sequencer, latch bank and top |
+| opafusekit/export.py | laygo2 design to KLayout layout |
+| netlists/ | hand-written SPICE schematics, one subcircuit per file |
+| benches/ | the trip, load, program and powerup benches |
+| checks/ | our own checks: the hv gate length of the netlists (finding R8), later the latch-up and guard-ring check |
+| signoff/ | otp64.toml, the locked limits copy and pending |
+| tests/ | pytest, with tests/cases (inputs we wrote), tests/fixtures (files from elsewhere) and tests/faults (patches) |
+| doc/ | design notes, datasheet and the design review table |
+| .ci/run | CI: installs the Debian packages, then runs `make test` and `make` |
+
+## CI
+
+`.ci/run` installs the Debian packages it uses, checks that the tools from the machine image are on PATH, and runs `make test` and then `make`. It prints `signoff/pending` before sign-off and fails on SIGNOFF FAIL or ERROR, or when pytest collects no test. It must pass from a fresh clone with an empty HOME:
+
+```
+git clone REPO work && cd work && HOME=$(mktemp -d) CI=true bash .ci/run
+```
+
+Because `signoff lock` compares our copies with the shared lock folder beside the repository, a test clone needs that folder next to it, as CI has.
