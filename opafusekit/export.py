@@ -6,7 +6,7 @@ import pya
 from laygo2.object.physical import Instance, Pin, Rect, Text, VirtualInstance
 
 from .tech.layers import METALS, gds_layer
-from .tech.templates import LIBRARY
+from .tech.templates import LIBRARY, new_layout
 
 # rotation in quarter turns and mirror about the x axis, applied mirror first
 ORIENTATIONS = {
@@ -25,15 +25,6 @@ MATRICES = {
     "MX": np.array([[1, 0], [0, -1]]),
     "MY": np.array([[-1, 0], [0, 1]]),
 }
-
-
-def new_layout():
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    if pya.Library.library_by_name(LIBRARY) is None:
-        raise RuntimeError(f"the PCell library {LIBRARY} is not loaded; run in klayout with KLAYOUT_PATH on the kit")
-    return layout
 
 
 class Exporter:

@@ -87,16 +87,22 @@ _scratch = None
 _cache = {}
 
 
+def new_layout():
+    """An empty SG13G2 layout with a 1 nm database unit."""
+    import pya
+
+    if pya.Library.library_by_name(LIBRARY) is None:
+        raise RuntimeError(f"the PCell library {LIBRARY} is not loaded; run in klayout with KLAYOUT_PATH on the kit")
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
 def _layout():
     global _scratch
     if _scratch is None:
-        import pya
-
-        _scratch = pya.Layout()
-        _scratch.technology_name = "sg13g2"
-        _scratch.dbu = 0.001
-        if pya.Library.library_by_name(LIBRARY) is None:
-            raise RuntimeError(f"the PCell library {LIBRARY} is not loaded; run in klayout with KLAYOUT_PATH on the kit")
+        _scratch = new_layout()
     return _scratch
 
 
