@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 SYSTEM_PYTHON ?= /usr/bin/python3
 
-CELLS = prim_array otp_bitcell
+CELLS = prim_array prim_array_hvp prim_array_hvn otp_bitcell
 
 VENV = build/venv
 VENV_STAMP = $(VENV)/.installed

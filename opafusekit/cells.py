@@ -8,8 +8,21 @@ def prim_array():
     return array.generate("prim_array", device="sg13_lv_nmos", w=2.0, l=0.13, ng=2, count=4, dummies=1)
 
 
+def prim_array_hvp():
+    return array.generate("prim_array_hvp", device="sg13_hv_pmos", w=4.0, l=0.5, ng=2, count=2, dummies=1)
+
+
+def prim_array_hvn():
+    return array.generate("prim_array_hvn", device="sg13_hv_nmos", w=2.0, l=0.6, ng=2, count=3, dummies=0)
+
+
 def otp_bitcell():
     return bitcell.generate("otp_bitcell", w=8.0, l=0.5, ng=4, link_w=0.5, link_l=1.5)
 
 
-CELLS = {"prim_array": prim_array, "otp_bitcell": otp_bitcell}
+CELLS = {
+    "prim_array": prim_array,
+    "prim_array_hvp": prim_array_hvp,
+    "prim_array_hvn": prim_array_hvn,
+    "otp_bitcell": otp_bitcell,
+}

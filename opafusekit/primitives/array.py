@@ -89,13 +89,22 @@ def generate(name="prim_array", device="sg13_lv_nmos", w=2.0, l=0.13, ng=2, coun
     draw.pin(design, "D", "Metal2", x0, row - 145, x1, row + 145)
     draw.pin(design, "S", "Metal1", *bar)
 
-    # bulk tie at the right end
+    # bulk tie at the right end, centred on the active so that its buried layer merges cleanly
     right = (len(devices) - 1) * pitch + width
-    if pmos:
-        well = (-620, -620, right + 1500 + 240, height + 620)
-        draw.rect(design, "NWell", *well)
-        tap = draw.place(design, "ntap1", "TB", right + 500, 0, w=1.0, l=1.0)
-    else:
-        tap = draw.place(design, "ptap1", "TB", right + 500, 0, w=1.0, l=1.0)
+    tap_y = height // 2 - 500
+    tap_y -= tap_y % 10
+    tap = draw.place(design, "ntap1" if pmos else "ptap1", "TB", right + 500, tap_y, w=1.0, l=1.0)
     draw.pin(design, "B", "Metal1", *draw.pin_box(tap, "TAP"))
+
+    # One well and one thick-oxide region over the whole row. The deck sizes each PCell's own
+    # layers apart, and the gaps between devices would fail NBL and TGO spacing.
+    # NW.e1 wants 0.62 um of well around an ntap inside thick oxide
+    tap_margin = (right + 500 - 620, tap_y - 620, right + 1500 + 620, tap_y + 1000 + 620)
+    outline = [draw.bbox(instance) for _, instance in devices] + [draw.bbox(tap), tap_margin]
+    box = (min(b[0] for b in outline), min(b[1] for b in outline), max(b[2] for b in outline),
+           max(b[3] for b in outline))
+    if pmos:
+        draw.rect(design, "NWell", *box)
+    if "_hv_" in device:
+        draw.rect(design, "ThickGateOx", *box)
     return design

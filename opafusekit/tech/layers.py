@@ -13,6 +13,7 @@ LAYERS = {
     "Metal3": 30,
     "NWell": 31,
     "Substrate": 40,
+    "ThickGateOx": 44,
     "Via3": 49,
     "Metal4": 50,
     "TEXT": 63,

@@ -39,15 +39,16 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `clean` | removes everything under `build/` except the venv |
 | `distclean` | removes `build/` |
 
-`CELLS` names the layouts that the generators can draw so far (now `prim_array` and `otp_bitcell`). Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. The schematics in `netlists/` are written by hand and need no build step.
+`CELLS` names the layouts that the generators can draw so far (now `prim_array`, its two thick-oxide variants `prim_array_hvp` and `prim_array_hvn`, and `otp_bitcell`). Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. The schematics in `netlists/` are written by hand and need no build step.
 
 ## Sign-off
 
-`signoff/otp64.toml` includes the locked specification `signoff/otp64.limits.toml` (corners, rows and planted faults), which is copied unchanged and must never be edited. The configuration adds what follows the implementation: the eight cells, each with its layout in `build/gds/` and its schematic in `netlists/`, and the four benches.
+`signoff/otp64.toml` includes the locked specification `signoff/otp64.limits.toml` (corners, rows and planted faults), which is copied unchanged and must never be edited. The configuration adds what follows the implementation: the cells, each with its layout in `build/gds/` and its schematic in `netlists/`, and the four benches.
 
 | cell | judged by |
 |---|---|
 | prim_array, prim_mirror, prim_diffpair, prim_guardring, prim_strap | drc, lvs, pex |
+| prim_array_hvp, prim_array_hvn (the device array on sg13_hv_pmos and sg13_hv_nmos) | drc, lvs, pex |
 | otp_bitcell | drc, lvs, pex, stretch row cell_area |
 | otp_column | drc, lvs, pex, bench trip |
 | otp64 | drc, lvs, pex, benches load, program and powerup |
