@@ -1,0 +1,618 @@
+otp64 design notes
+==================
+
+The block
+---------
+
+otp64 stores 64 trim bits for a duty-cycled biopotential front-end. When the
+chip wakes it raises EN, and the block reads all 64 fuses into a latch bank,
+raises DONE and powers its read path down. Until the next wake only the latches
+leak. The fuses are programmed once, one bit per strobe, with PGM high and
+VDDHV present. A verify load (VERIFY high when EN rises) reads against a higher
+reference resistor, so that a poorly blown link reads 1 and can be rejected.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 14 8 10 68
+
+   * - Port
+     - Dir
+     - Domain
+     - Function
+   * - VDDLV, VDDHV, VSS
+     - supply
+     -
+     - read path, logic and latches on VDDLV, program supply and HV drivers on
+       VDDHV
+   * - EN
+     - in
+     - VDDLV
+     - a rising edge starts a load, low resets the sequencer and DONE
+   * - VERIFY
+     - in
+     - VDDLV
+     - a load started while VERIFY is high uses the verify reference
+   * - DONE
+     - out
+     - VDDLV
+     - high once all 64 latches hold data, low while EN is low or PGM is high
+   * - Q[63:0]
+     - out
+     - VDDLV
+     - trim bits, Q[8r+c] for row r and column c, 1 for an intact link
+   * - PGM
+     - in
+     - VDDLV
+     - program mode, which the sequencer treats as EN low
+   * - A[5:0]
+     - in
+     - VDDLV
+     - program address, A[5:3] row and A[2:0] column
+   * - DIN
+     - in
+     - VDDLV
+     - 0 blows the addressed link, 1 leaves it
+   * - PSTB
+     - in
+     - VDDLV
+     - program strobe, link current flows only while PSTB and PGM are high and
+       DIN is low
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Reads
+   * - VDDLV
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+     -
+   * - VDDHV
+     - 2.97 V
+     - 3.30 V
+     - 3.30 V
+     -
+   * - junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+     -
+   * - blown link, normal read
+     - 30 kOhm
+     -
+     -
+     - 0
+   * - intact link, normal read
+     -
+     -
+     - 1 kOhm
+     - 1
+   * - blown link, verify read
+     - 61 kOhm
+     -
+     -
+     - 0
+   * - intact link, verify read
+     -
+     -
+     - 30 kOhm
+     - 1
+
+The supplies may come up in either order and with any ramp. VDDHV tops out at
+3.30 V because the process allows no more than 3.3 V across an hv gate, and no
+sg13_lv gate may see more than 1.65 V. The corners and rows of the
+specification are locked and are not repeated here.
+
+The bit cell
+------------
+
+Each bit is the PMOS-diode eFuse cell of Design of a PMOS-diode type eFuse OTP
+memory IP (Sections 1 and 2). A thick-oxide PMOS (sg13_hv_pmos) sits in the
+N-well of its row, and an rsil poly link runs from the source line SL to the
+PMOS source. The junction between the PMOS source and the N-well is the program
+selector, so the cell needs no deep N-well and no extra mask.
+
+To program a bit, the selected column's SL is driven to VPGM (which is VDDHV in
+program mode) and the selected row's well line WWLb to 0. The program current
+then flows from SL through the link and the forward-biased source junction into
+the well, and the link blows. Every other cell sees zero or reverse bias. To
+read, SL and all wells sit at VPGM (now VDDLV), and RWLb of the selected row
+falls, so the PMOS connects the link to the bit line BL. An intact link pulls
+BL up and reads 1.
+
+.. list-table:: Bias table
+   :header-rows: 1
+   :widths: 16 12 7 12 10 12 10 21
+
+   * - Mode
+     - SL, selected
+     - SL, other
+     - RWLb, selected row
+     - RWLb, other rows
+     - WWLb, selected row
+     - WWLb, other rows
+     - BL
+   * - program, DIN = 0
+     - VPGM = VDDHV
+     - 0
+     - VPGM
+     - VPGM
+     - 0
+     - VPGM
+     - floating, isolated from the lv periphery
+   * - program, DIN = 1
+     - 0
+     - 0
+     - VPGM
+     - VPGM
+     - 0
+     - VPGM
+     - floating, isolated from the lv periphery
+   * - normal or verify read
+     - VPGM = VDDLV
+     - VPGM = VDDLV
+     - 0 during evaluate
+     - VPGM
+     - VPGM
+     - VPGM
+     - precharged, then pulled down
+   * - standby
+     - 0
+     - 0
+     - VPGM
+     - VPGM
+     - VPGM
+     - VPGM
+     - not driven
+
+Note that the cell is also a lateral PNP (source as emitter, N-well as base,
+drain as collector), and the kit's MOS model does not contain it. In program
+mode the floating BL is charged toward SL and can rise well above VDDLV. Each
+BL therefore reaches its sg13_lv periphery only through an hv NMOS pass device,
+whose gate is at VDDHV in a read and at 0 in program mode.
+
+The cell as drawn
+~~~~~~~~~~~~~~~~~
+
+otp_bitcell is drawn by ``opafusekit/otp/bitcell.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Drawn
+   * - PMOS
+     - sg13_hv_pmos, W = 8 um in 4 fingers of 2 um, L = 0.5 um
+   * - link
+     - rsil, W = 0.5 um, L = 1.5 um, from SL to the PMOS source
+   * - N-well tie
+     - ntap1, 1 um by 1 um, ties the N-well to WWLB
+   * - substrate tie
+     - ptap1, 1 um by 1 um, ties the rsil body to VSS
+
+.. list-table:: Ports of otp_bitcell
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Layer
+     - Connects to
+   * - SL
+     - Metal1
+     - the lower head of the link
+   * - BL
+     - Metal2
+     - the PMOS drains
+   * - RWLB
+     - Metal1
+     - the poly strap over the PMOS gates
+   * - WWLB
+     - Metal1
+     - the ntap1 in the PMOS N-well
+   * - VSS
+     - Metal1
+     - the ptap1 beside the link
+
+In the netlists and the layout the row lines are spelled RWLB and WWLB. The
+PMOS L is held at 0.5 um or more because its gate sees VPGM in program mode,
+and the generator refuses anything shorter. It also requires an even finger
+count, so that the source lies on both outer stripes. The source stripes meet
+in a Metal1 bar below the active, and the upper head of the link joins that
+bar. W stays a parameter, because the final width comes from the trip Monte
+Carlo (the replica cancels the mean of the PMOS but not its mismatch).
+
+One N-well is drawn over both the PMOS and the ntap1. The deck sizes the well
+of each PCell on its own, and two separate generated buried layers would fail
+NBL.b. The ntap1 is 1 um wide because a narrower one fails NBL.a.
+
+The cell area is printed by the stretch row cell_area when signoff runs on
+otp_bitcell. The specification sets it against the cell of the source paper.
+
+The link must be the weakest point of the program path. Its heads carry the
+whole program current through contacts of limited rating (SG13G2 process
+specification, current density of contacts). The first cell uses the straight
+link of the PCell, and a widened head with enough contacts is a later layout
+step.
+
+The kit's PSP model linearises the cell junction above its imax. In simulation
+the program current therefore stays below what a real part draws, and the
+stretch row program_current (program bench, figure program.link_current_ma, at
+tt) is expected to print below 10 mA for that reason. The drivers are still
+sized for 10 mA, and we add no parallel devices to get around the model.
+
+Read path
+---------
+
+Each column has a BL precharge PMOS, a pull-down NMOS and a clocked-inverter
+sense amplifier, all sg13_lv devices behind the hv pass device. One reference
+generator serves all eight columns, and its replica path contains the same pass
+device.
+
+A plain divider does not work here. The thick-oxide gate is weak at 1.2 V, and
+at the trip the PMOS source has already dropped by the voltage across the link,
+so the PMOS behaves as a resistor that varies strongly over the corners. We
+therefore bias the pull-down from a replica. The reference generator contains a
+replica cell (the same hv PMOS, gate at 0 and well at VPGM), a reference rppd
+between VPGM and the replica source, a replica pull-down, a self-biased copy of
+the sense inverter that gives its threshold VM, and an amplifier built from the
+diff pair and mirror primitives. The amplifier sets the common pull-down gate
+voltage VPD so that the replica bit line sits at VM. A column whose link equals
+the reference resistor then sits at VM too, so the trip is the reference
+resistor.
+
+.. list-table:: Trip targets
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Mode
+     - Reference rppd
+     - Trip window
+   * - normal read
+     - about 5.5 kOhm
+     - 1 to 30 kOhm
+   * - verify read
+     - about 43 kOhm
+     - 30 to 61 kOhm
+
+A row is selected only after precharge. RWLb falls at the start of evaluate,
+when BL is already at VDDLV, and rises before the next precharge. With RWLb low
+and BL still at 0, an intact cell at ff would carry more than the read current
+limit.
+
+The amplifier is powered only during a load. It must settle before the first
+evaluate and be stable at every corner with the gate load of nine pull-downs.
+Its offset moves the trip, most of all in verify read. The trip and the peak
+link current come from the trip bench on otp_column.
+
+The column, the reference generator and the trip bench are later parts.
+
+Supplies and mode changes
+-------------------------
+
+VPGM is switched between VDDHV and VDDLV by two thick-oxide PMOS switches. The
+VDDLV-side switch has its N-well on VPGM, which is the higher terminal in both
+modes. The VDDHV-side switch has its N-well on the higher of VDDHV and VPGM, so
+no p+ junction forward-biases when VDDLV comes up first. A detector in the
+VDDHV domain holds every level shifter and the VDDHV-side switch in standby
+until VDDLV is valid, because cross-coupled shifters settle at random without
+their input supply.
+
+Modes change in a fixed order. On entry to program mode the read path turns
+off, the VDDLV switch opens, the VDDHV switch closes, and only then is the
+program decode enabled. Leaving program mode reverses the order. PGM high
+clears the sequencer and DONE, as EN low does.
+
+When these parts are built, they must also meet the following rules.
+
+* The detector only watches VDDLV, and after DONE the header removes VDDLV from
+  the decode that drives the level shifters. Every signal that leaves the gated
+  domain, the latch enables included, must therefore be clamped to its standby
+  level by always-on logic whenever the header is off or the gated rail is not
+  yet valid. The level shifters must hold their standby levels when VDDHV is
+  switched off and on again in standby. An SL high meeting a WWLb low after such
+  a cycle would blow an intact link.
+* The gate driver of the VDDHV-side switch must be supplied from the same rail
+  as its well (the higher of VDDHV and VPGM) and must default to off when
+  VDDHV is absent. Otherwise, with VDDLV up and VDDHV at 0 V, VPGM acts as the
+  source of that PMOS, its gate sits near 0 V, and it feeds VDDLV into the dead
+  supply. The well blocks the junction but not the channel.
+
+The mode-change study is still to be run (pending as
+otp64-study:mode_changes). It raises PGM in each of the four phases of a load
+and drops EN during a load, with the load bench's netlist. No link may carry
+more than the read current, DONE must stay low, and the next load must return
+the pattern. The results will be entered here together with the run that made
+them.
+
+The switches, the detector and the level shifters are later parts.
+
+Drivers and decode
+------------------
+
+The eight SL drivers and the eight row drivers (RWLb and WWLb) run from VPGM.
+Wherever a gate sees VPGM or VDDHV they use sg13_hv devices at L = 0.5 um
+(PMOS) and 0.6 um (NMOS). Level shifters take the VDDLV decode up to VPGM. In
+program mode the row address comes from A[5:3], and in a load from the
+sequencer. The column address A[2:0] is used only in program mode, because a
+read senses all eight columns at once.
+
+The SL decode must include DIN. With DIN = 1 the selected SL stays at 0, so the
+addressed link carries no program current, and a word can be written by
+stepping the address and strobing every bit.
+
+In program mode the VDDHV switch, the SL driver, the link, the junction and the
+WWLb driver are in series. The switch and both drivers are each sized for at
+most 0.3 V drop at 10 mA at ss and 125 C, which is about 30 Ohm each. Straps on
+the program path follow the current densities of the SG13G2 process
+specification (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 0.4 mA each).
+
+The drivers and the decode are later parts.
+
+Sequencer and latch bank
+------------------------
+
+An enable-gated ring oscillator clocks a counter through 8 rows of 4 phases
+(precharge, evaluate, sense and latch). During its latch phase a row's latch
+enable opens, and the sense outputs of the 8 columns are written into latches
+8r to 8r+7. After row 7 DONE rises, the oscillator stops, the reference
+generator turns off, and a header switch removes VDDLV from the sequencer, the
+decode and the column periphery. The latch bank and the DONE holder stay
+powered.
+
+All 64 bits must be latched within 1 us of EN. The budget allows about 100 ns
+for the reference to settle and 32 phases of about 7 ns at tt. The row
+load_time judges the result at every corner.
+
+Standby from all supplies must stay within 50 nA at 27 C. The budget is split
+as below, and each line is checked with a short operating-point run at ff,
+1.32 V and 27 C, because ff at the highest supply bounds the leakage of every
+other corner at that temperature.
+
+.. list-table:: Standby budget
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Part
+     - Budget
+   * - latch bank and DONE holder (64 latches, at most 0.3 nA each)
+     - 20 nA
+   * - header switch leakage of the gated sequencer, decode and periphery
+     - 10 nA
+   * - VPGM switches, level shifters, detector and HV drivers
+     - 5 nA
+   * - array
+     - 5 nA
+   * - margin
+     - 10 nA
+
+The kit latch (sg13g2_dlhq_1) and the kit flops leak far more at ff and 27 C
+than at tt, and in this kit a longer lv NMOS leaks more, not less. The latches
+are therefore built from sg13_hv devices on VDDLV or from stacked
+minimum-length lv devices.
+
+When these parts are built, they must also meet the following rules.
+
+* An always-on VDDHV-valid signal in the VDDLV domain must hold the sequencer
+  and DONE in reset. Without VDDHV the pass devices stay off, the latched values
+  do not depend on the links, and DONE would mark them valid. If EN is already
+  high when VDDHV becomes valid, the load starts then.
+* The header must be on only during an unfinished load with EN high, or in
+  program mode. EN goes low during every sleep, because a load starts on a
+  rising edge, and a header driven from DONE would turn back on when DONE
+  clears. With EN low, after DONE and after an aborted load, only the latch bank
+  and the DONE holder may be powered.
+* The latch enables leave the gated domain and are among the clamped signals
+  of the previous section.
+* VERIFY, as it stands when EN rises, must select the verify reference in
+  otp64 for the whole load.
+
+The sequencer and the latch bank are later parts.
+
+Layout kit
+----------
+
+The generators run in ``klayout -zz`` with the SG13_dev PCell library on
+KLAYOUT_PATH, and laygo2 comes from the project's Python 3.13 virtual
+environment through KLAYOUT_PYTHONPATH. Each device is one PCell instance
+wrapped in a laygo2 template, whose size and pins are read from the PCell
+itself. Templates exist for sg13_hv_pmos, sg13_hv_nmos, sg13_lv_pmos,
+sg13_lv_nmos, rsil, rppd, ntap1 and ptap1. Note that PCell parameters are
+strings (for example '0.5u'). The templates refuse widths and lengths below the
+kit minimum, MOS fingers off the 10 nm grid (the PCell would silently drop
+their contacts) and an ntap1 narrower than 1 um.
+
+Devices are placed on a 10 nm placement grid, and wires and vias on our routing
+grids for Metal1 to Metal4 with a 500 nm track pitch. The exporter writes a
+laygo2 design into a KLayout layout with its PCell instances, rectangles and
+vias, and labels every port as a shape on its metal in the top cell.
+
+.. list-table:: Primitives
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Primitive
+     - What it draws
+     - State
+   * - device array with dummies
+     - a row of identical devices on the placement grid, with tied-off dummy
+       devices at both ends
+     - drawn, test cell prim_array
+   * - mirror
+     - a ratioed current mirror in common-centroid placement
+     - later part
+   * - diff pair
+     - a common-centroid differential pair
+     - later part
+   * - guard ring
+     - a closed ptap or ntap ring with contacts and Metal1 around a region
+     - later part
+   * - strap
+     - a wide metal run with via arrays sized for a given current
+     - later part
+
+prim_array is four sg13_lv_nmos (W = 2 um in 2 fingers, L = 0.13 um) with one
+dummy at each end. The dummies tie gate, drain and source into the source bar.
+Two more test cells draw the same generator on thick-oxide devices, because the
+bit-cell rows and the HV drivers will use it there: prim_array_hvp (two
+sg13_hv_pmos of W = 4 um in 2 fingers, L = 0.5 um, one dummy at each end) and
+prim_array_hvn (three sg13_hv_nmos of W = 2 um in 2 fingers, L = 0.6 um, no
+dummies). The device pitch is a whole number of source and drain stripe
+pitches, so every stripe lies on one Metal1 routing grid. On an hv row the
+generator draws one ThickGateOx region over the whole row and its tie, and on a
+PMOS row one N-well, because the deck sizes the layers of each PCell apart and
+the gaps between devices would otherwise fail the TGO and NBL spacing rules.
+
+The block is built only from these primitives and routing. From top to bottom
+the floorplan has the SL drivers and VPGM switches above the array, the row
+drivers to its left, the column periphery and the reference generator below it,
+and the sequencer and latch bank at the bottom. The array sits in a ptap ring
+tied to VSS, which collects the holes that the program current injects into
+the substrate through the vertical PNP of the cell. The HV drivers and the lv
+periphery are separated by a double ring (ntap to VDDLV and ptap to VSS), as in
+the latch-up guidelines of the SG13G2 layout rules (Section 7.2).
+
+The kit's DRC deck does not run the latch-up rules by default, and the array
+would pass LU.a and LU.b without its ring because every cell has its own tie.
+Our latch-up check (``make latchup``) will therefore find every bit cell by its
+cell name and require a closed ptap ring tied to VSS around their union, and
+the double ring between the HV drivers and the lv periphery.
+
+.. list-table:: Cells
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Cell
+     - Contents
+     - State
+   * - prim_array
+     - one fixed device array
+     - drawn
+   * - prim_array_hvp, prim_array_hvn
+     - the device array on sg13_hv_pmos and on sg13_hv_nmos
+     - drawn
+   * - otp_bitcell
+     - one bit cell
+     - drawn
+   * - prim_mirror, prim_diffpair, prim_guardring, prim_strap
+     - one fixed instance of each primitive
+     - later parts
+   * - otp_column
+     - one column (8 cells, pass device, precharge, pull-down, sense
+       amplifier) with the reference generator
+     - later part
+   * - otp64
+     - the whole block
+     - later part
+
+Every schematic in ``netlists/`` is written by hand, apart from the layout.
+
+Benches
+-------
+
+Sign-off is ``signoff run signoff/otp64.toml``, which CI runs on what it has
+just built. Only SIGNOFF PASS is signed off. Every row, cell and fault that is
+not met yet stands on the pending list with its reason. Today that includes
+every bench row below, because no bench is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Bench
+     - Cell
+     - Figures
+   * - trip
+     - otp_column
+     - trip.normal_kohm, trip.verify_kohm, trip.peak_link_current_ua
+   * - load
+     - otp64
+     - load.latched_ns, load.bit_errors, load.standby_na
+   * - program
+     - otp64
+     - program.pattern_errors, program.link_current_ma, program.lv_peak_v
+   * - powerup
+     - otp64
+     - powerup.link_peak_ua, powerup.hv_backfeed_ua
+
+Each bench is a Python command that writes its own ngspice deck around
+$SIGNOFF_NETLIST, runs one thread per ngspice process and exits non-zero when a
+simulation fails. The link is a real rsil device in every netlist. A bench
+sets the state of a link by altering the length of that rsil instance (for
+example ``alter @n.xdut.X.nr1[l]``), and finds each link in the extracted
+netlist by its two nets (the column's SL and the cell's source net), because
+signoff renumbers devices. The resistance is set at the run's own corner and
+temperature, so 30 kOhm means 30 kOhm in that run. One point of this mapping is
+compared with a DC measurement of the altered link in the same run.
+
+The trip bench finds the link resistance at which the latched sense output
+changes, by bisection in one ngspice run per corner or sample, so that
+mismatch stays fixed during the search. It also reports the peak link current
+over the whole precharge and evaluate sequence, starting from BL at 0.
+
+The load bench loads a fixed 64-bit pattern in which every row and every column
+holds both values, with blown links at 30 kOhm and intact links at their drawn
+value. The following loads are added, and every mismatch counts in
+load.bit_errors.
+
+* A load in which one row is all intact, which draws the most read current
+  from VPGM (finding R2 of the design review of the otp64 plan).
+* A load whose VDDHV arrives after EN. The pattern must come from the fuses.
+* A load with VERIFY high, in which links at 30 kOhm must read 1 and links at
+  61 kOhm must read 0.
+
+The bench measures standby from all supplies after DONE with EN high, and again
+after EN falls. load.standby_na is the larger of the two.
+
+The program bench first strobes each of eight fixed addresses (one in each row
+and each column) with DIN = 1, and any link that carries program current then
+counts as a pattern error. It then strobes the same addresses with DIN = 0,
+checks that only the addressed link carries current, and reads the pattern
+back with those links at 61 kOhm. Because the model lacks the lateral PNP of the
+cell, the bench adds the missing collector current as a bench-side source (a
+fraction of the link current), so that program.lv_peak_v shows whether any lv
+node of the column rises above 1.32 V. It also prints the drop across each of
+the VDDHV switch, the SL driver and the WWLb driver.
+
+The powerup bench ramps the supplies in both orders with every link intact and
+reports the largest link current. It must also switch VDDHV off and on again
+after DONE, with the block in standby. For powerup.hv_backfeed_ua it holds
+VDDHV at 0 V with VDDLV up and measures the current from VDDLV into VDDHV. Our
+own row powerup_disturb_supply limits that to 1 uA.
+
+A few runs are made outside CI and recorded here with the run that made them:
+the trip bench at the three crossings of resistor and transistor corners
+(pending as otp64-study:crossings), the mode-change study (pending as
+otp64-study:mode_changes), and a forced 10 mA DC run of the program path at ss
+and 125 C.
+
+Two faults are planted as patches, each of which says in its first lines that
+it is a deliberate test bug. The product has no switch for either.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - undersized_pulldown
+     - narrows the column pull-down about eightfold against the replica
+     - row normal_read_blown
+   * - removed_guard_ring
+     - removes the guard ring of the array
+     - ``make latchup``
+
+One check runs today. ``checks/hv_length.py`` reads every netlist in
+``netlists/`` and requires L >= 0.5 um on every sg13_hv_pmos and L >= 0.6 um on
+every sg13_hv_nmos. It does not trace which gates see VPGM or VDDHV, so it
+holds every hv NMOS to 0.6 um. ``make test`` runs it through its own tests.
+
+CI must finish within 60 minutes on a 2-core machine, with at most 100
+core-minutes of simulation, measured under ``taskset -c 0,1``. The timing is
+recorded as each bench lands.

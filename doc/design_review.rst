@@ -1,0 +1,288 @@
+Design review findings
+======================
+
+Before any design work the opafusekit architecture went through one review,
+the design review of the otp64 plan, which found the thirteen failure cases R1 to R13.
+Each of them changed the opafusekit architecture. The table below gives the
+severity from that review, the case, the change that answers it and what covers
+it. Most of the cover comes with the column, the block and the benches, which
+are later parts, so their rows stand on the pending list until then.
+
+What exists now is the R8 cover (the corners, the bit cell generator and the
+netlist length check) and the doubled trip rows of R11, which are part of the
+specification.
+
+Findings R1 to R13
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - In a verify read the link sits on the source side of the PMOS, so at
+       the trip the source has already dropped and the thick-oxide PMOS acts
+       as a large resistor rather than a switch. The plain divider of the
+       first architecture tripped below 30 kOhm at every corner, and no pull-down
+       value or cell width could fix the spread.
+     - The column pull-down is biased from a replica cell and a reference
+       rppd. An amplifier holds the replica bit line at the threshold VM of
+       the sense inverter, so the trip follows the reference resistor and not
+       the PMOS.
+     - Trip bench on otp_column, rows normal_read_* and verify_read_* over
+       the corners and the matching _mc rows under mismatch, and the
+       crossings study outside CI. Later part (trip bench, column and
+       reference generator), pending.
+   * - R2
+     - high
+     - In a normal load the VDDLV-side VPGM switch had its N-well at VDDHV.
+       The back bias left it far too weak for the read current of a row of
+       intact cells, so VPGM collapsed and every intact bit read 0.
+     - The N-well of that switch is on VPGM, which is the higher terminal in
+       both modes.
+     - Load bench, row load_pattern, with a pattern that holds a row of
+       intact links, and the VPGM droop printed at ss_cold. Later part (load
+       bench and block), pending.
+   * - R3
+     - high
+     - At power-up with VDDLV first, the wells of the VPGM switches sat at 0 V
+       and their p+ junctions forward-biased. With VDDHV first, the level
+       shifters settled at random, and an SL high meeting a WWLb low could
+       blow a link.
+     - The VDDHV-side switch has its N-well on the higher of VDDHV and VPGM.
+       A detector in the VDDHV domain holds the level shifters and that switch
+       in standby until VDDLV is valid. Either supply order is allowed.
+     - Powerup bench, row powerup_disturb, with the supplies ramped in both
+       orders. Later part (powerup bench and block), pending.
+   * - R4
+     - high
+     - In program mode the floating BL is the collector of the lateral PNP of
+       the cell, which the kit's MOS model does not contain. BL can climb
+       well above VDDLV onto sg13_lv gates and the N-well of the precharge
+       PMOS, and no simulation would show it.
+     - BL still floats, as in the bias table of Design of a PMOS-diode type
+       eFuse OTP memory IP (Section 2), but it reaches the sg13_lv periphery
+       only through an hv NMOS pass device that is off in program mode. A
+       clamp to VSS was proposed and not taken, because it would change that
+       bias table. The program bench adds the missing collector current as a
+       bench-side source.
+     - Program bench, row program_lv_voltage, with the collector source in
+       place. Later part (program bench and block), pending.
+   * - R5
+     - medium
+     - When RWLb falls while BL is still at 0 V, an intact cell at ff and
+       -40 C carries far more than the 100 uA limit at the start of a row.
+       The first estimate counted only the settled current.
+     - RWLb falls only at the start of evaluate, after precharge. The bench
+       measures the peak link current over the whole sequence, starting from
+       BL at 0.
+     - Trip bench, row read_current. Later part (trip bench and column),
+       pending.
+   * - R6
+     - medium
+     - Standby at ff and 27 C. Kit latches and flops leak many times their
+       typical value there, so the 64 latches alone would exceed the 50 nA
+       limit. The budget split also summed to more than 50 nA, and a longer
+       lv NMOS leaks more in this kit, not less.
+     - The latches and the DONE holder are built from sg13_hv devices on
+       VDDLV or from stacked minimum-length lv devices, at most 0.3 nA each.
+       A header removes VDDLV from the sequencer, decode and periphery after
+       DONE. The split keeps 10 nA of margin, and each line gets an
+       operating-point run at ff, 1.32 V and 27 C.
+     - Load bench, row standby_current at 27 C (the specification judges it
+       at tt and ff_hot), and one operating-point run per budget line. Later
+       part (load bench and block), pending.
+   * - R7
+     - medium
+     - PGM rose in the middle of a load. The sequencer ran on, latched 0 for
+       the remaining rows and raised DONE falsely. While the mode changed, a
+       whole row could be forward-biased without PSTB.
+     - PGM high clears the sequencer and DONE, as EN low does. Modes change
+       in a fixed order (read path off, VDDLV switch open, VDDHV switch
+       closed, then program decode) and the reverse order on the way back.
+     - Mode-change study outside CI, with PGM rising in each of the four
+       phases and EN falling during a load, recorded in the otp64 design
+       notes. Later part, pending as otp64-study:mode_changes.
+   * - R8
+     - medium
+     - In program mode the unselected cells have VPGM = 3.3 V across a
+       thick-oxide gate drawn at L = 0.45 um, and the process allows 3.3 V
+       only at L of 0.5 um (PMOS) or 0.6 um (NMOS). Corners at 3.63 V were
+       above the rating.
+     - The cell PMOS is at L = 0.5 um, and every hv NMOS whose gate sees VPGM
+       or VDDHV is at 0.6 um. VDDHV is at most 3.30 V, and the corners were
+       changed to match.
+     - Exists now. The corners of the specification hold VDDHV at 3.30 V or
+       less. The bit cell generator (opafusekit/otp/bitcell.py) refuses L
+       below 0.5 um, and tests/test_layout.py checks that it does.
+       checks/hv_length.py, run by tests/test_hv_length.py on its own cases
+       and on every netlist in netlists/, holds every sg13_hv_pmos to
+       L >= 0.5 um and every sg13_hv_nmos to L >= 0.6 um. That is stricter
+       than the finding, because the check does not trace which gates see
+       VPGM or VDDHV. The HV drivers come with a later part and fall under
+       the same check when their netlists land.
+   * - R9
+     - medium
+     - The fault undersized_pulldown. In the first architecture, shrinking a switch in
+       a resistor leg could not push the normal trip past 30 kOhm at ss and
+       125 C without also moving the nominal trip toward 30 kOhm.
+     - With the replica-biased pull-down, the fault narrows the column
+       pull-down about eightfold against the replica, which moved the normal
+       trip well past 30 kOhm at every corner of the schematic sweep in the
+       design review.
+     - Fault undersized_pulldown in the faults check of signoff, which must
+       fail normal_read_blown. Later part (column and fault patch), pending.
+   * - R10
+     - medium
+     - CI on a 2-core machine. The simulation time of the first architecture was
+       counted on 8 cores and would run far past the CI budget on 2.
+     - Simulation is budgeted at 100 core-minutes and CI at 60 minutes on
+       2 cores, measured under ``taskset -c 0,1``. The stretch row
+       program_current is judged at tt only.
+     - CI timing under ``taskset -c 0,1``, recorded as each bench lands.
+       Later part, since no bench exists yet. It has no entry on the pending
+       list.
+   * - R11
+     - medium
+     - signoff draws mismatch samples only at the typical corner, so a trip
+       row with samples would never be judged at ss, ff, sf or fs.
+     - Every trip row is written twice, once over the corners and once with
+       40 samples.
+     - Exists now in the specification, as pairs such as normal_read_blown and
+       normal_read_blown_mc. The rows are judged once the trip bench is
+       built and stand pending until then.
+   * - R12
+     - medium
+     - Program path at ss and 125 C. The kit model linearises the cell
+       junction at high current, and drivers sized for the current it gives
+       would hold a real part well below 10 mA. The VDDHV switch was also
+       missing from the series path.
+     - The VDDHV switch and both drivers are sized for at most 0.3 V each at
+       10 mA at ss and 125 C, which is about 30 Ohm each.
+     - The program bench prints each drop, and a forced 10 mA DC run at ss
+       and 125 C is recorded. Both are later parts. The forced run has no
+       entry on the pending list.
+   * - R13
+     - low
+     - The fault removed_guard_ring. LU.a and LU.b pass without the array's
+       ring because every cell has its own tie, so a distance rule cannot
+       catch a missing ring.
+     - The project's latch-up check finds the bit cells by cell name and
+       requires a closed ptap ring tied to VSS around their union, and the
+       double ring between the HV drivers and the lv periphery.
+     - Fault removed_guard_ring (``make latchup`` must fail and name the
+       guard ring), with the check's own tests. Later part (array, guard ring
+       primitive and check), pending.
+
+Cases from the second review
+----------------------------
+
+A second review found six more cases by reading the opafusekit architecture and the specification. Nothing was
+simulated in that review. None of the parts concerned is built, so nothing
+could be simulated here either, and the column "Reading against the architecture" is
+a reading of each case against its text. Section names in
+parentheses refer to the opafusekit architecture. All six hold for the
+architecture as written. Each rule is also given in the otp64 design notes under the part it
+concerns, and every judging row is pending because its bench is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 32 26 22
+
+   * - Case
+     - Failing case
+     - Reading against the architecture
+     - Rule for the part
+     - Judged by
+   * - 1
+     - The level shifters lose their input supply after DONE, and VDDHV is
+       cycled in standby.
+     - Holds. The header removes VDDLV from the decode that drives the level
+       shifters, but VDDLV itself stays valid, so the detector (Supplies and
+       mode changes) no longer holds them. When VDDHV returns, shifters with
+       dead inputs settle at random, which is the hazard the architecture
+       names itself. An SL high with a WWLb low then blows an intact link once the
+       VDDHV switch closes, and it forward-biases a junction even with VPGM
+       at VDDLV. The powerup bench only starts from an unpowered block.
+     - Every signal that leaves the gated domain, the latch enables included,
+       is clamped to its standby level by always-on logic whenever the header
+       is off or the gated rail is not yet valid. The level shifters hold
+       their standby levels through any VDDHV cycle.
+     - Powerup bench, row powerup_disturb, which must add a VDDHV cycle after
+       DONE.
+   * - 2
+     - The VDDHV-side switch conducts from VDDLV into an unpowered VDDHV.
+     - Holds. With VDDLV up and VDDHV at 0 V, an allowed state, the VDDLV-side
+       switch sets VPGM to VDDLV. The gate of the VDDHV-side PMOS comes from
+       the unpowered VDDHV domain and sits near 0 V, so VPGM acts as its
+       source and gives it the full VDDLV of gate drive. The well on the
+       higher rail blocks the junction but not the channel, and the detector
+       has no supply to hold the switch. No planned row measures current
+       between the supplies. The reading takes the hv PMOS to conduct at that
+       gate drive, which the bench will show.
+     - The gate driver of the VDDHV-side switch is supplied from the same
+       rail as its well (the higher of VDDHV and VPGM), and it defaults to
+       off when VDDHV is absent.
+     - New row powerup_disturb_supply in the project's own sign-off
+       configuration, figure powerup.hv_backfeed_ua, at most 1 uA, with VDDLV
+       up and VDDHV held at 0 V.
+   * - 3
+     - A load without VDDHV raises DONE with data that does not come from the
+       fuses.
+     - Holds. The bit-line pass devices, and the one in the replica path,
+       have their gates at VDDHV in a read (Bias table). With VDDHV at 0 V no
+       cell current reaches the sense amplifiers and the reference loop is
+       open. The sequencer runs on VDDLV, latches values that do not depend
+       on the links and raises DONE. Nothing starts a new load when VDDHV
+       arrives, so DONE marks false trim bits as valid.
+     - An always-on VDDHV-valid signal in the VDDLV domain holds the
+       sequencer and DONE in reset. If EN is already high when VDDHV becomes
+       valid, the load starts then.
+     - Load bench, row load_pattern, with a load whose VDDHV arrives after
+       EN.
+   * - 4
+     - The header state with EN low is undefined, and standby is measured
+       only with EN high.
+     - Holds. The architecture turns the header off when a load completes, and EN low
+       clears DONE and resets the sequencer (Ports), but it gives no header
+       state for EN low. A header driven from DONE turns back on when DONE
+       clears, and the gated domain then leaks through the whole sleep, which
+       every wake needs because a load starts on a rising edge of EN. An
+       aborted load ends in the same state. The standby measurement as described
+       is taken with EN high only.
+     - The header is on only during an unfinished load with EN high, or in
+       program mode. With EN low, after DONE and after an aborted load, only
+       the latch bank and the DONE holder are powered.
+     - Row standby_current, where load.standby_na becomes the larger of the
+       standby after DONE with EN high and with EN low.
+   * - 5
+     - The program bench never strobes with DIN high, so a block that ignores
+       DIN passes.
+     - Holds. The bench as described expects current in each of its eight
+       addressed links and reads them back as blown, so every strobe has
+       DIN = 0. A decode that ignores DIN passes program_pattern, and a user
+       who writes a word bit by bit then blows every link, those with DIN = 1
+       included.
+     - With DIN = 1 the selected SL stays at 0 (Bias table), so the addressed
+       link carries no program current.
+     - Row program_pattern, where each of the eight addresses is first
+       strobed with DIN = 1 and any program current counts as a pattern
+       error.
+   * - 6
+     - No otp64 bench tells a verify load from a normal load.
+     - Holds. The verify rows are judged on otp_column, where the trip bench
+       selects the reference directly. The load bench uses normal read, and
+       the program bench reads back links at 61 kOhm and intact links, which
+       read the same with either reference. A block in which VERIFY does not
+       reach the reference selection passes every planned row, and a poorly
+       blown link of 30 kOhm would then pass a verify load.
+     - VERIFY, as it stands when EN rises, selects the verify reference in
+       otp64 for the whole load.
+     - Row load_pattern, with a load with VERIFY high in which links at
+       30 kOhm must read 1 and links at 61 kOhm must read 0.

@@ -10,7 +10,7 @@ We need these tools on the machine:
 
 | tool | used for |
 |---|---|
-| `signoff` | DRC, LVS, extraction, the specification rows and the planted faults |
+| `signoff` | DRC, LVS, extraction, the specification rows and every planted fault |
 | KLayout 0.30.8 | running the generators (`klayout -zz`) with the PDK's SG13_dev PCells |
 | `/usr/bin/python3` (3.13) with `venv` | the Python that KLayout runs, and the project's virtual environment |
 | ngspice, Magic, Netgen | called by `signoff` |
