@@ -85,7 +85,32 @@ def probe_ports():
     return result
 
 
-PROBES = {"templates": probe_templates, "ports": probe_ports}
+def probe_bad_exports():
+    import laygo2.object.database
+    from laygo2.object.physical import Instance, Pin, Rect
+
+    def design_with(element):
+        design = laygo2.object.database.Design(name="bad", libname="opafusekit")
+        design.append(element)
+        return design
+
+    cases = {
+        "pin_on_poly": Pin(xy=[[0, 0], [200, 200]], layer=["GatPoly", "pin"], netname="G", name="G"),
+        "zero_size_rect": Rect(xy=[[0, 0], [0, 200]], layer=["Metal1", "drawing"]),
+        "unknown_layer": Rect(xy=[[0, 0], [200, 200]], layer=["Metal9", "drawing"]),
+        "foreign_library": Instance(xy=[0, 0], libname="otherlib", cellname="inv", name="I0"),
+    }
+    result = {}
+    for name, element in cases.items():
+        try:
+            export(design_with(element), cellname=name)
+            result[name] = "no error"
+        except (ValueError, RuntimeError) as error:
+            result[name] = str(error)
+    return result
+
+
+PROBES = {"templates": probe_templates, "ports": probe_ports, "bad_exports": probe_bad_exports}
 
 try:
     data = PROBES[probe]()

@@ -142,3 +142,26 @@ def test_every_port_is_a_label_on_metal_in_the_top_cell(tmp_path):
         for name, layer in pins:
             assert [name, layer, True] in labels, f"{cell}: port {name} has no label on drawn {layer}"
         assert all(on_metal for _, _, on_metal in labels), cell
+
+
+def test_exporter_refuses_bad_elements(tmp_path):
+    found = run_probe("bad_exports", tmp_path)
+    assert "must be on a metal" in found["pin_on_poly"]
+    assert "zero-size rectangle" in found["zero_size_rect"]
+    assert "unknown SG13G2 layer Metal9" in found["unknown_layer"]
+    assert "library otherlib is not SG13_dev" in found["foreign_library"]
+
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["-rd", "cell=prim_array"], "needs -rd cell=NAME -rd out=PATH"),
+    (["-rd", "cell=nocell", "-rd", "out=x.gds"], "unknown cell nocell"),
+])
+def test_generator_refuses_bad_arguments(tmp_path, arguments, message):
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", os.path.join(ROOT, "opafusekit", "make_gds.py")] + arguments,
+        capture_output=True, text=True, timeout=300, cwd=tmp_path,
+    )
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not list(tmp_path.glob("*.gds"))
