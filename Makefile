@@ -18,7 +18,7 @@ GENERATOR_SOURCES := $(shell find opafusekit -name '*.py' 2>/dev/null)
 GDS = $(CELLS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
-.PHONY: all build signoff test latchup clean distclean
+.PHONY: all build signoff test latchup studies clean distclean
 
 all: build
 	$(MAKE) --no-print-directory signoff
@@ -32,6 +32,10 @@ test: $(VENV_STAMP)
 	@$(KLAYOUT_ENV) $(VENV_PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
 	exit $$status
+
+# Short studies outside CI; each prints its figures
+studies:
+	python3 studies/vpgm_backfeed.py
 
 latchup:
 	@echo "make latchup: the latch-up check is not built yet" >&2

@@ -321,7 +321,9 @@ When these parts are built, they must also meet the following rules.
   as its well (the higher of VDDHV and VPGM) and must default to off when
   VDDHV is absent. Otherwise, with VDDLV up and VDDHV at 0 V, VPGM acts as the
   source of that PMOS, its gate sits near 0 V, and it feeds VDDLV into the dead
-  supply. The well blocks the junction but not the channel.
+  supply. The well blocks the junction but not the channel. A switch sized
+  for the program path (W = 335 um at L = 0.5 um) passes 3.7 mA that way at tt
+  and 27 C (``python3 studies/vpgm_backfeed.py``, commit of 2026-12-21).
 
 The mode-change study is still to be run (pending as
 otp64-study:mode_changes). It raises PGM in each of the four phases of a load

@@ -223,9 +223,13 @@ concerns, and every judging row is pending because its bench is not built.
        the unpowered VDDHV domain and sits near 0 V, so VPGM acts as its
        source and gives it the full VDDLV of gate drive. The well on the
        higher rail blocks the junction but not the channel, and the detector
-       has no supply to hold the switch. No planned row measures current
-       between the supplies. The reading takes the hv PMOS to conduct at that
-       gate drive, which the bench will show.
+       has no supply to hold the switch. No row of the specification
+       measures current between the supplies. A one-device DC run shows the
+       size of it (``python3 studies/vpgm_backfeed.py``, commit of
+       2026-12-21). A sg13_hv_pmos sized for 0.3 V at 10 mA at ss and 125 C
+       comes out at W = 335 um (L = 0.5 um), and with its source at 1.2 V,
+       its gate and drain at 0 V at tt and 27 C it passes 3.7 mA into the
+       dead VDDHV.
      - The gate driver of the VDDHV-side switch is supplied from the same
        rail as its well (the higher of VDDHV and VPGM), and it defaults to
        off when VDDHV is absent.

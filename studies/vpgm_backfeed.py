@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Case 2 of the second review: the VDDHV-side VPGM switch with VDDHV held at 0 V."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "studies" / "vpgm_backfeed"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+# switch budget: 0.3 V at 10 mA at ss and 125 C
+DROP = 0.3
+CURRENT = 10e-3
+TRIAL_WIDTH = 100
+
+SIZING = """* VDDHV-side switch, on-resistance at ss and 125 C with VDDHV = 2.97 V
+.lib cornerMOShv.lib mos_ss
+.temp 125
+Vs s 0 2.97
+Vd d 0 {drain}
+Vg g 0 0
+XM d g s s sg13_hv_pmos w={width}u l=0.5u ng={fingers}
+.control
+op
+print i(Vd)
+.endc
+.end
+"""
+
+BACKFEED = """* VDDHV-side switch with VDDHV at 0 V, VPGM at VDDLV = 1.2 V and the gate at 0 V, tt and 27 C
+.lib cornerMOShv.lib mos_tt
+.temp 27
+Vs s 0 1.2
+Vd d 0 0
+Vg g 0 0
+XM d g s s sg13_hv_pmos w={width}u l=0.5u ng={fingers}
+.control
+op
+print i(Vd)
+.endc
+.end
+"""
+
+
+def run(name, text):
+    deck = WORK / f"{name}.sp"
+    deck.write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, capture_output=True, text=True,
+                            timeout=120, env=environment)
+    (WORK / f"{name}.out").write_text(result.stdout + result.stderr)
+    values = re.findall(r"^\S+ = (\S+)$", result.stdout, re.M)
+    if result.returncode != 0 or len(values) != 1 or "error" in result.stdout.lower():
+        sys.exit(f"vpgm_backfeed: {name} failed, see {WORK / (name + '.out')}")
+    return float(values[0])
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", WORK / ".spiceinit")
+
+    trial = run("sizing", SIZING.format(drain=2.97 - DROP, width=TRIAL_WIDTH, fingers=TRIAL_WIDTH // 5))
+    if trial <= 0:
+        sys.exit(f"vpgm_backfeed: the trial switch passes {trial} A at ss and 125 C")
+    fingers = -(-round(TRIAL_WIDTH * CURRENT / trial) // 5)
+    width = 5 * fingers
+    current = run("backfeed", BACKFEED.format(width=width, fingers=fingers))
+
+    print(f"trial switch {TRIAL_WIDTH} um at ss, 125 C, Vds = -{DROP} V: {trial * 1e3:.3f} mA")
+    print(f"switch for {DROP} V at {CURRENT * 1e3:g} mA: W = {width} um in {fingers} fingers of 5 um, L = 0.5 um")
+    print(f"current from VPGM = 1.2 V into VDDHV = 0 V at tt, 27 C, gate at 0 V: {current * 1e3:.3f} mA")
+
+
+if __name__ == "__main__":
+    main()

@@ -35,6 +35,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `build` | the venv, and `build/gds/CELL.gds` for every cell in `CELLS` |
 | `signoff` | `signoff run signoff/otp64.toml` on what is already built |
 | `test` | the venv, then `pytest -q tests` |
+| `studies` | the short studies outside CI (now the VDDHV-side switch with VDDHV at 0 V) |
 | `latchup` | the project's latch-up and guard-ring check (not built yet, so it fails) |
 | `clean` | removes everything under `build/` except the venv |
 | `distclean` | removes `build/` |
@@ -67,6 +68,7 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 | opafusekit/export.py | laygo2 design to KLayout layout |
 | netlists/ | hand-written SPICE schematics, one subcircuit per file |
 | benches/ | the trip, load, program and powerup benches |
+| studies/ | short studies outside CI, each recorded in doc/ with the run that made it |
 | checks/ | our own checks: the hv gate length of the netlists (finding R8), later the latch-up and guard-ring check |
 | signoff/ | otp64.toml, the locked limits copy and pending |
 | tests/ | pytest, with tests/cases (inputs we wrote), tests/fixtures (files from elsewhere) and tests/faults (patches) |
