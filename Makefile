@@ -1,6 +1,8 @@
 # opafusekit build, tests and sign-off
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
 SYSTEM_PYTHON ?= /usr/bin/python3
 
 CELLS = prim_array prim_array_hvp prim_array_hvn otp_bitcell

@@ -10,32 +10,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "studies" / "vpgm_backfeed"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ["PDK_ROOT"]) if os.environ.get("PDK_ROOT") else None
 
 # switch budget: 0.3 V at 10 mA at ss and 125 C
 DROP = 0.3
 CURRENT = 10e-3
 TRIAL_WIDTH = 100
 
-SIZING = """* VDDHV-side switch, on-resistance at ss and 125 C with VDDHV = 2.97 V
-.lib cornerMOShv.lib mos_ss
-.temp 125
-Vs s 0 2.97
+DECK = """* VDDHV-side VPGM switch, {title}
+.lib cornerMOShv.lib mos_{process}
+.temp {temp}
+Vs s 0 {source}
 Vd d 0 {drain}
-Vg g 0 0
-XM d g s s sg13_hv_pmos w={width}u l=0.5u ng={fingers}
-.control
-op
-print i(Vd)
-.endc
-.end
-"""
-
-BACKFEED = """* VDDHV-side switch with VDDHV at 0 V, VPGM at VDDLV = 1.2 V and the gate at 0 V, tt and 27 C
-.lib cornerMOShv.lib mos_tt
-.temp 27
-Vs s 0 1.2
-Vd d 0 0
 Vg g 0 0
 XM d g s s sg13_hv_pmos w={width}u l=0.5u ng={fingers}
 .control
@@ -49,7 +35,7 @@ print i(Vd)
 def run(name, text):
     deck = WORK / f"{name}.sp"
     deck.write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, capture_output=True, text=True,
                             timeout=120, env=environment)
     (WORK / f"{name}.out").write_text(result.stdout + result.stderr)
@@ -60,15 +46,20 @@ def run(name, text):
 
 
 def main():
+    if PDK_ROOT is None:
+        sys.exit("vpgm_backfeed: PDK_ROOT is not set")
     WORK.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", WORK / ".spiceinit")
 
-    trial = run("sizing", SIZING.format(drain=2.97 - DROP, width=TRIAL_WIDTH, fingers=TRIAL_WIDTH // 5))
+    trial = run("sizing", DECK.format(title="on-resistance at ss and 125 C with VDDHV = 2.97 V", process="ss",
+                                      temp=125, source=2.97, drain=2.97 - DROP, width=TRIAL_WIDTH,
+                                      fingers=TRIAL_WIDTH // 5))
     if trial <= 0:
         sys.exit(f"vpgm_backfeed: the trial switch passes {trial} A at ss and 125 C")
     fingers = -(-round(TRIAL_WIDTH * CURRENT / trial) // 5)
     width = 5 * fingers
-    current = run("backfeed", BACKFEED.format(width=width, fingers=fingers))
+    current = run("backfeed", DECK.format(title="VDDHV at 0 V, VPGM at VDDLV = 1.2 V, tt and 27 C", process="tt",
+                                          temp=27, source=1.2, drain=0, width=width, fingers=fingers))
 
     print(f"trial switch {TRIAL_WIDTH} um at ss, 125 C, Vds = -{DROP} V: {trial * 1e3:.3f} mA")
     print(f"switch for {DROP} V at {CURRENT * 1e3:g} mA: W = {width} um in {fingers} fingers of 5 um, L = 0.5 um")

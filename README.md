@@ -14,7 +14,7 @@ We need these tools on the machine:
 | KLayout 0.30.8 | running the generators (`klayout -zz`) with the PDK's SG13_dev PCells |
 | `/usr/bin/python3` (3.13) with `venv` | the Python that KLayout runs, and the project's virtual environment |
 | ngspice, Magic, Netgen | called by `signoff` |
-| IHP SG13G2 PDK | found under `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk) |
+| IHP SG13G2 PDK | found under `$PDK_ROOT/ihp-sg13g2` (the machine image sets `PDK_ROOT`) |
 
 Two commands cover normal work, both run from the top of the repository:
 
