@@ -152,7 +152,6 @@ def test_exporter_refuses_bad_elements(tmp_path):
     assert "library otherlib is not SG13_dev" in found["foreign_library"]
 
 
-
 @pytest.mark.parametrize("arguments, message", [
     (["-rd", "cell=prim_array"], "needs -rd cell=NAME -rd out=PATH"),
     (["-rd", "cell=nocell", "-rd", "out=x.gds"], "unknown cell nocell"),

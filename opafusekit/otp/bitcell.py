@@ -84,7 +84,6 @@ def generate(name="otp_bitcell", w=8.0, l=0.5, ng=4, link_w=0.5, link_l=1.5):
 
     # One N-well drawn over both PCells. The deck sizes each cell's well on its own, and two
     # separate generated buried layers would then fail NBL.b.
-    tie = draw.bbox(ntap)
-    draw.rect(design, "NWell", well[0], min(well[1], tie[1]), max(well[2], tie[2]), max(well[3], tie[3]))
+    draw.cover(design, "NWell", [well, draw.bbox(ntap)])
 
     return design

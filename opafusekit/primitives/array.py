@@ -101,10 +101,8 @@ def generate(name="prim_array", device="sg13_lv_nmos", w=2.0, l=0.13, ng=2, coun
     # NW.e1 wants 0.62 um of well around an ntap inside thick oxide
     tap_margin = (right + 500 - 620, tap_y - 620, right + 1500 + 620, tap_y + 1000 + 620)
     outline = [draw.bbox(instance) for _, instance in devices] + [draw.bbox(tap), tap_margin]
-    box = (min(b[0] for b in outline), min(b[1] for b in outline), max(b[2] for b in outline),
-           max(b[3] for b in outline))
     if pmos:
-        draw.rect(design, "NWell", *box)
+        draw.cover(design, "NWell", outline)
     if "_hv_" in device:
-        draw.rect(design, "ThickGateOx", *box)
+        draw.cover(design, "ThickGateOx", outline)
     return design
