@@ -1,7 +1,7 @@
 """The fixed cells that the project builds and signs off."""
 
 from .otp import bitcell
-from .primitives import array
+from .primitives import array, diffpair, mirror
 
 
 def prim_array():
@@ -16,6 +16,15 @@ def prim_array_hvn():
     return array.generate("prim_array_hvn", device="sg13_hv_nmos", w=2.0, l=0.6, ng=2, count=3, dummies=0)
 
 
+def prim_mirror():
+    return mirror.generate("prim_mirror", device="sg13_lv_nmos", w=2.0, l=1.0, ng=2, ratio=(1, 4), dummies=1)
+
+
+def prim_diffpair():
+    return diffpair.generate("prim_diffpair", device="sg13_lv_nmos", w=2.0, l=0.5, ng=2, units=2, dummies=1,
+                             tail={"w": 2.0, "l": 1.0, "ng": 2, "units": 4})
+
+
 def otp_bitcell():
     return bitcell.generate("otp_bitcell", w=8.0, l=0.5, ng=4, link_w=0.5, link_l=1.5)
 
@@ -24,5 +33,7 @@ CELLS = {
     "prim_array": prim_array,
     "prim_array_hvp": prim_array_hvp,
     "prim_array_hvn": prim_array_hvn,
+    "prim_mirror": prim_mirror,
+    "prim_diffpair": prim_diffpair,
     "otp_bitcell": otp_bitcell,
 }

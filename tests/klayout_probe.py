@@ -110,7 +110,66 @@ def probe_bad_exports():
     return result
 
 
-PROBES = {"templates": probe_templates, "ports": probe_ports, "bad_exports": probe_bad_exports}
+def drawn_centroids(layout, cell):
+    """Centroid of the devices on each labelled Metal2 drain track, read from the layout alone.
+
+    A device belongs to the net whose track holds the Via1 cuts inside its active.
+    """
+    tracks = []
+    pins = pya.Region(cell.shapes(layout.find_layer(*gds_layer("Metal2", "pin"))))
+    for shape in cell.shapes(layout.find_layer(*gds_layer("Metal2", "label"))).each():
+        point = shape.text.trans.disp
+        for box in (p.bbox() for p in pins.each()):
+            if box.contains(point):
+                tracks.append((shape.text.string, box))
+    cuts = [p.bbox().center() for p in pya.Region(cell.shapes(layout.find_layer(*gds_layer("Via1")))).each()]
+    activ = layout.find_layer(*gds_layer("Activ"))
+    found = {}
+    for instance in cell.each_inst():
+        if instance.cell.name.startswith(("ptap1", "ntap1")):
+            continue
+        box = instance.cell.bbox_per_layer(activ).transformed(instance.trans)
+        nets = {name for name, track in tracks for cut in cuts if box.contains(cut) and track.contains(cut)}
+        if len(nets) > 1:
+            raise RuntimeError(f"a device at {box} has drains on {sorted(nets)}")
+        for net in nets:
+            found.setdefault(net, []).append([box.center().x, box.center().y])
+    return {net: [sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points), len(points)]
+            for net, points in found.items()}
+
+
+def probe_centroids():
+    import laygo2.object.database
+
+    from opafusekit.primitives import array, diffpair, mirror
+    from opafusekit.tech import draw
+
+    def skewed():
+        # a row in plain order, which is not common centroid
+        design = laygo2.object.database.Design(name="skewed", libname="opafusekit")
+        row = array.row(design, "sg13_lv_nmos", 2.0, 1.0, 2, ["IN"] * 5, ["IN"] + ["OUT"] * 4, 1)
+        for net, box in row.drain_tracks.items():
+            draw.pin(design, net, "Metal2", *box)
+        return design
+
+    cases = {
+        "mirror_1_4": lambda: mirror.generate("m14", ratio=(1, 4)),
+        "mirror_4_1": lambda: mirror.generate("m41", ratio=(4, 1)),
+        "mirror_2_3": lambda: mirror.generate("m23", ratio=(2, 3)),
+        "pair_2_tail_4": lambda: diffpair.generate("p2", units=2, tail={"w": 2.0, "l": 1.0, "ng": 2, "units": 4}),
+        "pair_4_tail_2": lambda: diffpair.generate("p4", units=4, tail={"w": 2.0, "l": 1.0, "ng": 2, "units": 2}),
+        "pair_2_no_tail": lambda: diffpair.generate("p2n", units=2),
+        "skewed": skewed,
+    }
+    result = {}
+    for name, build in cases.items():
+        layout, cell = export(build(), cellname=name)
+        result[name] = drawn_centroids(layout, cell)
+    return result
+
+
+PROBES = {"templates": probe_templates, "ports": probe_ports, "bad_exports": probe_bad_exports,
+          "centroids": probe_centroids}
 
 try:
     data = PROBES[probe]()
