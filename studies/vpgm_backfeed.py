@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
 """Case 2 of the second review: the VDDHV-side VPGM switch with VDDHV held at 0 V."""
 
-import os
-import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "studies" / "vpgm_backfeed"
-PDK_ROOT = Path(os.environ["PDK_ROOT"]) if os.environ.get("PDK_ROOT") else None
+import spice
+
+WORK = spice.ROOT / "build" / "studies" / "vpgm_backfeed"
 
 # switch budget: 0.3 V at 10 mA at ss and 125 C
 DROP = 0.3
@@ -33,23 +28,11 @@ print i(Vd)
 
 
 def run(name, text):
-    deck = WORK / f"{name}.sp"
-    deck.write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, capture_output=True, text=True,
-                            timeout=120, env=environment)
-    (WORK / f"{name}.out").write_text(result.stdout + result.stderr)
-    values = re.findall(r"^\S+ = (\S+)$", result.stdout, re.M)
-    if result.returncode != 0 or len(values) != 1 or "error" in result.stdout.lower():
-        sys.exit(f"vpgm_backfeed: {name} failed, see {WORK / (name + '.out')}")
-    return float(values[0])
+    return spice.run(WORK, name, text)[0]
 
 
 def main():
-    if PDK_ROOT is None:
-        sys.exit("vpgm_backfeed: PDK_ROOT is not set")
-    WORK.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", WORK / ".spiceinit")
+    spice.prepare(WORK)
 
     trial = run("sizing", DECK.format(title="on-resistance at ss and 125 C with VDDHV = 2.97 V", process="ss",
                                       temp=125, source=2.97, drain=2.97 - DROP, width=TRIAL_WIDTH,
