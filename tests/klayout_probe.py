@@ -110,7 +110,23 @@ def probe_bad_exports():
     return result
 
 
-PROBES = {"templates": probe_templates, "ports": probe_ports, "bad_exports": probe_bad_exports}
+def probe_strap():
+    """Across width of each metal of prim_strap at the middle of its run, and the number of cuts per via layer."""
+    layout, cell = export(CELLS["prim_strap"](), cellname="prim_strap")
+    widths, cuts = {}, {}
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        region = pya.Region(cell.begin_shapes_rec(layout.find_layer(*gds_layer(metal)))).merged()
+        run = max(region.each(), key=lambda polygon: polygon.area()).bbox()
+        middle = run.center().x
+        across = (region & pya.Region(pya.Box(middle, run.bottom - 1, middle + 1, run.top + 1))).bbox()
+        widths[metal] = across.height()
+    for cut in ("Via1", "Via2"):
+        cuts[cut] = pya.Region(cell.begin_shapes_rec(layout.find_layer(*gds_layer(cut)))).merged().count()
+    return {"widths": widths, "cuts": cuts}
+
+
+PROBES = {"templates": probe_templates, "ports": probe_ports, "bad_exports": probe_bad_exports,
+          "strap": probe_strap}
 
 try:
     data = PROBES[probe]()

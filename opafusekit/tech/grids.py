@@ -17,6 +17,9 @@ SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210, "Metal4": 210}
 TRACK_PITCH = 500
 PLACEMENT_PITCH = 10
 
+# the kit's deck checks every shape on a 5 nm drawing grid
+DRAWING_GRID = 5
+
 
 def placement_grid(pitch=PLACEMENT_PITCH, name="placement"):
     return PlacementGrid(
