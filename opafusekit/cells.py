@@ -1,7 +1,7 @@
 """The fixed cells that the project builds and signs off."""
 
 from .otp import bitcell
-from .primitives import array, diffpair, mirror
+from .primitives import array, diffpair, mirror, strap
 
 
 def prim_array():
@@ -25,6 +25,10 @@ def prim_diffpair():
                              tail={"w": 2.0, "l": 1.0, "ng": 2, "units": 4})
 
 
+def prim_strap():
+    return strap.generate("prim_strap", current_ma=10, layers=("Metal1", "Metal2", "Metal3"), length=21.0)
+
+
 def otp_bitcell():
     return bitcell.generate("otp_bitcell", w=8.0, l=0.5, ng=4, link_w=0.5, link_l=1.5)
 
@@ -35,5 +39,6 @@ CELLS = {
     "prim_array_hvn": prim_array_hvn,
     "prim_mirror": prim_mirror,
     "prim_diffpair": prim_diffpair,
+    "prim_strap": prim_strap,
     "otp_bitcell": otp_bitcell,
 }
