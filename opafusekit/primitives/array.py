@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import laygo2.object.database
 
 from ..tech import draw
-from ..tech.grids import routing_grid
+from ..tech.grids import PLACEMENT_PITCH, routing_grid
 from ..tech.templates import MOS, check_mos
 
 PORTS = ["D", "G", "S", "B"]
@@ -22,7 +22,6 @@ GATE_BAR = (5, 295)
 # bulk ties: ntap1 and ptap1 of 1 um, 0.5 um beyond the row's ends
 TAP_SIZE = 1000
 TAP_GAP = 500
-PLACEMENT_PITCH = 10
 # NW.e1 wants 0.62 um of well around an ntap inside thick oxide
 WELL_AROUND_TAP = 620
 # M1.e: 0.22 um between Metal1 lines wider than 0.3 um that run side by side for over 1 um

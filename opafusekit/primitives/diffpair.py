@@ -3,6 +3,7 @@
 import laygo2.object.database
 
 from ..tech import draw
+from ..tech.grids import PLACEMENT_PITCH
 from ..tech.templates import check_mos
 from . import array
 
@@ -75,8 +76,8 @@ def generate(name="prim_diffpair", device="sg13_lv_nmos", w=2.0, l=0.5, ng=2, un
     span = (tail["units"] + 2 * dummies - 1) * size["pitch"] + size["width"]
     x = (pair.source_bar[0] + pair.source_bar[2] - span) // 2
     y = pair.source_bar[1] - BAR_SPACE - (size["poly_top"] + array.GATE_BAR[1])
-    x -= x % array.PLACEMENT_PITCH
-    y -= y % array.PLACEMENT_PITCH
+    x -= x % PLACEMENT_PITCH
+    y -= y % PLACEMENT_PITCH
     below = array.row(design, device, tail["w"], tail["l"], tail["ng"], ["VB"] * tail["units"],
                       ["TAIL"] * tail["units"], dummies, x=x, y=y, prefix="MT")
 

@@ -6,15 +6,17 @@ from numbers import Integral, Real
 
 import laygo2.object.database
 
-from ..tech.draw import pin, pin_box, place, rect, template, via
+from ..tech.draw import bbox, pin, pin_box, place, rect, template, via
 from ..tech.grids import DRAWING_GRID, PLACEMENT_PITCH, WIDTH
 from ..tech.layers import METALS
 from ..tech.templates import CUT_SPACE, CUTS, nanometres, via_geometry
 
-PORTS = ["A", "B"]
+PORTS = ["A", "B", "VSS"]
 
 # the test cell's load, which joins the run on Metal1
 LOAD = {"w": 0.5, "l": 0.5}
+TIE_GAP = 500
+TIE_SIZE = 1000
 
 # SG13G2 process specification, 2.15 Maximum Current Densities (11 years at 105 C).
 # A metal carries IMAX up to the width where JMAX takes over (0.36 um on Metal1, 0.3 um above).
@@ -184,7 +186,10 @@ def draw(design, current_ma, layers, length, x=0, y=0, vertical=False):
 
 
 def generate(name="prim_strap", current_ma=10, layers=("Metal1", "Metal2", "Metal3"), length=21.0):
-    """A strap cell, length in um, with an rsil load between port A and the run's Metal1 start, and B on its end."""
+    """A strap cell, length in um, with an rsil load between port A and the run's Metal1 start, and B on its end.
+
+    The load's body is tied to VSS by a ptap beside it.
+    """
     layers = list(layers)
     check_layers(layers)
     if layers[0] != "Metal1":
@@ -199,6 +204,12 @@ def generate(name="prim_strap", current_ma=10, layers=("Metal1", "Metal2", "Meta
     head = pin_box(load, "PLUS")
     rect(design, "Metal1", head[0], head[1], head[2], boxes["A"][1])
 
+    # substrate tie for the load's body, below it
+    outer = bbox(load)
+    tie_y = (outer[1] - TIE_GAP - TIE_SIZE) // PLACEMENT_PITCH * PLACEMENT_PITCH
+    tie = place(design, "ptap1", "TS", boxes["A"][0], tie_y, w=TIE_SIZE / 1000, l=TIE_SIZE / 1000)
+
     pin(design, "A", "Metal1", *pin_box(load, "MINUS"))
     pin(design, "B", layers[-1], *boxes["B"])
+    pin(design, "VSS", "Metal1", *pin_box(tie, "TAP"))
     return design
