@@ -43,8 +43,8 @@ print gm_over_i
 """
 
 # Drains held at 1.0 V, INN at 0.8 V; the offset is INP - INN where both drain currents are equal.
-OFFSET = """* prim_diffpair input offset at tt, mismatch sample {seed}
-.lib cornerMOSlv.lib mos_tt_mismatch
+OFFSET = """* prim_diffpair input offset at tt, {title}
+.lib cornerMOSlv.lib {library}
 .include {netlist}
 .option seed={seed}
 Vdp dp 0 1.0
@@ -85,18 +85,22 @@ def extract():
         sys.exit(f"primitives: signoff extract failed:\n{result.stdout}{result.stderr}")
 
 
-def mirror(seed):
-    """Ratio and input gm/I; seed 0 is the typical run without mismatch."""
+def sample(seed):
+    """Deck fields of one run; seed 0 is the typical run without mismatch."""
+    return {"title": f"mismatch sample {seed}" if seed else "no mismatch", "seed": max(seed, 1),
+            "library": "mos_tt_mismatch" if seed else "mos_tt"}
+
+
+def mirror(seed, netlist=EXTRACTED / "prim_mirror.spice"):
+    """Ratio and input gm/I."""
     work = spice.prepare(WORK / f"mirror_{seed}")
-    deck = MIRROR.format(title=f"mismatch sample {seed}" if seed else "no mismatch", seed=max(seed, 1),
-                         library="mos_tt_mismatch" if seed else "mos_tt", current=INPUT_CURRENT,
-                         netlist=EXTRACTED / "prim_mirror.spice")
+    deck = MIRROR.format(current=INPUT_CURRENT, netlist=netlist, **sample(seed))
     return spice.run(work, "mirror", deck, count=2)
 
 
-def offset(seed):
+def offset(seed, netlist=EXTRACTED / "prim_diffpair.spice"):
     work = spice.prepare(WORK / f"offset_{seed}")
-    deck = OFFSET.format(seed=seed, netlist=EXTRACTED / "prim_diffpair.spice")
+    deck = OFFSET.format(netlist=netlist, **sample(seed))
     return spice.run(work, "offset", deck)[0]
 
 
