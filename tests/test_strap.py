@@ -1,7 +1,4 @@
-import json
 import os
-import shutil
-import subprocess
 import sys
 
 import pytest
@@ -13,21 +10,9 @@ import laygo2.object.database  # noqa: E402
 from laygo2.object.physical import VirtualInstance  # noqa: E402
 
 from opafusekit.primitives import strap  # noqa: E402
+from test_layout import run_probe  # noqa: E402
 
 RUN = ["Metal1", "Metal2", "Metal3"]
-
-
-def run_probe(name, tmp_path):
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH")
-    out = tmp_path / f"{name}.json"
-    result = subprocess.run(
-        ["klayout", "-zz", "-r", os.path.join(ROOT, "tests", "klayout_probe.py"), "-rd", f"probe={name}",
-         "-rd", f"out={out}"],
-        capture_output=True, text=True, timeout=300, cwd=ROOT,
-    )
-    assert result.returncode == 0, result.stderr + result.stdout
-    return json.loads(out.read_text())
 
 
 def new_design():
