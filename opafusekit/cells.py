@@ -1,7 +1,7 @@
 """The fixed cells that the project builds and signs off."""
 
 from .otp import bitcell
-from .primitives import array
+from .primitives import array, guardring
 
 
 def prim_array():
@@ -16,6 +16,10 @@ def prim_array_hvn():
     return array.generate("prim_array_hvn", device="sg13_hv_nmos", w=2.0, l=0.6, ng=2, count=3, dummies=0)
 
 
+def prim_guardring():
+    return guardring.generate("prim_guardring", w=2.0, l=0.13, ng=2)
+
+
 def otp_bitcell():
     return bitcell.generate("otp_bitcell", w=8.0, l=0.5, ng=4, link_w=0.5, link_l=1.5)
 
@@ -24,5 +28,6 @@ CELLS = {
     "prim_array": prim_array,
     "prim_array_hvp": prim_array_hvp,
     "prim_array_hvn": prim_array_hvn,
+    "prim_guardring": prim_guardring,
     "otp_bitcell": otp_bitcell,
 }

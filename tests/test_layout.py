@@ -11,7 +11,7 @@ sys.path.insert(0, ROOT)
 
 from opafusekit import tech  # noqa: E402
 from opafusekit.otp import bitcell  # noqa: E402
-from opafusekit.primitives import array  # noqa: E402
+from opafusekit.primitives import array, guardring  # noqa: E402
 from opafusekit.tech.templates import check_mos, check_tap  # noqa: E402
 
 
@@ -133,7 +133,7 @@ def test_template_size_and_pins_equal_the_pcell(tmp_path):
 def test_every_port_is_a_label_on_metal_in_the_top_cell(tmp_path):
     found = run_probe("ports", tmp_path)
     expected = {"prim_array": array.PORTS, "prim_array_hvp": array.PORTS, "prim_array_hvn": array.PORTS,
-                "otp_bitcell": bitcell.PORTS}
+                "prim_guardring": guardring.PORTS, "otp_bitcell": bitcell.PORTS}
     assert sorted(found) == sorted(expected)
     for cell, ports in expected.items():
         pins = found[cell]["pins"]

@@ -49,9 +49,10 @@ def via(design, lower, upper, x, y, columns=1, rows=1):
     return instance
 
 
-def pin(design, name, layer, x0, y0, x1, y1):
+def pin(design, name, layer, x0, y0, x1, y1, element=None):
+    """A port labelled name; element names the pin in the design when the net has more than one."""
     shape = Pin(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]), layer=[layer, "pin"],
-                netname=name, name=name)
+                netname=name, name=element or name)
     design.append(shape)
     return shape
 

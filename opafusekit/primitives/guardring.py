@@ -1,0 +1,245 @@
+"""Closed ptap or ntap guard ring with contacts and Metal1, and its test cell."""
+
+import numbers
+
+import laygo2.object.database
+from laygo2.object.physical import Instance
+
+from ..tech import draw as drawing
+from ..tech.grids import SPACE, TRACK_PITCH, WIDTH
+from ..tech.templates import CUT_SPACE, CUTS, check_mos, nanometres
+
+PORTS = ["D", "G", "S", "VSS", "VDD"]
+TAPS = ("ptap", "ntap")
+
+# the deck's drawing grid (3.1 offgrid)
+GRID = 5
+
+# ring cross-section, one row of contacts
+_, CONT_SIZE, CONT_IN_ACTIV, _ = CUTS[("Activ", "Metal1")]   # Cnt.a, Cnt.c
+CONT_PITCH = CONT_SIZE + CUT_SPACE["Cont"]                      # Cnt.a + Cnt.b
+TAP_WIDTH = CONT_SIZE + 2 * CONT_IN_ACTIV                       # Activ and Metal1 ring width
+PSD_ENCLOSURE = 30                                              # pSD.c1
+NWELL_ENCLOSURE = 240                                           # NW.e
+
+# rules between the ring and what it encloses
+ACTIV_SPACE = 210              # Act.b
+PSD_TO_NACTIV = 180            # pSD.d
+NWELL_TO_PTAP = 240            # NW.f
+TGO_TO_ACTIV = 270             # TGO.b
+NBL_TO_PACTIV = 500            # NBL.f
+NWELL_TO_NACTIV = 310          # NW.d
+NWELL_TO_HV_NACTIV = 620       # NW.d1
+NWELL_TO_HV_PTAP = 620         # NW.f1
+NWELL_TO_NWELL = 1800          # NW.b1
+NBL_TO_NWELL = 2200            # NBL.d
+
+# The box may hold any kit device with its wells on another net, an ntap1 PCell included,
+# whose drawn buried layer reaches the box edge. Each least gap is the worst of those rules.
+LEAST_SPACING = {
+    "ptap": max(ACTIV_SPACE, PSD_ENCLOSURE + PSD_TO_NACTIV, NWELL_TO_PTAP, TGO_TO_ACTIV, NBL_TO_PACTIV),
+    "ntap": NWELL_ENCLOSURE + max(NWELL_TO_NACTIV, NWELL_TO_HV_NACTIV, NWELL_TO_HV_PTAP, NWELL_TO_NWELL,
+                                  NBL_TO_NWELL),
+}
+
+# The ntap ring's well is 0.78 um wide. The deck derives a buried layer only from NWell wider
+# than 3 um (it shrinks NWell by 1.5 um a side first), so the ring gets none and NBL.a cannot apply.
+
+
+def check_tap(tap):
+    if tap not in TAPS:
+        raise ValueError(f"unknown tap {tap!r}; a guard ring is one of {', '.join(TAPS)}")
+
+
+def check_spacing(tap, spacing):
+    if isinstance(spacing, bool) or not isinstance(spacing, numbers.Real):
+        raise ValueError(f"{tap} ring spacing {spacing!r} is not a number of um")
+    if spacing < 0:
+        raise ValueError(f"{tap} ring spacing = {spacing} um is negative")
+    gap = nanometres(spacing, f"{tap} ring spacing")
+    if gap % GRID:
+        raise ValueError(f"{tap} ring spacing = {spacing} um is off the {GRID} nm grid")
+    if gap < LEAST_SPACING[tap]:
+        raise ValueError(f"{tap} ring spacing = {spacing} um is below the {LEAST_SPACING[tap] / 1000:g} um "
+                         f"that the deck needs")
+    return gap
+
+
+def check_region(around):
+    """(x0, y0, x1, y1) in nm of a box, or of a placed instance with its wells."""
+    if isinstance(around, Instance):
+        around = drawing.bbox(around)
+    if isinstance(around, (str, bytes)) or not hasattr(around, "__len__") or len(around) != 4:
+        raise ValueError(f"region {around!r} is neither a placed instance nor a box (x0, y0, x1, y1) in nm")
+    for value in around:
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
+            raise ValueError(f"region {tuple(around)}: {value!r} is not a coordinate in nm")
+        if value % GRID:
+            raise ValueError(f"region {tuple(around)}: {value} nm is off the {GRID} nm grid")
+    x0, y0, x1, y1 = (int(value) for value in around)
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"region ({x0}, {y0}, {x1}, {y1}) is empty or inverted, so the ring would not close")
+    return x0, y0, x1, y1
+
+
+def check_net(net):
+    if not isinstance(net, str) or not net or any(c.isspace() for c in net):
+        raise ValueError(f"ring net {net!r} must be a name without spaces")
+
+
+def grow(box, by):
+    return box[0] - by, box[1] - by, box[2] + by, box[3] + by
+
+
+def band(design, layer, inner, outer):
+    """Four rectangles between two boxes; the left and right ones run the full height."""
+    drawing.rect(design, layer, outer[0], outer[1], outer[2], inner[1])
+    drawing.rect(design, layer, outer[0], inner[3], outer[2], outer[3])
+    drawing.rect(design, layer, outer[0], outer[1], inner[0], outer[3])
+    drawing.rect(design, layer, inner[2], outer[1], outer[2], outer[3])
+
+
+def contact_row(start, end):
+    """Contact centres between two corner contacts, at least a pitch apart and centred."""
+    span = end - start
+    count = span // CONT_PITCH - 1
+    first = start + (span - (count - 1) * CONT_PITCH) // 2
+    first -= (first - start) % GRID
+    return [first + index * CONT_PITCH for index in range(count)]
+
+
+def pin_element(design, net):
+    """A free element name for the ring's pin; a second ring on the same net gets NET_1."""
+    name, index = net, 0
+    while name in design.elements:
+        index += 1
+        name = f"{net}_{index}"
+    return name
+
+
+def draw(design, tap, around, spacing, net):
+    """Draw a closed tap ring at spacing um around a box or a placed instance; returns its outer box in nm."""
+    check_tap(tap)
+    gap = check_spacing(tap, spacing)
+    box = check_region(around)
+    check_net(net)
+
+    # tap diffusion and Metal1
+    inner = grow(box, gap)
+    outer = grow(inner, TAP_WIDTH)
+    band(design, "Activ", inner, outer)
+    band(design, "Metal1", inner, outer)
+
+    # contacts in the corners and along every side
+    half = TAP_WIDTH // 2
+    left, bottom, right, top = inner[0] - half, inner[1] - half, inner[2] + half, inner[3] + half
+    centres = [(left, bottom), (right, bottom), (left, top), (right, top)]
+    centres += [(x, y) for x in contact_row(left, right) for y in (bottom, top)]
+    centres += [(x, y) for y in contact_row(bottom, top) for x in (left, right)]
+    for x, y in centres:
+        drawing.via(design, "Activ", "Metal1", x, y)
+
+    # implant or well
+    if tap == "ptap":
+        layer, enclosure = "pSD", PSD_ENCLOSURE
+    else:
+        layer, enclosure = "NWell", NWELL_ENCLOSURE
+    band(design, layer, grow(inner, -enclosure), grow(outer, enclosure))
+
+    drawing.pin(design, net, "Metal1", outer[0], outer[1], inner[0], outer[3], element=pin_element(design, net))
+    return grow(outer, enclosure)
+
+
+def union(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def snap_out(box):
+    """The box grown outward onto the grid."""
+    return (box[0] - box[0] % GRID, box[1] - box[1] % GRID, box[2] + -box[2] % GRID, box[3] + -box[3] % GRID)
+
+
+def via_pad(x, y):
+    """Metal1 and Metal2 box of one Via1 centred on (x, y)."""
+    _, size, lower, _ = CUTS[("Metal1", "Metal2")]
+    half = size // 2 + lower
+    return x - half, y - half, x + half, y + half
+
+
+def check(w, l, ng, ptap_spacing, ntap_spacing):
+    check_mos("sg13_lv_nmos", w, l, ng)
+    # one finger's gate bar is a lone Via1 pad, below M1.d's area
+    if ng < 2:
+        raise ValueError(f"fingers = {ng}; the test cell needs at least 2 for a gate bar of legal area")
+    check_spacing("ptap", ptap_spacing)
+    check_spacing("ntap", ntap_spacing)
+
+
+def generate(name="prim_guardring", w=2.0, l=0.13, ng=2, ptap_spacing=LEAST_SPACING["ptap"] / 1000,
+             ntap_spacing=LEAST_SPACING["ntap"] / 1000):
+    """One sg13_lv_nmos in a ptap ring on VSS inside an ntap ring on VDD; D, G and S leave on Metal2."""
+    check(w, l, ng, ptap_spacing, ntap_spacing)
+    design = laygo2.object.database.Design(name=name, libname="opafusekit")
+
+    nmos = drawing.place(design, "sg13_lv_nmos", "M0", 0, 0, w=w, l=l, ng=ng)
+    stripes = sorted((p for p in nmos.pins if p[0] in "SD"), key=lambda p: drawing.pin_box(nmos, p)[0])
+    sources = [drawing.pin_box(nmos, p) for p in stripes if p[0] == "S"]
+    drains = [drawing.pin_box(nmos, p) for p in stripes if p[0] == "D"]
+    gates = [drawing.pin_box(nmos, f"G{i}") for i in range(ng)]
+    activ_top = max(s[3] for s in sources)
+    centre = (gates[0][0] + gates[-1][2]) // 2
+    centre -= centre % GRID
+
+    # gate strap above the poly end caps, contacted on every finger
+    _, size, in_poly, in_metal = CUTS[("GatPoly", "Metal1")]
+    strap_height = size + 2 * in_poly
+    poly_top = max(g[3] for g in gates)
+    gate_row = poly_top + strap_height // 2
+    strap = (gates[0][0], poly_top, gates[-1][2], poly_top + strap_height)
+    drawing.rect(design, "GatPoly", *strap)
+    for gate in gates:
+        drawing.via(design, "GatPoly", "Metal1", (gate[0] + gate[2]) // 2, gate_row)
+    pad = via_pad(centre, gate_row)
+    gate_bar = ((gates[0][0] + gates[0][2]) // 2 - size // 2 - in_metal, pad[1],
+                (gates[-1][0] + gates[-1][2]) // 2 + size // 2 + in_metal, pad[3])
+    drawing.rect(design, "Metal1", *gate_bar)
+    drawing.via(design, "Metal1", "Metal2", centre, gate_row)
+
+    # source bar below the poly end caps
+    poly_bottom = min(g[1] for g in gates)
+    source_row = poly_bottom - (pad[3] - pad[1]) // 2
+    source_bar = (drawing.pin_box(nmos, stripes[0])[0], source_row - (pad[3] - pad[1]) // 2,
+                  drawing.pin_box(nmos, stripes[-1])[2], poly_bottom)
+    drawing.rect(design, "Metal1", *source_bar)
+    for source in sources:
+        drawing.rect(design, "Metal1", source[0], source_bar[3], source[2], source[1])
+    drawing.via(design, "Metal1", "Metal2", centre, source_row)
+
+    # drains on Metal2 across the middle of the active
+    drain_row = activ_top // 2
+    drain_row -= drain_row % GRID
+    drain_centres = [(d[0] + d[2]) // 2 for d in drains]
+    drain_pad = via_pad(drain_centres[0], drain_row)
+    gap = min(via_pad(centre, gate_row)[1] - drain_pad[3], drain_pad[1] - via_pad(centre, source_row)[3])
+    if gap < SPACE["Metal2"]:
+        raise ValueError(f"fingers of {(activ_top - sources[0][1]) / 1000:g} um leave {gap} nm of Metal2 between "
+                         f"the drain's Via1 pad and the gate or source pad, below the {SPACE['Metal2']} nm of M2.b")
+    for x in drain_centres:
+        drawing.via(design, "Metal1", "Metal2", x, drain_row)
+
+    # double ring: ptap on VSS inside, ntap on VDD outside
+    content = snap_out(union([drawing.bbox(nmos), strap, gate_bar, source_bar, via_pad(centre, gate_row),
+                              via_pad(centre, source_row)]))
+    ptap = draw(design, "ptap", content, ptap_spacing, "VSS")
+    outer = draw(design, "ntap", ptap, ntap_spacing, "VDD")
+
+    # D, G and S cross both rings on Metal2 and are labelled outside them
+    half = WIDTH["Metal2"] // 2
+    lead = TRACK_PITCH
+    drawing.rect(design, "Metal2", centre - half, gate_row, centre + half, outer[3] + lead)
+    drawing.pin(design, "G", "Metal2", centre - half, outer[3], centre + half, outer[3] + lead)
+    drawing.rect(design, "Metal2", centre - half, outer[1] - lead, centre + half, source_row)
+    drawing.pin(design, "S", "Metal2", centre - half, outer[1] - lead, centre + half, outer[1])
+    drawing.rect(design, "Metal2", min(drain_centres), drain_row - half, outer[2] + lead, drain_row + half)
+    drawing.pin(design, "D", "Metal2", outer[2], drain_row - half, outer[2] + lead, drain_row + half)
+    return design
