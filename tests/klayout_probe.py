@@ -110,7 +110,109 @@ def probe_bad_exports():
     return result
 
 
-PROBES = {"templates": probe_templates, "ports": probe_ports, "bad_exports": probe_bad_exports}
+def shapes_view(cell):
+    """Merged drawn polygons of the ring layers with their holes, the contacts, and the Metal1 labels and pins."""
+    layout = cell.layout()
+
+    def region(name, purpose="drawing"):
+        index = layout.find_layer(*gds_layer(name, purpose))
+        return pya.Region(cell.begin_shapes_rec(index)) if index is not None else pya.Region()
+
+    def box(b):
+        return [b.left, b.bottom, b.right, b.top]
+
+    view = {"layers": {}}
+    for name in ("Activ", "Metal1", "pSD", "NWell"):
+        view["layers"][name] = [
+            {"bbox": box(polygon.bbox()), "points": polygon.num_points_hull(),
+             "holes": [{"bbox": box(pya.Polygon(list(polygon.each_point_hole(h))).bbox()),
+                        "points": polygon.num_points_hole(h)} for h in range(polygon.holes())]}
+            for polygon in region(name).merged().each()
+        ]
+    view["instances"] = [box(instance.bbox()) for instance in cell.each_inst()]
+    view["contacts"] = [box(polygon.bbox()) for polygon in region("Cont").merged().each()]
+    metal = region("Metal1")
+    view["pins"] = [box(polygon.bbox()) for polygon in region("Metal1", "pin").each()]
+    view["labels"] = []
+    index = layout.find_layer(*gds_layer("Metal1", "label"))
+    if index is not None:
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                probe = pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+                view["labels"].append([shape.text.string, point.x, point.y, not metal.interacting(probe).is_empty()])
+    return view
+
+
+def probe_rings():
+    import laygo2.object.database
+    from laygo2.object.physical import Rect, VirtualInstance
+
+    from opafusekit.primitives import guardring
+    from opafusekit.tech import draw
+
+    def new(name):
+        return laygo2.object.database.Design(name=name, libname="opafusekit")
+
+    def result(design, case):
+        layout, cell = export(design, cellname=design.name)
+        case.update(shapes_view(cell))
+        return case
+
+    found = {}
+    for name, tap, box, spacing, net in (("ptap_wide", "ptap", (0, 0, 3000, 1000), 0.75, "VSS"),
+                                         ("ntap_tall", "ntap", (0, 0, 1000, 3000), 2.5, "VDD")):
+        design = new(name)
+        outer = guardring.draw(design, tap, box, spacing, net)
+        found[name] = result(design, {"tap": tap, "box": list(box), "spacing": spacing, "net": net,
+                                      "outer": list(outer)})
+
+    # the same ptap ring drawn without its right side
+    design = new("ptap_open")
+    box, spacing = (0, 0, 3000, 1000), 0.75
+    outer = guardring.draw(design, "ptap", box, spacing, "VSS")
+    right = box[2] + round(spacing * 1000) - guardring.PSD_ENCLOSURE
+    for key, element in list(design.elements.items()):
+        if isinstance(element, VirtualInstance):
+            left_edge = element.xy[0]
+        elif isinstance(element, Rect):
+            left_edge = min(element.xy[0][0], element.xy[1][0])
+        else:
+            continue
+        if left_edge >= right:
+            del design.elements[key]
+            for group in (design.rects, design.virtual_instances):
+                group.pop(key, None)
+    found["ptap_open"] = result(design, {"tap": "ptap", "box": list(box), "spacing": spacing, "net": "VSS",
+                                         "outer": list(outer)})
+
+    # around a placed PCell, whose box is read back from the layout
+    design = new("ptap_around_nmos")
+    nmos = draw.place(design, "sg13_lv_nmos", "M0", 0, 0, w=2.0, l=0.13, ng=2)
+    outer = guardring.draw(design, "ptap", nmos, 0.5, "VSS")
+    case = result(design, {"tap": "ptap", "spacing": 0.5, "net": "VSS", "outer": list(outer)})
+    case["box"] = case["instances"][0]
+    found["ptap_around_nmos"] = case
+
+    # two rings on one net in one design
+    design = new("two_vss_rings")
+    first = guardring.draw(design, "ptap", (0, 0, 1000, 1000), 0.5, "VSS")
+    outer = guardring.draw(design, "ptap", first, 0.5, "VSS")
+    found["two_vss_rings"] = result(design, {"first": list(first), "outer": list(outer),
+                                             "pin_names": sorted(design.pins)})
+
+    # the test cell's narrowest fingers
+    found["fingers"] = {}
+    for w in (0.68, 0.7):
+        try:
+            guardring.generate("fingers", w=w, l=0.13, ng=2)
+            found["fingers"][str(w)] = "drawn"
+        except ValueError as error:
+            found["fingers"][str(w)] = str(error)
+    return found
+
+
+PROBES = {"templates": probe_templates, "ports": probe_ports, "bad_exports": probe_bad_exports, "rings": probe_rings}
 
 try:
     data = PROBES[probe]()

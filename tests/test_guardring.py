@@ -1,0 +1,238 @@
+import copy
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import laygo2.object.database
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from opafusekit.primitives import guardring  # noqa: E402
+
+BOX = (0, 0, 2000, 1000)
+
+
+def design():
+    return laygo2.object.database.Design(name="ring", libname="opafusekit")
+
+
+@pytest.fixture(scope="module")
+def rings(tmp_path_factory):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH")
+    out = tmp_path_factory.mktemp("rings") / "rings.json"
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", os.path.join(ROOT, "tests", "klayout_probe.py"), "-rd", "probe=rings",
+         "-rd", f"out={out}"],
+        capture_output=True, text=True, timeout=300, cwd=ROOT,
+    )
+    assert result.returncode == 0, result.stderr + result.stdout
+    return json.loads(out.read_text())
+
+
+# Ring check on the exported layout
+
+def inside(box, outer):
+    return outer[0] <= box[0] and outer[1] <= box[1] and box[2] <= outer[2] and box[3] <= outer[3]
+
+
+def grow(box, by):
+    return [box[0] - by, box[1] - by, box[2] + by, box[3] + by]
+
+
+def ring_faults(case):
+    """What keeps a probed ring from being a closed tap ring around its box; empty when it is one."""
+    faults = []
+    box = case["box"]
+    hole = grow(box, round(case["spacing"] * 1000))
+    outer = grow(hole, guardring.TAP_WIDTH)
+
+    def around(layer):
+        return [p for p in case["layers"][layer] if not inside(p["bbox"], box)]
+
+    # Activ and Metal1: one polygon with one rectangular hole at the requested spacing
+    for layer in ("Activ", "Metal1"):
+        polygons = around(layer)
+        if len(polygons) != 1:
+            faults.append(f"{layer}: {len(polygons)} polygons around the box")
+            continue
+        holes = polygons[0]["holes"]
+        if len(holes) != 1:
+            faults.append(f"{layer}: {len(holes)} holes, so the ring is not closed")
+        elif holes[0]["points"] != 4 or holes[0]["bbox"] != hole:
+            faults.append(f"{layer}: hole {holes[0]['bbox']} is not the box grown by the spacing, {hole}")
+        if polygons[0]["bbox"] != outer:
+            faults.append(f"{layer}: outline {polygons[0]['bbox']} is not {outer}")
+
+    # implant or well over the whole ring, and not the other one
+    implant, other = ("pSD", "NWell") if case["tap"] == "ptap" else ("NWell", "pSD")
+    if not any(inside(outer, p["bbox"]) and all(inside(h["bbox"], hole) for h in p["holes"])
+               for p in around(implant)):
+        faults.append(f"no {implant} over the ring")
+    if around(other):
+        faults.append(f"{other} on a {case['tap']} ring")
+
+    # contacts on every side
+    contacts = [c for c in case["contacts"] if inside(c, outer) and not inside(c, hole)]
+    sides = {
+        "left": [c for c in contacts if c[2] <= hole[0]],
+        "right": [c for c in contacts if c[0] >= hole[2]],
+        "bottom": [c for c in contacts if c[3] <= hole[1]],
+        "top": [c for c in contacts if c[1] >= hole[3]],
+    }
+    faults += [f"no contact on the {side} side" for side, found in sides.items() if not found]
+
+    # pin and label with the net's name on the ring's Metal1
+    pins = [p for p in case["pins"] if inside(p, outer) and not inside(p, hole)]
+    labelled = [label for label in case["labels"] if label[0] == case["net"] and label[3]
+                and any(p[0] <= label[1] <= p[2] and p[1] <= label[2] <= p[3] for p in pins)]
+    if not labelled:
+        faults.append(f"no {case['net']} label on a Metal1 pin of the ring")
+    return faults
+
+
+@pytest.mark.parametrize("name", ["ptap_wide", "ntap_tall", "ptap_around_nmos"])
+def test_ring_is_closed(rings, name):
+    assert ring_faults(rings[name]) == []
+
+
+def test_ring_without_its_right_side_fails(rings):
+    faults = ring_faults(rings["ptap_open"])
+    assert "Activ: 0 holes, so the ring is not closed" in faults
+    assert "Metal1: 0 holes, so the ring is not closed" in faults
+    assert "no contact on the right side" in faults
+
+
+@pytest.mark.parametrize("step", [-0.005, 0.005])
+def test_spacing_off_by_one_grid_step_fails(rings, step):
+    case = copy.deepcopy(rings["ptap_wide"])
+    case["spacing"] += step
+    assert any("is not the box grown by the spacing" in fault for fault in ring_faults(case))
+
+
+def test_wrong_net_or_tap_fails(rings):
+    case = copy.deepcopy(rings["ptap_wide"])
+    case["net"] = "VDD"
+    assert ring_faults(case) == ["no VDD label on a Metal1 pin of the ring"]
+    case = copy.deepcopy(rings["ntap_tall"])
+    case["tap"] = "ptap"
+    assert sorted(ring_faults(case)) == ["NWell on a ptap ring", "no pSD over the ring"]
+
+
+def test_missing_layer_fails(rings):
+    case = copy.deepcopy(rings["ntap_tall"])
+    case["layers"]["Metal1"] = []
+    case["contacts"] = []
+    faults = ring_faults(case)
+    assert "Metal1: 0 polygons around the box" in faults
+    assert "no contact on the top side" in faults
+
+
+def test_outer_box_is_the_implant_or_well(rings):
+    assert rings["ptap_wide"]["outer"] == rings["ptap_wide"]["layers"]["pSD"][0]["bbox"]
+    assert rings["ntap_tall"]["outer"] == rings["ntap_tall"]["layers"]["NWell"][0]["bbox"]
+
+
+def test_second_ring_on_one_net(rings):
+    case = rings["two_vss_rings"]
+    assert case["pin_names"] == ["VSS", "VSS_1"]
+    assert [label[0] for label in case["labels"]] == ["VSS", "VSS"]
+    assert all(label[3] for label in case["labels"])
+    assert case["outer"] == grow(case["first"], 500 + guardring.TAP_WIDTH + guardring.PSD_ENCLOSURE)
+
+
+# Parameters
+
+@pytest.mark.parametrize("tap", ["nwell", "PTAP", None])
+def test_unknown_tap(tap):
+    with pytest.raises(ValueError, match="unknown tap"):
+        guardring.draw(design(), tap, BOX, 2.5, "VSS")
+
+
+def test_negative_spacing():
+    with pytest.raises(ValueError, match="ptap ring spacing = -0.005 um is negative"):
+        guardring.draw(design(), "ptap", BOX, -0.005, "VSS")
+
+
+@pytest.mark.parametrize("tap, under, least", [("ptap", 0.495, 0.5), ("ntap", 2.435, 2.44)])
+def test_spacing_at_and_under_the_least(tap, under, least):
+    with pytest.raises(ValueError, match=f"below the {least:g} um that the deck needs"):
+        guardring.draw(design(), tap, BOX, under, "VSS")
+    outer = guardring.draw(design(), tap, BOX, least, "VSS")
+    enclosure = guardring.PSD_ENCLOSURE if tap == "ptap" else guardring.NWELL_ENCLOSURE
+    assert list(outer) == grow(BOX, round(least * 1000) + guardring.TAP_WIDTH + enclosure)
+
+
+@pytest.mark.parametrize("spacing, message", [(0.502, "off the 5 nm grid"), (0.5004, "not on the 1 nm grid")])
+def test_spacing_off_the_grid(spacing, message):
+    with pytest.raises(ValueError, match=message):
+        guardring.draw(design(), "ptap", BOX, spacing, "VSS")
+
+
+@pytest.mark.parametrize("spacing", ["0.5", None, True])
+def test_spacing_not_a_number(spacing):
+    with pytest.raises(ValueError, match="is not a number of um"):
+        guardring.draw(design(), "ptap", BOX, spacing, "VSS")
+
+
+@pytest.mark.parametrize("box", [(0, 0, 0, 1000), (0, 0, 1000, 0), (1000, 0, 0, 1000), (0, 1000, 1000, 0)])
+def test_empty_or_inverted_region(box):
+    with pytest.raises(ValueError, match="empty or inverted, so the ring would not close"):
+        guardring.draw(design(), "ptap", box, 0.5, "VSS")
+
+
+def test_smallest_region():
+    assert list(guardring.draw(design(), "ptap", (0, 0, 5, 5), 0.5, "VSS")) == [-830, -830, 835, 835]
+
+
+@pytest.mark.parametrize("box", [(0, 0, 1002, 1000), (0, 2.5, 1000, 1000)])
+def test_region_off_the_grid(box):
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        guardring.draw(design(), "ptap", box, 0.5, "VSS")
+
+
+@pytest.mark.parametrize("box, message", [
+    ("box", "neither a placed instance nor a box"),
+    ((0, 0, 1000), "neither a placed instance nor a box"),
+    (None, "neither a placed instance nor a box"),
+    ((0, 0, None, 1000), "None is not a coordinate"),
+])
+def test_garbled_region(box, message):
+    with pytest.raises(ValueError, match=message):
+        guardring.draw(design(), "ptap", box, 0.5, "VSS")
+
+
+@pytest.mark.parametrize("net", ["", "V SS", None])
+def test_bad_net(net):
+    with pytest.raises(ValueError, match="must be a name without spaces"):
+        guardring.draw(design(), "ptap", BOX, 0.5, net)
+
+
+def test_test_cell_refuses_a_narrow_ring():
+    with pytest.raises(ValueError, match="ntap ring spacing = 2.435 um is below"):
+        guardring.generate(ntap_spacing=2.435)
+
+
+def test_test_cell_refuses_one_finger():
+    with pytest.raises(ValueError, match="fingers = 1; the test cell needs at least 2"):
+        guardring.generate(w=1.0, ng=1)
+
+
+def test_test_cell_finger_just_under_and_at_the_metal2_space(rings):
+    assert "fingers of 0.34 um leave 205 nm of Metal2" in rings["fingers"]["0.68"]
+    assert rings["fingers"]["0.7"] == "drawn"
+
+
+# Contact rows
+
+@pytest.mark.parametrize("span", [675, 680, 685, 1355, 1360, 1365])
+def test_contact_row(span):
+    centres = [0] + guardring.contact_row(0, span) + [span]
+    gaps = [b - a for a, b in zip(centres, centres[1:])]
+    assert all(c % guardring.GRID == 0 for c in centres)
+    assert min(gaps) >= guardring.CONT_PITCH
+    assert max(gaps) < 2 * guardring.CONT_PITCH
