@@ -1,7 +1,7 @@
 """The fixed cells that the project builds and signs off."""
 
 from .otp import bitcell
-from .primitives import array, diffpair, mirror, strap
+from .primitives import array, diffpair, guardring, mirror, strap
 
 
 def prim_array():
@@ -25,6 +25,10 @@ def prim_diffpair():
                              tail={"w": 2.0, "l": 1.0, "ng": 2, "units": 4})
 
 
+def prim_guardring():
+    return guardring.generate("prim_guardring", w=2.0, l=0.13, ng=2)
+
+
 def prim_strap():
     return strap.generate("prim_strap", current_ma=10, layers=("Metal1", "Metal2", "Metal3"), length=21.0)
 
@@ -39,6 +43,7 @@ CELLS = {
     "prim_array_hvn": prim_array_hvn,
     "prim_mirror": prim_mirror,
     "prim_diffpair": prim_diffpair,
+    "prim_guardring": prim_guardring,
     "prim_strap": prim_strap,
     "otp_bitcell": otp_bitcell,
 }
