@@ -276,7 +276,7 @@ def probe_rings():
 
     # the test cell's narrowest fingers
     found["fingers"] = {}
-    for w in (0.68, 0.7):
+    for w in (0.66, 0.68):
         try:
             guardring.generate("fingers", w=w, l=0.13, ng=2)
             found["fingers"][str(w)] = "drawn"

@@ -1,8 +1,5 @@
 import copy
-import json
 import os
-import shutil
-import subprocess
 import sys
 
 import laygo2.object.database
@@ -12,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from opafusekit.primitives import guardring  # noqa: E402
+from test_layout import run_probe  # noqa: E402
 
 BOX = (0, 0, 2000, 1000)
 
@@ -22,16 +20,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def rings(tmp_path_factory):
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH")
-    out = tmp_path_factory.mktemp("rings") / "rings.json"
-    result = subprocess.run(
-        ["klayout", "-zz", "-r", os.path.join(ROOT, "tests", "klayout_probe.py"), "-rd", "probe=rings",
-         "-rd", f"out={out}"],
-        capture_output=True, text=True, timeout=300, cwd=ROOT,
-    )
-    assert result.returncode == 0, result.stderr + result.stdout
-    return json.loads(out.read_text())
+    return run_probe("rings", tmp_path_factory.mktemp("rings"))
 
 
 # Ring check on the exported layout
@@ -217,14 +206,9 @@ def test_test_cell_refuses_a_narrow_ring():
         guardring.generate(ntap_spacing=2.435)
 
 
-def test_test_cell_refuses_one_finger():
-    with pytest.raises(ValueError, match="fingers = 1; the test cell needs at least 2"):
-        guardring.generate(w=1.0, ng=1)
-
-
 def test_test_cell_finger_just_under_and_at_the_metal2_space(rings):
-    assert "fingers of 0.34 um leave 205 nm of Metal2" in rings["fingers"]["0.68"]
-    assert rings["fingers"]["0.7"] == "drawn"
+    assert "fingers of 0.33 um leave 205 nm of Metal2" in rings["fingers"]["0.66"]
+    assert rings["fingers"]["0.68"] == "drawn"
 
 
 # Contact rows

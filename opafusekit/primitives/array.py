@@ -18,6 +18,8 @@ VIA_PAD = 290
 # source bar below the active and gate bar above the poly, both tall enough for a Via1 pad
 SOURCE_BAR = (-490, -200)
 GATE_BAR = (5, 295)
+# M1.d: a lone gate pad 290 nm tall needs 315 nm of length for 0.09 um2
+PAD_LENGTH = 320
 
 # bulk ties: ntap1 and ptap1 of 1 um, 0.5 um beyond the row's ends
 TAP_SIZE = 1000
@@ -173,8 +175,10 @@ def row(design, device, w, l, ng, gates, drains, dummies, x=0, y=0, prefix="M", 
         else:
             strap = (poly[0][0], poly[0][3], poly[-1][2], poly[0][3] + 300)
             first, last = (poly[0][0] + poly[0][2]) // 2, (poly[-1][0] + poly[-1][2]) // 2
+            half = max(last - first + VIA_PAD, PAD_LENGTH) // 2
+            middle = (first + last) // 2
             found.gate_pads.setdefault(nets[0], []).append(
-                (first - VIA_PAD // 2, poly[0][3] + GATE_BAR[0], last + VIA_PAD // 2, poly[0][3] + GATE_BAR[1]))
+                (middle - half, poly[0][3] + GATE_BAR[0], middle + half, poly[0][3] + GATE_BAR[1]))
         draw.rect(design, "GatPoly", *strap)
         for gate in poly:
             draw.via(design, "GatPoly", "Metal1", (gate[0] + gate[2]) // 2, (strap[1] + strap[3]) // 2)

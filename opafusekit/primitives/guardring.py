@@ -6,14 +6,13 @@ import laygo2.object.database
 from laygo2.object.physical import Instance
 
 from ..tech import draw as drawing
+from ..tech.grids import DRAWING_GRID as GRID
 from ..tech.grids import SPACE, TRACK_PITCH, WIDTH
 from ..tech.templates import CUT_SPACE, CUTS, check_mos, nanometres
+from . import array
 
 PORTS = ["D", "G", "S", "VSS", "VDD"]
 TAPS = ("ptap", "ntap")
-
-# the deck's drawing grid (3.1 offgrid)
-GRID = 5
 
 # ring cross-section, one row of contacts
 _, CONT_SIZE, CONT_IN_ACTIV, _ = CUTS[("Activ", "Metal1")]   # Cnt.a, Cnt.c
@@ -168,9 +167,6 @@ def via_pad(x, y):
 
 def check(w, l, ng, ptap_spacing, ntap_spacing):
     check_mos("sg13_lv_nmos", w, l, ng)
-    # one finger's gate bar is a lone Via1 pad, below M1.d's area
-    if ng < 2:
-        raise ValueError(f"fingers = {ng}; the test cell needs at least 2 for a gate bar of legal area")
     check_spacing("ptap", ptap_spacing)
     check_spacing("ntap", ntap_spacing)
 
@@ -180,56 +176,23 @@ def generate(name="prim_guardring", w=2.0, l=0.13, ng=2, ptap_spacing=LEAST_SPAC
     """One sg13_lv_nmos in a ptap ring on VSS inside an ntap ring on VDD; D, G and S leave on Metal2."""
     check(w, l, ng, ptap_spacing, ntap_spacing)
     design = laygo2.object.database.Design(name=name, libname="opafusekit")
+    row = array.row(design, "sg13_lv_nmos", w, l, ng, ["G"], ["D"], 0)
 
-    nmos = drawing.place(design, "sg13_lv_nmos", "M0", 0, 0, w=w, l=l, ng=ng)
-    stripes = sorted((p for p in nmos.pins if p[0] in "SD"), key=lambda p: drawing.pin_box(nmos, p)[0])
-    sources = [drawing.pin_box(nmos, p) for p in stripes if p[0] == "S"]
-    drains = [drawing.pin_box(nmos, p) for p in stripes if p[0] == "D"]
-    gates = [drawing.pin_box(nmos, f"G{i}") for i in range(ng)]
-    activ_top = max(s[3] for s in sources)
-    centre = (gates[0][0] + gates[-1][2]) // 2
+    # gate and source bars up to Metal2 in the middle of the gate bar
+    centre = (row.gate_bar[0] + row.gate_bar[2]) // 2
     centre -= centre % GRID
-
-    # gate strap above the poly end caps, contacted on every finger
-    _, size, in_poly, in_metal = CUTS[("GatPoly", "Metal1")]
-    strap_height = size + 2 * in_poly
-    poly_top = max(g[3] for g in gates)
-    gate_row = poly_top + strap_height // 2
-    strap = (gates[0][0], poly_top, gates[-1][2], poly_top + strap_height)
-    drawing.rect(design, "GatPoly", *strap)
-    for gate in gates:
-        drawing.via(design, "GatPoly", "Metal1", (gate[0] + gate[2]) // 2, gate_row)
-    pad = via_pad(centre, gate_row)
-    gate_bar = ((gates[0][0] + gates[0][2]) // 2 - size // 2 - in_metal, pad[1],
-                (gates[-1][0] + gates[-1][2]) // 2 + size // 2 + in_metal, pad[3])
-    drawing.rect(design, "Metal1", *gate_bar)
+    gate_row = (row.gate_bar[1] + row.gate_bar[3]) // 2
+    source_row = (row.source_bar[1] + row.source_bar[3]) // 2
+    drain = row.drain_tracks["D"]
+    gap = via_pad(centre, gate_row)[1] - drain[3]
+    if gap < SPACE["Metal2"]:
+        raise ValueError(f"fingers of {w / ng:g} um leave {gap} nm of Metal2 between the drain track and the "
+                         f"gate's Via1 pad, below the {SPACE['Metal2']} nm of M2.b")
     drawing.via(design, "Metal1", "Metal2", centre, gate_row)
-
-    # source bar below the poly end caps
-    poly_bottom = min(g[1] for g in gates)
-    source_row = poly_bottom - (pad[3] - pad[1]) // 2
-    source_bar = (drawing.pin_box(nmos, stripes[0])[0], source_row - (pad[3] - pad[1]) // 2,
-                  drawing.pin_box(nmos, stripes[-1])[2], poly_bottom)
-    drawing.rect(design, "Metal1", *source_bar)
-    for source in sources:
-        drawing.rect(design, "Metal1", source[0], source_bar[3], source[2], source[1])
     drawing.via(design, "Metal1", "Metal2", centre, source_row)
 
-    # drains on Metal2 across the middle of the active
-    drain_row = activ_top // 2
-    drain_row -= drain_row % GRID
-    drain_centres = [(d[0] + d[2]) // 2 for d in drains]
-    drain_pad = via_pad(drain_centres[0], drain_row)
-    gap = min(via_pad(centre, gate_row)[1] - drain_pad[3], drain_pad[1] - via_pad(centre, source_row)[3])
-    if gap < SPACE["Metal2"]:
-        raise ValueError(f"fingers of {(activ_top - sources[0][1]) / 1000:g} um leave {gap} nm of Metal2 between "
-                         f"the drain's Via1 pad and the gate or source pad, below the {SPACE['Metal2']} nm of M2.b")
-    for x in drain_centres:
-        drawing.via(design, "Metal1", "Metal2", x, drain_row)
-
     # double ring: ptap on VSS inside, ntap on VDD outside
-    content = snap_out(union([drawing.bbox(nmos), strap, gate_bar, source_bar, via_pad(centre, gate_row),
-                              via_pad(centre, source_row)]))
+    content = snap_out(union(row.outline + [via_pad(centre, gate_row), via_pad(centre, source_row)]))
     ptap = draw(design, "ptap", content, ptap_spacing, "VSS")
     outer = draw(design, "ntap", ptap, ntap_spacing, "VDD")
 
@@ -240,6 +203,7 @@ def generate(name="prim_guardring", w=2.0, l=0.13, ng=2, ptap_spacing=LEAST_SPAC
     drawing.pin(design, "G", "Metal2", centre - half, outer[3], centre + half, outer[3] + lead)
     drawing.rect(design, "Metal2", centre - half, outer[1] - lead, centre + half, source_row)
     drawing.pin(design, "S", "Metal2", centre - half, outer[1] - lead, centre + half, outer[1])
-    drawing.rect(design, "Metal2", min(drain_centres), drain_row - half, outer[2] + lead, drain_row + half)
+    drain_row = (drain[1] + drain[3]) // 2
+    drawing.rect(design, "Metal2", drain[0], drain_row - half, outer[2] + lead, drain_row + half)
     drawing.pin(design, "D", "Metal2", outer[2], drain_row - half, outer[2] + lead, drain_row + half)
     return design
