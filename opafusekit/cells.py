@@ -20,6 +20,10 @@ def prim_mirror():
     return mirror.generate("prim_mirror", device="sg13_lv_nmos", w=2.0, l=1.0, ng=2, ratio=(1, 4), dummies=1)
 
 
+def prim_mirror_lvp():
+    return mirror.generate("prim_mirror_lvp", device="sg13_lv_pmos", w=2.0, l=1.0, ng=2, ratio=(2, 2), dummies=1)
+
+
 def prim_diffpair():
     return diffpair.generate("prim_diffpair", device="sg13_lv_nmos", w=2.0, l=0.5, ng=2, units=2, dummies=1,
                              tail={"w": 2.0, "l": 1.0, "ng": 2, "units": 4})
@@ -42,6 +46,7 @@ CELLS = {
     "prim_array_hvp": prim_array_hvp,
     "prim_array_hvn": prim_array_hvn,
     "prim_mirror": prim_mirror,
+    "prim_mirror_lvp": prim_mirror_lvp,
     "prim_diffpair": prim_diffpair,
     "prim_guardring": prim_guardring,
     "prim_strap": prim_strap,

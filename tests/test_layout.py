@@ -133,7 +133,8 @@ def test_template_size_and_pins_equal_the_pcell(tmp_path):
 def test_every_port_is_a_label_on_metal_in_the_top_cell(tmp_path):
     found = run_probe("ports", tmp_path)
     expected = {"prim_array": array.PORTS, "prim_array_hvp": array.PORTS, "prim_array_hvn": array.PORTS,
-                "prim_mirror": mirror.PORTS, "prim_diffpair": diffpair.TAIL_PORTS, "prim_guardring": guardring.PORTS,
+                "prim_mirror": mirror.PORTS, "prim_mirror_lvp": mirror.PORTS,
+                "prim_diffpair": diffpair.TAIL_PORTS, "prim_guardring": guardring.PORTS,
                 "prim_strap": strap.PORTS, "otp_bitcell": bitcell.PORTS}
     assert sorted(found) == sorted(expected)
     for cell, ports in expected.items():
