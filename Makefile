@@ -36,8 +36,9 @@ test: $(VENV_STAMP)
 	exit $$status
 
 # Short studies outside CI; each prints its figures
-studies:
+studies: build
 	python3 studies/vpgm_backfeed.py
+	python3 studies/primitives.py
 
 latchup:
 	@echo "make latchup: the latch-up check is not built yet" >&2

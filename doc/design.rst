@@ -447,16 +447,16 @@ vias, and labels every port as a shape on its metal in the top cell.
      - drawn, test cell prim_array
    * - mirror
      - a ratioed current mirror in common-centroid placement
-     - later part
+     - drawn, test cells prim_mirror and prim_mirror_lvp
    * - diff pair
      - a common-centroid differential pair
-     - later part
+     - drawn, test cell prim_diffpair
    * - guard ring
      - a closed ptap or ntap ring with contacts and Metal1 around a region
-     - later part
+     - drawn, test cell prim_guardring
    * - strap
      - a wide metal run with via arrays sized for a given current
-     - later part
+     - drawn, test cell prim_strap
 
 prim_array is four sg13_lv_nmos (W = 2 um in 2 fingers, L = 0.13 um) with one
 dummy at each end. The dummies tie gate, drain and source into the source bar.
@@ -469,6 +469,9 @@ pitches, so every stripe lies on one Metal1 routing grid. On an hv row the
 generator draws one ThickGateOx region over the whole row and its tie, and on a
 PMOS row one N-well, because the deck sizes the layers of each PCell apart and
 the gaps between devices would otherwise fail the TGO and NBL spacing rules.
+Every row has a bulk tie at both ends, because LU.b allows at most 20 um from
+N+ active to a substrate tie. The primitives' notes describe each generator,
+its test cell and the study of the mirror ratio and the pair offset.
 
 The block is built only from these primitives and routing. From top to bottom
 the floorplan has the SL drivers and VPGM switches above the array, the row

@@ -35,12 +35,12 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `build` | the venv, and `build/gds/CELL.gds` for every cell in `CELLS` |
 | `signoff` | `signoff run signoff/otp64.toml` on what is already built |
 | `test` | the venv, then `pytest -q tests` |
-| `studies` | the short studies outside CI (now the VDDHV-side switch with VDDHV at 0 V) |
+| `studies` | `build`, then the short studies outside CI (the VDDHV-side switch with VDDHV at 0 V, and the mirror ratio and diff pair offset of the extracted primitives) |
 | `latchup` | the project's latch-up and guard-ring check (not built yet, so it fails) |
 | `clean` | removes everything under `build/` except the venv |
 | `distclean` | removes `build/` |
 
-`CELLS` names the layouts that the generators can draw so far (now `prim_array`, its two thick-oxide variants `prim_array_hvp` and `prim_array_hvn`, and `otp_bitcell`). Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. The schematics in `netlists/` are written by hand and need no build step.
+`CELLS` names the layouts that the generators can draw so far: one test cell of each primitive (`prim_array`, `prim_mirror`, `prim_diffpair`, `prim_guardring`, `prim_strap`), the variants `prim_array_hvp`, `prim_array_hvn` and `prim_mirror_lvp`, and `otp_bitcell`. Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. The schematics in `netlists/` are written by hand and need no build step.
 
 ## Sign-off
 
@@ -49,7 +49,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | cell | judged by |
 |---|---|
 | prim_array, prim_mirror, prim_diffpair, prim_guardring, prim_strap | drc, lvs, pex |
-| prim_array_hvp, prim_array_hvn (the device array on sg13_hv_pmos and sg13_hv_nmos) | drc, lvs, pex |
+| prim_array_hvp, prim_array_hvn (the device array on sg13_hv_pmos and sg13_hv_nmos), prim_mirror_lvp (a 1:1 mirror on sg13_lv_pmos) | drc, lvs, pex |
 | otp_bitcell | drc, lvs, pex, stretch row cell_area |
 | otp_column | drc, lvs, pex, bench trip |
 | otp64 | drc, lvs, pex, benches load, program and powerup |
@@ -72,7 +72,7 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 | checks/ | our own checks: the hv gate length of the netlists (finding R8), later the latch-up and guard-ring check |
 | signoff/ | otp64.toml, the locked limits copy and pending |
 | tests/ | pytest, with tests/cases (inputs we wrote), tests/fixtures (files from elsewhere) and tests/faults (patches) |
-| doc/ | design notes, datasheet and the design review table |
+| doc/ | design notes, the primitives' notes, datasheet and the design review table |
 | .ci/run | CI: installs the Debian packages, then runs `make test` and `make` |
 
 ## CI
