@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import laygo2.object.database
 
 from ..tech import draw
-from ..tech.grids import PLACEMENT_PITCH, routing_grid
+from ..tech.grids import DRAWING_GRID, PLACEMENT_PITCH, routing_grid
 from ..tech.templates import MOS, check_mos
 
 PORTS = ["D", "G", "S", "B"]
@@ -18,6 +18,8 @@ VIA_PAD = 290
 # source bar below the active and gate bar above the poly, both tall enough for a Via1 pad
 SOURCE_BAR = (-490, -200)
 GATE_BAR = (5, 295)
+# poly strap joining the fingers, above the active (below it on a dummy)
+POLY_STRAP = 300
 # M1.d: a lone gate pad 290 nm tall needs 315 nm of length for 0.09 um2
 PAD_LENGTH = 320
 
@@ -53,14 +55,6 @@ class Row:
     drain_tracks: dict = field(default_factory=dict)
     drain_vias: dict = field(default_factory=dict)
     outline: list = field(default_factory=list)
-
-    @property
-    def right(self):
-        return max(box[2] for box in self.outline)
-
-    @property
-    def gate_top(self):
-        return self.source_bar[1] if self.gate_bar is None else self.gate_bar[3]
 
 
 def common_centroid(counts):
@@ -99,7 +93,7 @@ def drain_rows(height, nets):
     """y of one Metal2 track per drain net, centred on the active at the track pitch."""
     span = (len(nets) - 1) * TRACK_PITCH
     lowest = (height - span) // 2
-    lowest -= lowest % 5
+    lowest -= lowest % DRAWING_GRID
     if lowest < VIA_PAD // 2:
         raise ValueError(f"{len(nets)} drain nets need fingers of at least {(span + VIA_PAD) / 1000:g} um; "
                          f"these are {height / 1000:g} um")
@@ -171,9 +165,9 @@ def row(design, device, w, l, ng, gates, drains, dummies, x=0, y=0, prefix="M", 
             design.via(grid, mn=[(centre - voffset) // stripe_pitch, (track - hoffset) // TRACK_PITCH])
             found.drain_vias.setdefault(nets[1], []).append(centre)
         if nets is None:
-            strap = (poly[0][0], poly[0][1] - 300, poly[-1][2], poly[0][1])
+            strap = (poly[0][0], poly[0][1] - POLY_STRAP, poly[-1][2], poly[0][1])
         else:
-            strap = (poly[0][0], poly[0][3], poly[-1][2], poly[0][3] + 300)
+            strap = (poly[0][0], poly[0][3], poly[-1][2], poly[0][3] + POLY_STRAP)
             first, last = (poly[0][0] + poly[0][2]) // 2, (poly[-1][0] + poly[-1][2]) // 2
             half = max(last - first + VIA_PAD, PAD_LENGTH) // 2
             middle = (first + last) // 2
@@ -197,7 +191,8 @@ def row(design, device, w, l, ng, gates, drains, dummies, x=0, y=0, prefix="M", 
     # drain tracks on Metal2 across the middle of the active
     for net, centres in found.drain_vias.items():
         track = y + tracks[net]
-        found.drain_tracks[net] = (min(centres) - 145, track - 145, max(centres) + 145, track + 145)
+        half = VIA_PAD // 2
+        found.drain_tracks[net] = (min(centres) - half, track - half, max(centres) + half, track + half)
         draw.rect(design, "Metal2", *found.drain_tracks[net])
     return found
 

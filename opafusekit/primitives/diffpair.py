@@ -3,7 +3,7 @@
 import laygo2.object.database
 
 from ..tech import draw
-from ..tech.grids import PLACEMENT_PITCH
+from ..tech.grids import PLACEMENT_PITCH, WIDTH
 from ..tech.templates import check_mos
 from . import array
 
@@ -50,13 +50,14 @@ def generate(name="prim_diffpair", device="sg13_lv_nmos", w=2.0, l=0.5, ng=2, un
     pad_y = (pair.gate_pads["INP"][0][1] + pair.gate_pads["INP"][0][3]) // 2
     centres = [(pad[0] + pad[2]) // 2 for pads in pair.gate_pads.values() for pad in pads]
     gate_tracks = {}
+    half = array.VIA_PAD // 2
     for index, net in enumerate(["INP", "INN"]):
         track_y = pad_y + (index + 1) * array.TRACK_PITCH
         for pad in pair.gate_pads[net]:
             centre = (pad[0] + pad[2]) // 2
-            draw.rect(design, "Metal1", centre - 145, pad_y, centre + 145, track_y + 145)
+            draw.rect(design, "Metal1", centre - half, pad_y, centre + half, track_y + half)
             draw.via(design, "Metal1", "Metal2", centre, track_y)
-        gate_tracks[net] = (min(centres) - 145, track_y - 145, max(centres) + 145, track_y + 145)
+        gate_tracks[net] = (min(centres) - half, track_y - half, max(centres) + half, track_y + half)
         draw.rect(design, "Metal2", *gate_tracks[net])
     pair.outline += list(gate_tracks.values())
 
@@ -88,7 +89,7 @@ def generate(name="prim_diffpair", device="sg13_lv_nmos", w=2.0, l=0.5, ng=2, un
              max(pair.source_bar[2], below.drain_tracks["TAIL"][2]), pair.source_bar[3])
     draw.rect(design, "Metal1", *reach)
     for centre in below.drain_vias["TAIL"]:
-        draw.rect(design, "Metal2", centre - 100, track_y, centre + 100, source_y)
+        draw.rect(design, "Metal2", centre - WIDTH["Metal2"] // 2, track_y, centre + WIDTH["Metal2"] // 2, source_y)
         draw.via(design, "Metal1", "Metal2", centre, source_y)
 
     # substrate or well ties on the tail's source bar

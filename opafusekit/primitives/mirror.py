@@ -3,6 +3,7 @@
 import laygo2.object.database
 
 from ..tech import draw
+from ..tech.grids import WIDTH
 from . import array
 
 PORTS = ["IN", "OUT", "S", "B"]
@@ -25,7 +26,7 @@ def generate(name="prim_mirror", device="sg13_lv_nmos", w=2.0, l=1.0, ng=2, rati
 
     # diode straps on every input drain
     for x in found.drain_vias["IN"]:
-        draw.rect(design, "Metal2", x - 100, track_y, x + 100, gate_y)
+        draw.rect(design, "Metal2", x - WIDTH["Metal2"] // 2, track_y, x + WIDTH["Metal2"] // 2, gate_y)
         draw.via(design, "Metal1", "Metal2", x, gate_y)
 
     bulk = array.taps(design, found, "pmos" in device)
