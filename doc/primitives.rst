@@ -200,27 +200,27 @@ Test cells
      - Area
      - Contents
    * - prim_array
-     - AREA_ARRAY
+     - 36.158 um²
      - four sg13_lv_nmos, W = 2 um in 2 fingers, L = 0.13 um, one dummy each
        end
    * - prim_mirror
-     - AREA_MIRROR
+     - 76.781 um²
      - 1:4 sg13_lv_nmos mirror
    * - prim_mirror_lvp
-     - AREA_MIRROR_LVP
+     - 73.360 um²
      - 1:1 sg13_lv_pmos mirror
    * - prim_diffpair
-     - AREA_DIFFPAIR
+     - 140.400 um²
      - sg13_lv_nmos pair with its tail
    * - prim_guardring
-     - AREA_GUARDRING
+     - 99.922 um²
      - one sg13_lv_nmos in a double ring
    * - prim_strap
-     - AREA_STRAP
+     - 277.250 um²
      - 10 mA strap behind an rsil load
 
 The areas are the bounding boxes that ``make`` (``signoff run
-signoff/otp64.toml``) printed at commit COMMIT_MAKE (DATE_MAKE).
+signoff/otp64.toml``) printed at commit 3fc7134 (2026-12-21).
 
 Mirror ratio and pair offset
 ----------------------------
@@ -245,25 +245,25 @@ equal, found on a DC sweep of INP in 0.1 mV steps.
      - Simulated, 40 samples
      - Simulated, 400 samples
      - Hand estimate
-   * - mirror ratio, no mismatch
-     - RATIO_TYP
+   * - mirror ratio, no mismatch (one run)
+     - 3.999995
      -
      - 4 (drawn)
    * - mirror ratio, sigma
-     - RATIO_SIGMA_40
-     - RATIO_SIGMA_400
+     - 2.99 % (mean 4.0081)
+     - 2.53 % (mean 4.0074)
      - 2.46 %
    * - pair offset, mean
-     - OFFSET_MEAN_40
-     - OFFSET_MEAN_400
+     - -0.640 mV
+     - -0.042 mV
      - 0
    * - pair offset, sigma
-     - OFFSET_SIGMA_40
-     - OFFSET_SIGMA_400
+     - 4.638 mV
+     - 3.867 mV
      - 3.9 mV
    * - pair offset, largest magnitude
-     - OFFSET_WORST_40
-     - OFFSET_WORST_400
+     - -13.047 mV
+     - -13.047 mV
      -
 
 The hand estimates take the kit's threshold mismatch of 3.9 mV for a device of
@@ -272,7 +272,7 @@ its mobility mismatch of 0.5 % for 1 um² (sg13g2_lv_nmos_factuo_mm).
 
 - Mirror: the input has two fingers of 1 um² (2.76 mV) and the output eight
   (1.38 mV), so the threshold difference has a sigma of 3.08 mV. With the input's
-  gm/I of GM_OVER_I /V, taken by the study from a second operating point at 1 %
+  gm/I of 7.88 /V, taken by the study from a second operating point at 1 %
   more current, that is 2.43 % of ratio, and with the mobility terms (0.35 % and
   0.18 %) 2.46 %.
 - Pair: each side has four fingers of 0.5 um², so each side's threshold has a
@@ -288,5 +288,5 @@ stand-in netlists: a 1:2 mirror reads a ratio of 2, and a pair with 5 mV added
 to its INP gate reads an offset of -5 mV.
 
 These figures come from ``python3 studies/primitives.py`` and ``python3
-studies/primitives.py --samples 400`` at commit COMMIT_STUDY (DATE_STUDY). They
+studies/primitives.py --samples 400`` at commit 3fc7134 (2026-12-21). They
 gate nothing.
