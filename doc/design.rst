@@ -233,6 +233,9 @@ NBL.b. The ntap1 is 1 um wide because a narrower one fails NBL.a.
 
 The cell area is printed by the stretch row cell_area when signoff runs on
 otp_bitcell. The specification sets it against the cell of the source paper.
+The row is unmet: ``make`` at commit 3fc7134 (2026-12-21) printed 37.576 um²
+against at most 14.63 um². A stretch row gates nothing, so it cannot stand on
+the pending list.
 
 The link must be the weakest point of the program path. Its heads carry the
 whole program current through contacts of limited rating (SG13G2 process
@@ -244,7 +247,9 @@ The kit's PSP model linearises the cell junction above its imax. In simulation
 the program current therefore stays below what a real part draws, and the
 stretch row program_current (program bench, figure program.link_current_ma, at
 tt) is expected to print below 10 mA for that reason. The drivers are still
-sized for 10 mA, and we add no parallel devices to get around the model.
+sized for 10 mA, and we add no parallel devices to get around the model. The
+row is not measured yet, because the block and its program bench are not
+built.
 
 Read path
 ---------
