@@ -49,6 +49,11 @@ def test_mirror_width_below_kit_minimum():
         mirror.generate(w=0.14, ng=1)
 
 
+def test_pair_width_below_kit_minimum():
+    with pytest.raises(ValueError, match="below the kit minimum of 0.15 um"):
+        diffpair.generate(w=0.14, ng=1)
+
+
 @pytest.mark.parametrize("units", [0, -2])
 def test_pair_without_units(units):
     with pytest.raises(ValueError, match="at least 1 unit per side"):
