@@ -29,8 +29,8 @@ Each row gets a ptap1 (or ntap1 for PMOS) at both ends, because LU.b allows at
 most 20 um from any N+ active to a substrate tie, and a single tie at one end
 of the 1:4 mirror failed that rule. The two ties meet on a Metal1 rail under
 the source bar (port B), or on the source bar itself where the source is the
-bulk, as in the diff pair's tail. A PMOS row and a thick-oxide row get one
-N-well and one ThickGateOx region over the whole row and its ties.
+bulk, as in the diff pair's tail. A PMOS row gets one N-well over the whole
+row and its ties, and a thick-oxide row one ThickGateOx region.
 
 Common-centroid order
 ~~~~~~~~~~~~~~~~~~~~~
