@@ -62,25 +62,30 @@ def probe_templates():
     return result
 
 
+def metal_labels(cell, metal):
+    """(text, x, y, on drawn metal) of every label on a metal of the top cell."""
+    layout = cell.layout()
+    text_index = layout.find_layer(*gds_layer(metal, "label"))
+    if text_index is None:
+        return []
+    draw_index = layout.find_layer(*gds_layer(metal))
+    drawn = pya.Region(cell.shapes(draw_index)) if draw_index is not None else pya.Region()
+    found = []
+    for shape in cell.shapes(text_index).each():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            probe = pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            found.append([shape.text.string, point.x, point.y, not drawn.interacting(probe).is_empty()])
+    return found
+
+
 def probe_ports():
     result = {}
     for name, build in CELLS.items():
         design = build()
         layout, cell = export(design, cellname=name)
         pins = [[pin.netname, pin.layer[0]] for pin in design.pins.values()]
-        labels = []
-        for metal in METALS:
-            text_index = layout.find_layer(*gds_layer(metal, "label"))
-            draw_index = layout.find_layer(*gds_layer(metal))
-            if text_index is None:
-                continue
-            drawn = pya.Region(cell.shapes(draw_index)) if draw_index is not None else pya.Region()
-            for shape in cell.shapes(text_index).each():
-                if not shape.is_text():
-                    continue
-                point = shape.text.trans.disp
-                on_metal = not drawn.interacting(pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
-                labels.append([shape.text.string, metal, on_metal])
+        labels = [[text, metal, on_metal] for metal in METALS for text, _, _, on_metal in metal_labels(cell, metal)]
         result[name] = {"pins": pins, "labels": labels}
     return result
 
@@ -204,16 +209,8 @@ def shapes_view(cell):
         ]
     view["instances"] = [box(instance.bbox()) for instance in cell.each_inst()]
     view["contacts"] = [box(polygon.bbox()) for polygon in region("Cont").merged().each()]
-    metal = region("Metal1")
     view["pins"] = [box(polygon.bbox()) for polygon in region("Metal1", "pin").each()]
-    view["labels"] = []
-    index = layout.find_layer(*gds_layer("Metal1", "label"))
-    if index is not None:
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                point = shape.text.trans.disp
-                probe = pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-                view["labels"].append([shape.text.string, point.x, point.y, not metal.interacting(probe).is_empty()])
+    view["labels"] = metal_labels(cell, "Metal1")
     return view
 
 

@@ -149,10 +149,6 @@ def draw(design, tap, around, spacing, net):
     return grow(outer, enclosure)
 
 
-def union(boxes):
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
 def snap_out(box):
     """The box grown outward onto the grid."""
     return (box[0] - box[0] % GRID, box[1] - box[1] % GRID, box[2] + -box[2] % GRID, box[3] + -box[3] % GRID)
@@ -192,7 +188,7 @@ def generate(name="prim_guardring", w=2.0, l=0.13, ng=2, ptap_spacing=LEAST_SPAC
     drawing.via(design, "Metal1", "Metal2", centre, source_row)
 
     # double ring: ptap on VSS inside, ntap on VDD outside
-    content = snap_out(union(row.outline + [via_pad(centre, gate_row), via_pad(centre, source_row)]))
+    content = snap_out(drawing.union(row.outline + [via_pad(centre, gate_row), via_pad(centre, source_row)]))
     ptap = draw(design, "ptap", content, ptap_spacing, "VSS")
     outer = draw(design, "ntap", ptap, ntap_spacing, "VDD")
 

@@ -34,10 +34,14 @@ def rect(design, layer, x0, y0, x1, y1, netname=None):
     return shape
 
 
+def union(boxes):
+    """Bounding box of (x0, y0, x1, y1) boxes."""
+    return min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)
+
+
 def cover(design, layer, boxes):
     """One rectangle on layer over the union bounding box of (x0, y0, x1, y1) boxes."""
-    return rect(design, layer, min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
-                max(b[3] for b in boxes))
+    return rect(design, layer, *union(boxes))
 
 
 def via(design, lower, upper, x, y, columns=1, rows=1):
