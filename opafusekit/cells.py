@@ -1,5 +1,6 @@
 """The fixed cells that the project builds and signs off."""
 
+from .otp import array as otp_array_generator
 from .otp import bitcell
 from .primitives import array, diffpair, guardring, mirror, strap
 
@@ -38,7 +39,11 @@ def prim_strap():
 
 
 def otp_bitcell():
-    return bitcell.generate("otp_bitcell", w=8.0, l=0.5, ng=4, link_w=0.5, link_l=1.5)
+    return bitcell.generate("otp_bitcell", w=4.0, l=0.5, ng=2, link_w=0.5, link_l=1.5)
+
+
+def otp_array():
+    return otp_array_generator.generate("otp_array")
 
 
 CELLS = {
@@ -51,4 +56,5 @@ CELLS = {
     "prim_guardring": prim_guardring,
     "prim_strap": prim_strap,
     "otp_bitcell": otp_bitcell,
+    "otp_array": otp_array,
 }

@@ -4,6 +4,7 @@ import numpy as np
 import pya
 
 from laygo2.object.physical import Instance, Pin, Rect, Text, VirtualInstance
+from laygo2.object.template import NativeInstanceTemplate
 
 from .tech.layers import METALS, gds_layer
 from .tech.templates import LIBRARY, new_layout
@@ -17,6 +18,8 @@ ORIENTATIONS = {
     "MX": (0, True),
     "MY": (2, True),
 }
+PROJECT_LIBRARY = "opafusekit"
+
 MATRICES = {
     "R0": np.array([[1, 0], [0, 1]]),
     "R90": np.array([[0, -1], [1, 0]]),
@@ -27,11 +30,28 @@ MATRICES = {
 }
 
 
+class SubcellTemplate(NativeInstanceTemplate):
+    """A finished design that the next level places, and the exporter writes, as a named cell."""
+
+    def __init__(self, design, size):
+        self.design = design
+        NativeInstanceTemplate.__init__(self, PROJECT_LIBRARY, design.name, bbox=np.array([[0, 0], list(size)]),
+                                        pins=design.pins)
+
+    def generate(self, name=None, shape=None, pitch=None, transform="R0", netmap=None, params=None):
+        instance = NativeInstanceTemplate.generate(self, name=name, shape=shape, pitch=pitch, transform=transform,
+                                                   netmap=netmap)
+        instance.params = {"design": self.design}
+        return instance
+
+
 class Exporter:
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, labels=True, pcells=None, subcells=None):
         self.layout = layout
         self.cell = cell
-        self.pcells = {}
+        self.labels = labels
+        self.pcells = {} if pcells is None else pcells
+        self.subcells = {} if subcells is None else subcells
 
     def layer(self, name, purpose="drawing"):
         number, datatype = gds_layer(name, purpose)
@@ -62,6 +82,8 @@ class Exporter:
         box = self.box(pin.xy)
         self.cell.shapes(self.layer(name)).insert(box)
         self.cell.shapes(self.layer(name, "pin")).insert(box)
+        if not self.labels:
+            return
         text = pya.Text(pin.netname, pya.Trans(box.center().x, box.center().y))
         self.cell.shapes(self.layer(name, "label")).insert(text)
 
@@ -80,6 +102,18 @@ class Exporter:
                 raise RuntimeError(f"{LIBRARY} has no PCell {instance.cellname}")
             self.pcells[key] = variant.cell_index()
         return self.pcells[key]
+
+    def subcell(self, instance):
+        """Cell index of a project sub-cell, written once. Its ports carry no text, because
+        Magic would join every copy of a sub-cell's label into one net when it flattens."""
+        design = instance.params["design"]
+        if id(design) not in self.subcells:
+            if self.layout.cell(design.name) is not None:
+                raise ValueError(f"sub-cell {design.name} clashes with a cell already in the layout")
+            cell = self.layout.create_cell(design.name)
+            Exporter(self.layout, cell, labels=False, pcells=self.pcells, subcells=self.subcells).design(design)
+            self.subcells[id(design)] = cell.cell_index()
+        return self.subcells[id(design)]
 
     def elements(self, instance):
         """(x, y) of every element of a possibly arrayed instance."""
@@ -101,9 +135,12 @@ class Exporter:
                         raise ValueError(f"instance {instance.name}: nested virtual instances are not supported")
                     self.rect(element, matrix, offset)
             return
-        if instance.libname != LIBRARY:
+        if instance.libname == PROJECT_LIBRARY and isinstance(instance.params, dict) and "design" in instance.params:
+            index = self.subcell(instance)
+        elif instance.libname != LIBRARY:
             raise ValueError(f"instance {instance.name}: library {instance.libname} is not {LIBRARY}")
-        index = self.pcell(instance)
+        else:
+            index = self.pcell(instance)
         for offset in self.elements(instance):
             rotation, mirror = ORIENTATIONS[instance.transform]
             trans = pya.Trans(rotation, mirror, int(offset[0]), int(offset[1]))

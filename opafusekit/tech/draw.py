@@ -44,9 +44,9 @@ def cover(design, layer, boxes):
     return rect(design, layer, *union(boxes))
 
 
-def via(design, lower, upper, x, y, columns=1, rows=1):
+def via(design, lower, upper, x, y, columns=1, rows=1, narrow=False):
     """A via array centred on (x, y)."""
-    elements = {f"r{i}": shape for i, shape in enumerate(via_geometry(lower, upper, columns, rows))}
+    elements = {f"r{i}": shape for i, shape in enumerate(via_geometry(lower, upper, columns, rows, narrow))}
     instance = VirtualInstance(xy=np.array([x, y]), libname="opafusekit", cellname=f"via_{lower}_{upper}",
                                native_elements=elements, unit_size=np.array([0, 0]), pins={})
     design.append(instance)

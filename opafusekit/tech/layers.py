@@ -17,6 +17,7 @@ LAYERS = {
     "Via3": 49,
     "Metal4": 50,
     "TEXT": 63,
+    "EXTBlock": 111,
 }
 
 PURPOSES = {"drawing": 0, "pin": 2, "label": 25}

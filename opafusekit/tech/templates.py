@@ -220,14 +220,19 @@ CUTS = {
 }
 CUT_SPACE = {"Cont": 180, "Via1": 220, "Via2": 220, "Via3": 220}
 
+# least side enclosure of a via by the metals below and above, where both ends keep the endcap (V1.c, Vn.c)
+SIDE_ENCLOSURE = {"Via1": (10, 5), "Via2": (5, 5), "Via3": (5, 5)}
 
-def via_geometry(lower, upper, columns=1, rows=1):
-    """Rects of a via array centred on the origin."""
+
+def via_geometry(lower, upper, columns=1, rows=1, narrow=False):
+    """Rects of a via array centred on the origin; narrow keeps the endcaps only above and below."""
     if (lower, upper) not in CUTS:
         raise ValueError(f"no via between {lower} and {upper}")
     if columns < 1 or rows < 1:
         raise ValueError("a via array needs at least one cut each way")
     cut, size, lower_enclosure, upper_enclosure = CUTS[(lower, upper)]
+    if narrow and cut not in SIDE_ENCLOSURE:
+        raise ValueError(f"{cut} has no narrow enclosure")
     pitch = size + CUT_SPACE[cut]
     width = columns * size + (columns - 1) * CUT_SPACE[cut]
     height = rows * size + (rows - 1) * CUT_SPACE[cut]
@@ -237,10 +242,11 @@ def via_geometry(lower, upper, columns=1, rows=1):
         for row in range(rows):
             x, y = x0 + column * pitch, y0 + row * pitch
             rects.append(Rect(xy=[[x, y], [x + size, y + size]], layer=[cut, "drawing"]))
-    for layer, enclosure in ((lower, lower_enclosure), (upper, upper_enclosure)):
+    sides = SIDE_ENCLOSURE[cut] if narrow else (lower_enclosure, upper_enclosure)
+    for layer, enclosure, side in ((lower, lower_enclosure, sides[0]), (upper, upper_enclosure, sides[1])):
         rects.append(
             Rect(
-                xy=[[x0 - enclosure, y0 - enclosure], [x0 + width + enclosure, y0 + height + enclosure]],
+                xy=[[x0 - side, y0 - enclosure], [x0 + width + side, y0 + height + enclosure]],
                 layer=[layer, "drawing"],
             )
         )
