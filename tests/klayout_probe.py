@@ -282,8 +282,39 @@ def probe_rings():
     return found
 
 
+def probe_hierarchy():
+    """otp_array as exported: its bit-cell instances, their places and the sub-cell's own labels."""
+    from opafusekit.otp import array as otp_array
+    from opafusekit.otp import bitcell
+
+    layout, top = export(CELLS["otp_array"](), cellname="otp_array")
+    found = {"cells": sorted(cell.name for cell in layout.each_cell() if not cell.is_library_cell()
+                             and not cell.is_pcell_variant())}
+    tile = layout.cell("otp_bitcell")
+    found["tile_bbox"] = [tile.bbox().left, tile.bbox().bottom, tile.bbox().right, tile.bbox().top]
+    found["tile_labels"] = sum(1 for metal in METALS for _ in metal_labels(tile, metal))
+    found["places"] = []
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        if iterator.inst_cell().name == "otp_bitcell":
+            disp = (iterator.trans() * iterator.inst_trans()).disp
+            found["places"].append([disp.x, disp.y])
+        iterator.next()
+
+    # two different designs under one cell name must not both become otp_bitcell
+    design = otp_array.generate("clash", rows=1, columns=1)
+    other = bitcell.template(w=6.0)
+    design.append(other.generate(name="X9"))
+    try:
+        export(design, cellname="clash")
+        found["clash"] = "no error"
+    except ValueError as error:
+        found["clash"] = str(error)
+    return found
+
+
 PROBES = {"templates": probe_templates, "ports": probe_ports, "bad_exports": probe_bad_exports,
-          "centroids": probe_centroids, "strap": probe_strap, "rings": probe_rings}
+          "centroids": probe_centroids, "strap": probe_strap, "rings": probe_rings, "hierarchy": probe_hierarchy}
 
 try:
     data = PROBES[probe]()

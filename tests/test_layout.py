@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from opafusekit import tech  # noqa: E402
+from opafusekit.otp import array as otp_array  # noqa: E402
 from opafusekit.otp import bitcell  # noqa: E402
 from opafusekit.primitives import array, diffpair, guardring, mirror, strap  # noqa: E402
 from opafusekit.tech.templates import check_mos, check_tap  # noqa: E402
@@ -135,7 +136,7 @@ def test_every_port_is_a_label_on_metal_in_the_top_cell(tmp_path):
     expected = {"prim_array": array.PORTS, "prim_array_hvp": array.PORTS, "prim_array_hvn": array.PORTS,
                 "prim_mirror": mirror.PORTS, "prim_mirror_lvp": mirror.PORTS,
                 "prim_diffpair": diffpair.TAIL_PORTS, "prim_guardring": guardring.PORTS,
-                "prim_strap": strap.PORTS, "otp_bitcell": bitcell.PORTS}
+                "prim_strap": strap.PORTS, "otp_bitcell": bitcell.PORTS, "otp_array": otp_array.PORTS}
     assert sorted(found) == sorted(expected)
     for cell, ports in expected.items():
         pins = found[cell]["pins"]
@@ -144,6 +145,37 @@ def test_every_port_is_a_label_on_metal_in_the_top_cell(tmp_path):
         for name, layer in pins:
             assert [name, layer, True] in labels, f"{cell}: port {name} has no label on drawn {layer}"
         assert all(on_metal for _, _, on_metal in labels), cell
+
+
+# Hierarchy (finding N2)
+
+def test_array_keeps_64_bit_cells_by_name(tmp_path):
+    found = run_probe("hierarchy", tmp_path)
+    assert "otp_bitcell" in found["cells"] and "otp_array" in found["cells"]
+    width, height = found["tile_bbox"][2], found["tile_bbox"][3]
+    assert found["tile_bbox"][:2] == [0, 0]
+    places = sorted(found["places"])
+    assert len(places) == 64
+    assert places == sorted([column * width, row * height] for row in range(8) for column in range(8))
+    assert found["tile_labels"] == 0
+    assert "clashes" in found["clash"]
+
+
+@pytest.mark.parametrize("rows, columns", [(0, 8), (8, 0), (1.5, 8), (True, 8), ("8", 8)])
+def test_array_refuses_bad_sizes(rows, columns):
+    with pytest.raises(ValueError, match="whole number"):
+        otp_array.check(rows, columns)
+
+
+def test_array_netlist_is_the_script_output():
+    sys.path.insert(0, os.path.join(ROOT, "netlists"))
+    import otp_array as script
+
+    with open(os.path.join(ROOT, "netlists", "otp_array.spice")) as handle:
+        assert handle.read() == script.netlist()
+    assert script.netlist().count(" otp_bitcell\n") == 64
+    ports = script.netlist().splitlines()[1].split()[2:]
+    assert ports == otp_array.PORTS
 
 
 def test_exporter_refuses_bad_elements(tmp_path):

@@ -19,7 +19,7 @@ WIDE_SPACE = 240               # Mn.e, a line wider than 0.39 um over a run abov
 METAL_SPACE = 210              # Mn.b
 PASS_WIDTH = 200               # Mn.a
 PASS_RUN = 740                 # two cuts and Mn.d; a run of at most 1 um beside SL keeps Mn.b
-PASS_PADS = 2                  # each pad is its own short run
+PASS_PADS = 3                  # each pad is its own short run
 
 # The WWLb drop passes SL's layer in a short pad at the tile's right edge. Mirrored
 # neighbours would save one gap, but their drop vias would then sit 10 nm apart.
@@ -30,7 +30,7 @@ ROW_GAP = 1800                 # NW.b1, PWell between the wells of two rows
 WELL_AROUND_HV = 620           # NW.c1 and NW.e1, inside ThickGateOx
 PSD_AROUND_PACTIV = 180        # pSD.c
 PSD_TO_NTAP = 30               # pSD.d1
-NTAP_WIDTH = 1000              # NBL.a, for the ntap1 PCell's buried layer
+NTAP_WIDTH = 1500              # at least 1 um for the buried layer (NBL.a)
 NBL_AROUND_NTAP = 240
 NBL_ROW_GAP = 3200             # NBL.c
 
@@ -167,8 +167,9 @@ def generate(name="otp_bitcell", w=4.0, l=0.5, ng=2, link_w=0.5, link_l=1.5):
     # N-well tie up to WWLb on Metal4, through a short pad beside SL
     tap = draw.pin_box(ntap, "TAP")
     middle = (tap[1] + tap[3]) // 2
-    rows = (tap[3] - tap[1] - 100 + CUT_SPACE["Via1"]) // (190 + CUT_SPACE["Via1"])
-    draw.via(design, "Metal1", "Metal2", (tap[0] + tap[2]) // 2, middle, columns=2, rows=rows)
+    columns, rows = ((side - 100 + CUT_SPACE["Via1"]) // (190 + CUT_SPACE["Via1"])
+                     for side in (tap[2] - tap[0], tap[3] - tap[1]))
+    draw.via(design, "Metal1", "Metal2", (tap[0] + tap[2]) // 2, middle, columns=columns, rows=rows)
     pass_x = sl[2] + METAL_SPACE + PASS_WIDTH // 2
     pads = [middle + (index - (PASS_PADS - 1) / 2) * (PASS_RUN + METAL_SPACE + 20) for index in range(PASS_PADS)]
     pads = [snap(round(y)) for y in pads]
