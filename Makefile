@@ -40,9 +40,8 @@ studies: build
 	python3 studies/vpgm_backfeed.py
 	python3 studies/primitives.py
 
-latchup:
-	@echo "make latchup: the latch-up check is not built yet" >&2
-	@exit 1
+latchup: build/gds/otp_array.gds
+	$(KLAYOUT_ENV) klayout -zz -r checks/latchup.py -rd gds=build/gds/otp_array.gds
 
 # Virtual environment
 

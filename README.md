@@ -36,7 +36,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `signoff` | `signoff run signoff/otp64.toml` on what is already built |
 | `test` | the venv, then `pytest -q tests` |
 | `studies` | `build`, then the short studies outside CI (the VDDHV-side switch with VDDHV at 0 V, and the mirror ratio and diff pair offset of the extracted primitives) |
-| `latchup` | the project's latch-up and guard-ring check (not built yet, so it fails) |
+| `latchup` | draws `build/gds/otp_array.gds` and runs `checks/latchup.py` on it, which fails unless every `otp_bitcell` instance (at least 64) lies inside a closed ptap ring with contacts and Metal1, tied to VSS. The array has no generator yet, so the target fails for now. |
 | `clean` | removes everything under `build/` except the venv |
 | `distclean` | removes `build/` |
 
@@ -69,7 +69,7 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 | netlists/ | hand-written SPICE schematics, one subcircuit per file |
 | benches/ | the trip, load, program and powerup benches |
 | studies/ | short studies outside CI, each recorded in doc/ with the run that made it |
-| checks/ | our own checks: the hv gate length of the netlists (finding R8), later the latch-up and guard-ring check |
+| checks/ | our own checks: the hv gate length of the netlists (finding R8), and the latch-up check that looks for a closed ptap ring on VSS around the bit cells |
 | signoff/ | otp64.toml, the locked limits copy and pending |
 | tests/ | pytest, with tests/cases (inputs we wrote), tests/fixtures (files from elsewhere) and tests/faults (patches) |
 | doc/ | design notes, the primitives' notes, datasheet and the design review table |
