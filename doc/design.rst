@@ -179,7 +179,11 @@ whose gate is at VDDHV in a read and at 0 in program mode.
 The cell as drawn
 ~~~~~~~~~~~~~~~~~
 
-otp_bitcell is drawn by ``opafusekit/otp/bitcell.py``.
+otp_bitcell is drawn by ``opafusekit/otp/bitcell.py`` as the array's tile. Its
+bounding box is the array pitch, 5.62 um by 5.24 um, and tiles abut in rows and
+columns without mirroring. The N-well runs the full width of the tile, so the
+wells of one row join into one well on that row's WWLb, and each tile leaves
+2 um of PWell between its well and the next row's (NW.b1 asks for 1.8 um).
 
 .. list-table::
    :header-rows: 1
@@ -188,60 +192,205 @@ otp_bitcell is drawn by ``opafusekit/otp/bitcell.py``.
    * - Item
      - Drawn
    * - PMOS
-     - sg13_hv_pmos, W = 8 um in 4 fingers of 2 um, L = 0.5 um
+     - sg13_hv_pmos, W = 4 um in 2 fingers of 2 um, L = 0.5 um
    * - link
-     - rsil, W = 0.5 um, L = 1.5 um, from SL to the PMOS source
+     - rsil body W = 0.5 um, L = 1.5 um, lying in the PWell gap below the well,
+       from SL to the PMOS source
+   * - link heads
+     - GatPoly widened to 0.64 um, each with the PCell's contact bar and 2 by 2
+       contacts beyond it, inside EXTBlock
    * - N-well tie
-     - ntap1, 1 um by 1 um, ties the N-well to WWLB
+     - ntap1, 1.5 um by 1.56 um, 16 contacts, beside the PMOS in the same well
    * - substrate tie
-     - ptap1, 1 um by 1 um, ties the rsil body to VSS
+     - ptap1, 0.3 um by 1 um, beside the link
 
-.. list-table:: Ports of otp_bitcell
+.. list-table:: Lines of otp_bitcell
    :header-rows: 1
-   :widths: 15 15 70
+   :widths: 12 12 14 62
 
    * - Port
      - Layer
-     - Connects to
+     - Direction
+     - Drawn
    * - SL
-     - Metal1
-     - the lower head of the link
+     - Metal3
+     - vertical
+     - 5 um wide, the full tile height, joined to the link head by 3 by 3 Via1
+       and Via2
    * - BL
      - Metal2
-     - the PMOS drains
+     - vertical
+     - 0.2 um wide, on the drain stripe
    * - RWLB
      - Metal1
-     - the poly strap over the PMOS gates
+     - horizontal
+     - 0.26 um wide, on the poly strap over the gates
    * - WWLB
-     - Metal1
-     - the ntap1 in the PMOS N-well
+     - Metal4
+     - horizontal
+     - 5 um wide, joined to the N-well tie by 3 by 3 Via1 and three short
+       Metal3 pads beside SL with 2 Via2 and 2 Via3 each
    * - VSS
      - Metal1
-     - the ptap1 beside the link
+     - none
+     - the ptap1 only, so that a lone tile has its substrate on a port
 
-In the netlists and the layout the row lines are spelled RWLB and WWLB. The
-PMOS L is held at 0.5 um or more because its gate sees VPGM in program mode,
-and the generator refuses anything shorter. It also requires an even finger
-count, so that the source lies on both outer stripes. The source stripes meet
-in a Metal1 bar below the active, and the upper head of the link joins that
-bar. W stays a parameter, because the final width comes from the trip Monte
-Carlo (the replica cancels the mean of the PMOS but not its mismatch).
+SL and WWLb carry the program current, so each is 5 um wide, which is 10 mA at
+2 mA/um (SG13G2 process specification, maximum current densities). They cross
+in every tile, so they lie on Metal3 and Metal4, and WWLb reaches its tie
+through SL's layer in three Metal3 pads at the right edge of the tile. Each pad
+is 0.74 um long, because a run beside the 5 um line of at most 1 um keeps the
+space at 0.21 um (Mn.b) where a longer one needs 0.24 um (Mn.e). This pass
+sets the tile width: 5 um of SL, 0.21 um to the pads, 0.2 um of pad and 0.21 um
+to the next tile's SL. The tile height is 5 um of WWLb and the 0.24 um between
+two rows' lines. Mirrored columns would share the pads and save about 0.1 um,
+but the two tiles' vias would then lie 10 nm apart.
 
-One N-well is drawn over both the PMOS and the ntap1. The deck sizes the well
-of each PCell on its own, and two separate generated buried layers would fail
-NBL.b. The ntap1 is 1 um wide because a narrower one fails NBL.a.
+The link body is the narrowest part of the program path. Its heads are widened
+so that each holds at least four contacts, and RES and the resistor's other
+markers stay on the body, so the extracted device is the body alone. After
+``signoff extract signoff/otp64.toml otp_bitcell`` at commit 29756b8
+(2026-12-21) the link reads ``rsil l=1.5u w=0.5u``, the values of the
+schematic. Note that the signoff LVS does not compare resistor bodies, so this
+was read from the extracted netlist. The contacts of a head still carry far
+more than their rating at 10 mA (0.3 mA each in the process specification), and
+the program pulse is short. The kit's rsil model adds a fixed end resistance
+per head, so the heads count as part of the link below.
+
+The generator refuses an L below 0.5 um, because the gate sees VPGM in program
+mode, and an odd finger count, so that the source lies on both outer stripes.
+The source stripes meet in a Metal1 bar below the active, which joins the left
+head of the link. W stays a parameter, because the trip Monte Carlo sets it
+(the replica cancels the mean of the PMOS but not its mismatch). A wider PMOS
+makes the tile taller or wider as its well and tie need.
+
+The tie is an ntap1 1.5 um wide (an ntap1 below 1 um fails NBL.a) and 1.56 um
+tall. Its PCell draws a buried layer 0.24 um around its active, and the buried
+layers of two rows must keep 3.2 um of PWell between them (NBL.c), which sets
+that height. The tile draws one N-well and one ThickGateOx over the whole tile
+width, so that they join across the row.
 
 The cell area is printed by the stretch row cell_area when signoff runs on
-otp_bitcell. The specification sets it against the cell of the source paper.
-The row is unmet: ``make`` at commit 3fc7134 (2026-12-21) printed 37.576 um²
-against at most 14.63 um². A stretch row gates nothing, so it cannot stand on
-the pending list.
+otp_bitcell, against the cell of the source paper. ``make`` at commit 29756b8
+(2026-12-21) printed 29.449 um² against at most 14.63 um², so the row is
+unmet. Our own target was 29 um², which the pass of WWLb through SL's layer
+misses by 0.45 um². A stretch row gates nothing, so it cannot stand on the
+pending list.
 
-The link must be the weakest point of the program path. Its heads carry the
-whole program current through contacts of limited rating (SG13G2 process
-specification, current density of contacts). The first cell uses the straight
-link of the PCell, and a widened head with enough contacts is a later layout
-step.
+The array
+~~~~~~~~~
+
+otp_array (``opafusekit/otp/array.py``) places 64 otp_bitcell tiles in 8 rows
+and 8 columns, as instances of one sub-cell named otp_bitcell, and draws a
+closed ptap ring on VSS 1 um outside them with the guard ring primitive. The
+exporter writes every sub-cell once as a named cell and leaves the text of its
+ports out, because Magic would join every copy of a sub-cell's label into one
+net when it flattens. Its schematic ``netlists/otp_array.spice`` is written by
+``netlists/otp_array.py``.
+
+.. list-table:: Ports of otp_array
+   :header-rows: 1
+   :widths: 18 12 18 52
+
+   * - Port
+     - Layer
+     - Side
+     - Connects to
+   * - SL[7:0]
+     - Metal3
+     - top
+     - column c's SL, 5 um wide across the ring
+   * - BL[7:0]
+     - Metal2
+     - bottom
+     - column c's BL
+   * - RWLB[7:0]
+     - Metal2
+     - left
+     - row r's RWLb, through a Via1 between the tiles and the ring
+   * - WWLB[7:0]
+     - Metal4
+     - left
+     - row r's WWLb, 5 um wide across the ring
+   * - VSS
+     - Metal1
+     - left
+     - the ptap ring, and through the substrate every tile's ptap1
+
+Every line crosses the ring on Metal2 or above. Row 0 is at the bottom and
+column 0 at the left. ``make`` at commit 29756b8 (2026-12-21) printed an array
+area of 2193.3 um² for a ring outer box of 47.62 um by 44.58 um (tiles and ring
+with its implant, without the leads).
+
+The program path
+~~~~~~~~~~~~~~~~
+
+The program current of the corner cell farthest from both drivers (row 0,
+column 7) runs from the SL[7] pin down the whole column, through the link and
+the junction, and along row 0 to the WWLB[0] pin. The table gives its wiring
+resistance, worked out by hand from the drawn geometry with the sheet and via
+resistances of the SG13G2 process specification (resistances, line width
+deltas and temperature coefficients, and contact and via resistances). The link
+with its heads, the source junction and the N-well between the junction and
+the tie are left out.
+
+.. list-table:: Wiring of the corner cell's program path
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Piece
+     - Geometry
+     - Typical
+     - Maximum
+   * - SL on Metal3, pin to row 0
+     - 42.55 um by 5 um, 8.51 squares
+     - 0.75 Ohm
+     - 0.88 Ohm
+   * - Via2 and Via1 at the SL head
+     - 9 and 9 cuts
+     - 2.0 Ohm
+     - 4.4 Ohm
+   * - Metal1 from the source head to the source stripes
+     - strip, bar and stripes
+     - 0.7 Ohm
+     - 0.86 Ohm
+   * - source contacts
+     - 12 on two stripes
+     - 1.4 Ohm
+     - 1.8 Ohm
+   * - N-well tie contacts
+     - 16
+     - 1.1 Ohm
+     - 1.4 Ohm
+   * - Via1 on the tie
+     - 9
+     - 1.0 Ohm
+     - 2.2 Ohm
+   * - Metal2 to the pads
+     - 1.7 um by 2.7 um
+     - 0.06 Ohm
+     - 0.07 Ohm
+   * - Via2 and Via3 in the pads
+     - 6 and 6 cuts
+     - 3.0 Ohm
+     - 6.7 Ohm
+   * - WWLb on Metal4, column 7 to the pin
+     - 46.34 um by 5 um, 9.27 squares
+     - 0.82 Ohm
+     - 0.95 Ohm
+   * - total
+     -
+     - 10.8 Ohm
+     - 19.3 Ohm
+
+The typical column uses 110 mOhm per square on Metal1, 88 mOhm per square on
+Metal2 to Metal4, 17 Ohm per contact and 9 Ohm per via, and the maximum column
+135 mOhm, 103 mOhm, 22 Ohm and 20 Ohm. At 10 mA this is 0.11 V typical and
+0.19 V at the maximum values, 12 and 21 percent of the 0.9 V that the VDDHV
+switch and the two drivers may drop. The metals rise by about 34 percent at
+125 C (3500 ppm/K), which adds under 0.01 V. The cuts dominate, the lines
+themselves are under 2 Ohm. The Metal1 figure takes the two source stripes as
+sharing the current equally.
 
 The kit's PSP model linearises the cell junction above its imax. In simulation
 the program current therefore stays below what a real part draws, and the
@@ -489,9 +638,21 @@ the latch-up guidelines of the SG13G2 layout rules (Section 7.2).
 
 The kit's DRC deck does not run the latch-up rules by default, and the array
 would pass LU.a and LU.b without its ring because every cell has its own tie.
-Our latch-up check (``make latchup``) will therefore find every bit cell by its
-cell name and require a closed ptap ring tied to VSS around their union, and
-the double ring between the HV drivers and the lv periphery.
+Our latch-up check (``make latchup``, ``checks/latchup.py``) therefore finds
+every instance of the cell otp_bitcell through the hierarchy and fails below
+64. It cuts the bit cells' own boxes out of the layout, so that their ties do
+not count, and then requires every group of touching bit cells to lie inside a
+hole of one ptap ring (Activ and pSD outside NWell), with a contact on each of
+its four sides and a Metal1 ring that closes as well, on a net that carries a
+VSS label. A ring with a gap has no hole and fails. On failure it names the
+missing guard ring and exits 1, and its message on a clean layout does not
+contain those words, because signoff refuses a fault whose words also appear
+on the clean copy. A missing or unreadable GDS fails. The double ring between
+the HV drivers and the lv periphery will be checked when the drivers exist.
+
+Note that any closed ptap ring on VSS around the bit cells passes, so on otp64
+a ring around the whole block would also pass if the array's own ring were
+removed. The check must then require the innermost ring to be the array's.
 
 .. list-table:: Cells
    :header-rows: 1
@@ -500,18 +661,19 @@ the double ring between the HV drivers and the lv periphery.
    * - Cell
      - Contents
      - State
-   * - prim_array
-     - one fixed device array
+   * - prim_array, prim_mirror, prim_diffpair, prim_guardring, prim_strap
+     - one fixed instance of each primitive
      - drawn
-   * - prim_array_hvp, prim_array_hvn
-     - the device array on sg13_hv_pmos and on sg13_hv_nmos
+   * - prim_array_hvp, prim_array_hvn, prim_mirror_lvp
+     - the device array on sg13_hv_pmos and on sg13_hv_nmos, and a mirror on
+       sg13_lv_pmos
      - drawn
    * - otp_bitcell
-     - one bit cell
+     - one bit cell, drawn as the array's tile
      - drawn
-   * - prim_mirror, prim_diffpair, prim_guardring, prim_strap
-     - one fixed instance of each primitive
-     - later parts
+   * - otp_array
+     - the 8 by 8 tiles in their ptap ring
+     - drawn
    * - otp_column
      - one column (8 cells, pass device, precharge, pull-down, sense
        amplifier) with the reference generator
@@ -520,7 +682,9 @@ the double ring between the HV drivers and the lv periphery.
      - the whole block
      - later part
 
-Every schematic in ``netlists/`` is written by hand, apart from the layout.
+Every schematic in ``netlists/`` is written apart from the layout. All are
+written by hand except ``otp_array.spice``, which ``netlists/otp_array.py``
+writes.
 
 Benches
 -------
@@ -618,7 +782,9 @@ it is a deliberate test bug. The product has no switch for either.
      - removes the guard ring of the array
      - ``make latchup``
 
-One check runs today. ``checks/hv_length.py`` reads every netlist in
+Two checks of our own run today. ``make latchup`` runs ``checks/latchup.py``
+on ``build/gds/otp_array.gds``, as described under the layout kit, and signoff's
+faults check runs it on the copy with removed_guard_ring. ``checks/hv_length.py`` reads every netlist in
 ``netlists/`` and requires L >= 0.5 um on every sg13_hv_pmos and L >= 0.6 um on
 every sg13_hv_nmos. It does not trace which gates see VPGM or VDDHV, so it
 holds every hv NMOS to 0.6 um. ``make test`` runs it through its own tests.

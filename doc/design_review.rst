@@ -9,8 +9,9 @@ it. Most of the cover comes with the column, the block and the benches, which
 are later parts, so their rows stand on the pending list until then.
 
 What exists now is the R8 cover (the corners, the bit cell generator and the
-netlist length check) and the doubled trip rows of R11, which are part of the
-specification.
+netlist length check), the doubled trip rows of R11, which are part of the
+specification, and the R13 cover (the array in its ring, the latch-up check and
+its planted fault).
 
 Findings R1 to R13
 ------------------
@@ -176,9 +177,13 @@ Findings R1 to R13
      - The project's latch-up check finds the bit cells by cell name and
        requires a closed ptap ring tied to VSS around their union, and the
        double ring between the HV drivers and the lv periphery.
-     - Fault removed_guard_ring (``make latchup`` must fail and name the
-       guard ring), with the check's own tests. Later part (array, guard ring
-       primitive and check), pending.
+     - Covered for the array. The fault removed_guard_ring is caught by
+       signoff's faults check, because ``make latchup`` fails and names the
+       guard ring. ``tests/test_latchup.py`` runs the check on layouts written
+       at test time (a closed ring, a gap, a Metal1 gap, an ntap ring, no VSS
+       label, a cell outside, 63 cells, a bad group first and last, missing and
+       garbled files). The double ring between the HV drivers and the lv
+       periphery is a later part and is not checked yet.
 
 Cases from the second review
 ----------------------------
@@ -290,3 +295,68 @@ concerns, and every judging row is pending because its bench is not built.
        otp64 for the whole load.
      - Row load_pattern, with a load with VERIFY high in which links at
        30 kOhm must read 1 and links at 61 kOhm must read 0.
+
+Review of the next steps (N1 to N5)
+-----------------------------------
+
+A third review read the plan, the generators and the signoff manual for faults
+between the array, the read path and the column layout, with a few short
+simulations on the kit's models. Its five findings are entered below. Only N2
+belongs to a part that is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - high
+     - A verify read at tt with a 7 ns evaluate leaves BL above VM for links
+       well above 61 kOhm, because the replica current is only about 8 uA.
+     - A verify evaluate of about four phase clocks. The trip bench evaluates
+       for the shortest time that the sequencer gives in each mode at any
+       corner, and the verify load must still finish within 1 us.
+     - Rows verify_read_* and load_time. Later parts (read path and
+       sequencer), pending.
+   * - N2
+     - high
+     - The exporter flattened every project cell, so ``make latchup`` found no
+       cell named otp_bitcell and passed or failed for the wrong reason.
+     - The exporter writes each project sub-cell once as a named cell. The
+       replica will be its own cell. The check fails below 64 bit cells, and
+       its message on a clean layout does not contain "guard ring".
+     - Covered. ``test_array_keeps_64_bit_cells_by_name`` in
+       ``tests/test_layout.py`` reads the exported otp_array and requires 64
+       instances of otp_bitcell on the tile pitch, a tile box equal to the
+       pitch and no port text inside the tile. The check's 63, 64 and 65 cell
+       cases and its clean-message case are in ``tests/test_latchup.py``, and
+       the fault removed_guard_ring is caught in signoff.
+   * - N3
+     - high
+     - About 150 core-minutes of trip runs on the schematic alone, above the
+       whole simulation budget of CI on two cores.
+     - The reference settles once per run in the operating point, the window
+       edges are the first brackets, and the trip bench has 30 core-minutes
+       on the extracted column.
+     - CI time under ``taskset -c 0,1``, recorded with the trip bench. Later
+       part.
+   * - N4
+     - medium
+     - A fault patch on the schematic alone, a shared pull-down width, or a
+       trip clamped to its window would let undersized_pulldown pass.
+     - Separate widths for the column and replica pull-downs, a patch in both
+       schematic and generator, and a trip searched outward and never
+       clamped.
+     - Fault undersized_pulldown. Later part, pending.
+   * - N5
+     - high
+     - A plain diff pair driving nine pull-down gates from a high-impedance
+       output rings or oscillates, and a PMOS input pair has no headroom at
+       ss and -40 C.
+     - An NMOS input pair whose output current feeds a diode-connected NMOS
+       mirrored to the pull-downs, with the dominant pole placed on purpose.
+     - Own bench loop (phase margin and settling). Later part.

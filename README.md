@@ -36,11 +36,11 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `signoff` | `signoff run signoff/otp64.toml` on what is already built |
 | `test` | the venv, then `pytest -q tests` |
 | `studies` | `build`, then the short studies outside CI (the VDDHV-side switch with VDDHV at 0 V, and the mirror ratio and diff pair offset of the extracted primitives) |
-| `latchup` | draws `build/gds/otp_array.gds` and runs `checks/latchup.py` on it, which fails unless every `otp_bitcell` instance (at least 64) lies inside a closed ptap ring with contacts and Metal1, tied to VSS. The array has no generator yet, so the target fails for now. |
+| `latchup` | draws `build/gds/otp_array.gds` and runs `checks/latchup.py` on it, which fails unless every `otp_bitcell` instance (at least 64) lies inside a closed ptap ring with contacts and Metal1, tied to VSS. |
 | `clean` | removes everything under `build/` except the venv |
 | `distclean` | removes `build/` |
 
-`CELLS` names the layouts that the generators can draw so far: one test cell of each primitive (`prim_array`, `prim_mirror`, `prim_diffpair`, `prim_guardring`, `prim_strap`), the variants `prim_array_hvp`, `prim_array_hvn` and `prim_mirror_lvp`, and `otp_bitcell`. Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. The schematics in `netlists/` are written by hand and need no build step.
+`CELLS` names the layouts that the generators can draw so far: one test cell of each primitive (`prim_array`, `prim_mirror`, `prim_diffpair`, `prim_guardring`, `prim_strap`), the variants `prim_array_hvp`, `prim_array_hvn` and `prim_mirror_lvp`, the bit cell `otp_bitcell` and the 8x8 array `otp_array`. Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. `otp_array` holds 64 instances of the sub-cell `otp_bitcell`. The schematics in `netlists/` are written by hand and need no build step, except `otp_array.spice`, which `python3 netlists/otp_array.py` writes.
 
 ## Sign-off
 
@@ -51,6 +51,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | prim_array, prim_mirror, prim_diffpair, prim_guardring, prim_strap | drc, lvs, pex |
 | prim_array_hvp, prim_array_hvn (the device array on sg13_hv_pmos and sg13_hv_nmos), prim_mirror_lvp (a 1:1 mirror on sg13_lv_pmos) | drc, lvs, pex |
 | otp_bitcell | drc, lvs, pex, stretch row cell_area |
+| otp_array | drc, lvs, pex, the latch-up check (`make latchup`, through signoff's faults check) |
 | otp_column | drc, lvs, pex, bench trip |
 | otp64 | drc, lvs, pex, benches load, program and powerup |
 
@@ -66,7 +67,7 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 | opafusekit/primitives/ | the five primitive generators |
 | opafusekit/otp/ | bit cell, column, reference, drivers, decode, sequencer, latch bank and top |
 | opafusekit/export.py | laygo2 design to KLayout layout |
-| netlists/ | hand-written SPICE schematics, one subcircuit per file |
+| netlists/ | SPICE schematics, one subcircuit per file, written by hand except otp_array.spice, which otp_array.py writes |
 | benches/ | the trip, load, program and powerup benches |
 | studies/ | short studies outside CI, each recorded in doc/ with the run that made it |
 | checks/ | our own checks: the hv gate length of the netlists (finding R8), and the latch-up check that looks for a closed ptap ring on VSS around the bit cells |
