@@ -319,8 +319,9 @@ net when it flattens. Its schematic ``netlists/otp_array.spice`` is written by
 
 Every line crosses the ring on Metal2 or above. Row 0 is at the bottom and
 column 0 at the left. ``make`` at commit 29756b8 (2026-12-21) printed an array
-area of 2193.3 um² for a ring outer box of 47.62 um by 44.58 um (tiles and ring
-with its implant, without the leads).
+area of 2193.3 um², which is the bounding box of 48.12 um by 45.58 um with the
+0.5 um port stubs outside the ring. The tiles alone cover 44.96 um by 41.92 um
+(1884.7 um²), and the ring with its implant adds 1.33 um on each side.
 
 The program path
 ~~~~~~~~~~~~~~~~

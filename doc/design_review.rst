@@ -299,10 +299,10 @@ concerns, and every judging row is pending because its bench is not built.
 Review of the next steps (N1 to N5)
 -----------------------------------
 
-A third review read the plan, the generators and the signoff manual for faults
-between the array, the read path and the column layout, with a few short
-simulations on the kit's models. Its five findings are entered below. Only N2
-belongs to a part that is built.
+A third review read the opafusekit architecture, the generators and the
+signoff manual for faults between the array, the read path and the column
+layout, with a few short simulations on the kit's models. Its five findings are
+entered below. Only N2 belongs to a part that is built.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ from opafusekit import tech  # noqa: E402
 from opafusekit.otp import array as otp_array  # noqa: E402
 from opafusekit.otp import bitcell  # noqa: E402
 from opafusekit.primitives import array, diffpair, guardring, mirror, strap  # noqa: E402
-from opafusekit.tech.templates import check_mos, check_tap  # noqa: E402
+from opafusekit.tech.templates import check_mos, check_tap, via_geometry  # noqa: E402
 
 
 def run_probe(name, tmp_path):
@@ -145,6 +145,30 @@ def test_every_port_is_a_label_on_metal_in_the_top_cell(tmp_path):
         for name, layer in pins:
             assert [name, layer, True] in labels, f"{cell}: port {name} has no label on drawn {layer}"
         assert all(on_metal for _, _, on_metal in labels), cell
+
+
+# Vias
+
+def extent(rects, layer):
+    boxes = [r.xy for r in rects if r.layer[0] == layer]
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+def test_narrow_via_keeps_endcaps_above_and_below_only():
+    rects = via_geometry("Metal2", "Metal3", rows=2, narrow=True)
+    cuts = extent(rects, "Via2")
+    for metal in ("Metal2", "Metal3"):
+        box = extent(rects, metal)
+        assert cuts[0] - box[0] == 5 and box[2] - cuts[2] == 5
+        assert cuts[1] - box[1] == 50 and box[3] - cuts[3] == 50
+    wide = extent(via_geometry("Metal2", "Metal3", rows=2), "Metal3")
+    assert cuts[0] - wide[0] == 50
+
+
+def test_narrow_contact_is_refused():
+    with pytest.raises(ValueError, match="Cont has no narrow enclosure"):
+        via_geometry("Activ", "Metal1", narrow=True)
 
 
 # Hierarchy (finding N2)

@@ -20,10 +20,10 @@ METAL_SPACE = 210              # Mn.b
 PASS_WIDTH = 200               # Mn.a
 PASS_RUN = 740                 # two cuts and Mn.d; a run of at most 1 um beside SL keeps Mn.b
 PASS_PADS = 3                  # each pad is its own short run
-
-# The WWLb drop passes SL's layer in a short pad at the tile's right edge. Mirrored
-# neighbours would save one gap, but their drop vias would then sit 10 nm apart.
 BL_WIDTH = 200
+
+# The WWLb drop passes SL's layer in short pads at the tile's right edge. Mirrored
+# neighbours would save one gap, but their drop vias would then sit 10 nm apart.
 
 # wells
 ROW_GAP = 1800                 # NW.b1, PWell between the wells of two rows
@@ -37,14 +37,17 @@ NBL_ROW_GAP = 3200             # NBL.c
 # PMOS wiring
 SOURCE_BAR_GAP = 200
 SOURCE_BAR = 260
+SOURCE_STRIP = 300
 GATE_END = 180                 # Gat.c
 GATE_STRAP = 300
+RWLB_WIDTH = 260               # a contact and its Metal1 endcaps (M1.c1)
 PMOS_X = 700
 
 # link heads: the PCell's own contact bar, then a 2 x 2 array beyond it
 RES_TO_CONT = 120              # Rsil.b
 CONTBAR_TO_CONT = 220          # CntB.b2
 _, CONT, CONT_IN_POLY, _ = CUTS[("GatPoly", "Metal1")]
+_, VIA, VIA_IN_METAL, _ = CUTS[("Metal1", "Metal2")]
 CONT_PITCH = CONT + CUT_SPACE["Cont"]
 HEAD_CUTS = 2
 HEAD_LENGTH = RES_TO_CONT + CONT + CONTBAR_TO_CONT + HEAD_CUTS * CONT_PITCH - CUT_SPACE["Cont"] + CONT_IN_POLY
@@ -71,10 +74,6 @@ def snap(value, step=PLACEMENT_PITCH):
     return -(-value // step) * step
 
 
-def line_width():
-    return strap.width(SL_LAYER, PROGRAM_MA)
-
-
 def generate(name="otp_bitcell", w=4.0, l=0.5, ng=2, link_w=0.5, link_l=1.5):
     check(w, l, ng, link_w, link_l)
     design = laygo2.object.database.Design(name=name, libname="opafusekit")
@@ -83,7 +82,7 @@ def generate(name="otp_bitcell", w=4.0, l=0.5, ng=2, link_w=0.5, link_l=1.5):
     activ_w, activ_h = activ[1][0] - activ[0][0], activ[1][1] - activ[0][1]
 
     # tile size: the SL and WWLb lines, the devices and the row gap, whichever is larger
-    line = line_width()
+    line = strap.width(SL_LAYER, PROGRAM_MA)
     well_h = activ_h + 2 * WELL_AROUND_HV
     ntap_x = snap(PMOS_X + activ_w + PSD_AROUND_PACTIV + PSD_TO_NTAP)
     width = snap(max(line + 2 * METAL_SPACE + PASS_WIDTH, ntap_x + NTAP_WIDTH + WELL_AROUND_HV))
@@ -109,7 +108,7 @@ def generate(name="otp_bitcell", w=4.0, l=0.5, ng=2, link_w=0.5, link_l=1.5):
     # RWLb: gate strap under a Metal1 line across the tile
     strap_y = activ_y + activ_h + GATE_END
     draw.rect(design, "GatPoly", gates[0][0], strap_y, gates[-1][2], strap_y + GATE_STRAP)
-    rwlb = (0, strap_y + GATE_STRAP // 2 - 130, width, strap_y + GATE_STRAP // 2 + 130)
+    rwlb = (0, strap_y + (GATE_STRAP - RWLB_WIDTH) // 2, width, strap_y + (GATE_STRAP + RWLB_WIDTH) // 2)
     for gate in gates:
         draw.via(design, "GatPoly", "Metal1", (gate[0] + gate[2]) // 2, strap_y + GATE_STRAP // 2)
     draw.pin(design, "RWLB", RWLB_LAYER, *rwlb)
@@ -126,14 +125,15 @@ def generate(name="otp_bitcell", w=4.0, l=0.5, ng=2, link_w=0.5, link_l=1.5):
         draw.via(design, "Metal1", "Metal2", (drain[0] + drain[2]) // 2, (drain[1] + drain[3]) // 2)
     if len(drains) > 1:
         middle = (drains[0][1] + drains[0][3]) // 2
-        draw.rect(design, "Metal2", drains[0][0] - 65, middle - 145, drains[-1][2] + 65, middle + 145)
+        pad = VIA // 2 + VIA_IN_METAL
+        draw.rect(design, "Metal2", drains[0][0], middle - pad, drains[-1][2], middle + pad)
     bl = (bl_x - BL_WIDTH // 2, 0, bl_x + BL_WIDTH // 2, height)
     draw.pin(design, "BL", BL_LAYER, *bl)
 
     # link in the row gap, its body horizontal
     link_y = snap(well[1] // 2)
     body_w, body_l = round(link_w * 1000), round(link_l * 1000)
-    link = draw.place(design, "rsil", "RL", LINK_X, link_y + body_w // 2, transform="R270", w=link_w, l=link_l)
+    draw.place(design, "rsil", "RL", LINK_X, link_y + body_w // 2, transform="R270", w=link_w, l=link_l)
     heads = []
     for inner, outer in ((LINK_X, LINK_X - HEAD_LENGTH), (LINK_X + body_l, LINK_X + body_l + HEAD_LENGTH)):
         x0, x1 = sorted((inner, outer))
@@ -155,7 +155,7 @@ def generate(name="otp_bitcell", w=4.0, l=0.5, ng=2, link_w=0.5, link_l=1.5):
 
     # source head up to the source bar
     source_head = heads[0][1]
-    draw.rect(design, "Metal1", source_head[2] - 300, source_head[3], source_head[2], bar[1])
+    draw.rect(design, "Metal1", source_head[2] - SOURCE_STRIP, source_head[3], source_head[2], bar[1])
 
     # SL head up to SL on Metal3
     centre = heads[1][0]
@@ -167,12 +167,12 @@ def generate(name="otp_bitcell", w=4.0, l=0.5, ng=2, link_w=0.5, link_l=1.5):
     # N-well tie up to WWLb on Metal4, through a short pad beside SL
     tap = draw.pin_box(ntap, "TAP")
     middle = (tap[1] + tap[3]) // 2
-    columns, rows = ((side - 100 + CUT_SPACE["Via1"]) // (190 + CUT_SPACE["Via1"])
+    columns, rows = ((side - 2 * VIA_IN_METAL + CUT_SPACE["Via1"]) // (VIA + CUT_SPACE["Via1"])
                      for side in (tap[2] - tap[0], tap[3] - tap[1]))
     draw.via(design, "Metal1", "Metal2", (tap[0] + tap[2]) // 2, middle, columns=columns, rows=rows)
     pass_x = sl[2] + METAL_SPACE + PASS_WIDTH // 2
-    pads = [middle + (index - (PASS_PADS - 1) / 2) * (PASS_RUN + METAL_SPACE + 20) for index in range(PASS_PADS)]
-    pads = [snap(round(y)) for y in pads]
+    pitch = PASS_RUN + WIDE_SPACE
+    pads = [middle + (2 * index - PASS_PADS + 1) * pitch // 2 for index in range(PASS_PADS)]
     draw.rect(design, "Metal2", (tap[0] + tap[2]) // 2, pads[0] - PASS_RUN // 2, pass_x + PASS_WIDTH // 2,
               pads[-1] + PASS_RUN // 2)
     for y in pads:
@@ -184,7 +184,6 @@ def generate(name="otp_bitcell", w=4.0, l=0.5, ng=2, link_w=0.5, link_l=1.5):
     draw.pin(design, "WWLB", WWLB_LAYER, *wwlb)
 
     design.size = (width, height)
-    design.link = link
     return design
 
 
