@@ -165,6 +165,19 @@ def two_groups(bad=None, gap=0):
     return layout
 
 
+def block_ring_only():
+    """otp64 with no ring in its array, and one ring around the array and other block content."""
+    layout = new_layout()
+    block = layout.create_cell("otp64")
+    inner = layout.create_cell("otp_array")
+    bit = bitcell(layout)
+    area = place(inner, bit, 8, 8)
+    block.insert(pya.CellInstArray(inner.cell_index(), pya.Trans()))
+    shapes(block, 8).insert(pya.Box(area.right + 10000, area.bottom, area.right + 30000, area.top))
+    ring(block, pya.Box(area.left, area.bottom, area.right + 30000, area.top))
+    return layout
+
+
 def two_tops():
     layout = one_array()
     layout.create_cell("spare")
@@ -192,6 +205,7 @@ CASES = {
     "groups_bad_first": lambda: two_groups(bad=0),
     "groups_bad_last": lambda: two_groups(bad=1),
     "spaced_groups_bad_last": lambda: two_groups(bad=1, gap=500),
+    "block_ring_only": block_ring_only,
     "two_tops": two_tops,
 }
 

@@ -34,6 +34,7 @@ RUNS = {
     "groups_bad_first": ("groups_bad_first.gds", []),
     "groups_bad_last": ("groups_bad_last.gds", []),
     "spaced_groups_bad_last": ("spaced_groups_bad_last.gds", []),
+    "block_ring_only": ("block_ring_only.gds", []),
     "two_tops": ("two_tops.gds", []),
     "missing": ("missing.gds", []),
     "empty": ("empty.gds", []),
@@ -69,7 +70,7 @@ def results(tmp_path_factory):
         result = klayout(CHECK, "-rd", f"gds={folder / file}", *extra)
         return name, (result.returncode, result.stdout + result.stderr)
 
-    with ThreadPoolExecutor(max_workers=max(2, os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=max(2, len(os.sched_getaffinity(0)))) as pool:
         return dict(pool.map(run, RUNS.items()))
 
 
@@ -207,3 +208,11 @@ def test_open_ring_around_spaced_cells_gives_their_extent(results):
 ])
 def test_unusable_input_fails(results, name, message):
     fails(results, name, message)
+
+
+# Listed miss: the check takes any closed ptap ring on VSS around the bit cells. Once it runs on
+# otp64, a ring around the whole block would hide a removed array ring.
+
+@pytest.mark.xfail(strict=True, reason="a ring around the whole block passes in place of the array's own ring")
+def test_block_ring_without_the_array_ring_fails(results):
+    fails(results, "block_ring_only", "guard ring")
