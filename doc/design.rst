@@ -249,7 +249,7 @@ but the two tiles' vias would then lie 10 nm apart.
 The link body is the narrowest part of the program path. Its heads are widened
 so that each holds at least four contacts, and RES and the resistor's other
 markers stay on the body, so the extracted device is the body alone. After
-``signoff extract signoff/otp64.toml otp_bitcell`` at commit 29756b8
+``signoff extract signoff/otp64.toml otp_bitcell`` at commit 9407f68
 (2026-12-21) the link reads ``rsil l=1.5u w=0.5u``, the values of the
 schematic. Note that the signoff LVS does not compare resistor bodies, so this
 was read from the extracted netlist. The contacts of a head still carry far
@@ -271,11 +271,11 @@ that height. The tile draws one N-well and one ThickGateOx over the whole tile
 width, so that they join across the row.
 
 The cell area is printed by the stretch row cell_area when signoff runs on
-otp_bitcell, against the cell of the source paper. ``make`` at commit 29756b8
-(2026-12-21) printed 29.449 um² against at most 14.63 um², so the row is
-unmet. Our own target was 29 um², which the pass of WWLb through SL's layer
-misses by 0.45 um². A stretch row gates nothing, so it cannot stand on the
-pending list.
+otp_bitcell, against the cell of the source paper. ``signoff run
+signoff/otp64.toml --only drc,lvs,pex`` at commit 9407f68 (2026-12-21) printed
+29.449 um² against at most 14.63 um², so the row is unmet. Our own target was
+29 um², which the pass of WWLb through SL's layer misses by 0.45 um². A
+stretch row gates nothing, so it cannot stand on the pending list.
 
 The array
 ~~~~~~~~~
@@ -318,10 +318,11 @@ net when it flattens. Its schematic ``netlists/otp_array.spice`` is written by
      - the ptap ring, and through the substrate every tile's ptap1
 
 Every line crosses the ring on Metal2 or above. Row 0 is at the bottom and
-column 0 at the left. ``make`` at commit 29756b8 (2026-12-21) printed an array
-area of 2193.3 um², which is the bounding box of 48.12 um by 45.58 um with the
-0.5 um port stubs outside the ring. The tiles alone cover 44.96 um by 41.92 um
-(1884.7 um²), and the ring with its implant adds 1.33 um on each side.
+column 0 at the left. ``signoff run signoff/otp64.toml --only drc,lvs,pex`` at
+commit 9407f68 (2026-12-21) printed an array area of 2193.3 um², which is the
+bounding box of 48.12 um by 45.58 um with the 0.5 um port stubs outside the
+ring. The tiles alone cover 44.96 um by 41.92 um (1884.7 um²), and the ring
+with its implant adds 1.33 um on each side.
 
 The program path
 ~~~~~~~~~~~~~~~~
