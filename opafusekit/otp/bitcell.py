@@ -170,7 +170,7 @@ def generate(name="otp_bitcell", w=4.0, l=0.5, ng=2, link_w=0.5, link_l=1.5):
     columns, rows = ((side - 2 * VIA_IN_METAL + CUT_SPACE["Via1"]) // (VIA + CUT_SPACE["Via1"])
                      for side in (tap[2] - tap[0], tap[3] - tap[1]))
     draw.via(design, "Metal1", "Metal2", (tap[0] + tap[2]) // 2, middle, columns=columns, rows=rows)
-    pass_x = sl[2] + METAL_SPACE + PASS_WIDTH // 2
+    pass_x = width - METAL_SPACE // 2 - PASS_WIDTH // 2
     pitch = PASS_RUN + WIDE_SPACE
     pads = [middle + (2 * index - PASS_PADS + 1) * pitch // 2 for index in range(PASS_PADS)]
     draw.rect(design, "Metal2", (tap[0] + tap[2]) // 2, pads[0] - PASS_RUN // 2, pass_x + PASS_WIDTH // 2,
