@@ -262,7 +262,26 @@ mode, and an odd finger count, so that the source lies on both outer stripes.
 The source stripes meet in a Metal1 bar below the active, which joins the left
 head of the link. W stays a parameter, because the trip Monte Carlo sets it
 (the replica cancels the mean of the PMOS but not its mismatch). A wider PMOS
-makes the tile taller or wider as its well and tie need.
+makes the tile taller or wider as its well and tie need. To see how much, the
+tile and the array were drawn with other widths in a scratch copy whose
+``opafusekit/cells.py`` was edited (not committed), at commit a5f076e, and run
+through ``signoff run signoff/otp64.toml --only drc``. Each was DRC clean as a
+tile and as an array. Only W = 4 um is signed off.
+
+.. list-table:: Tile area against PMOS width (scratch runs at a5f076e)
+   :header-rows: 1
+   :widths: 40 30
+
+   * - PMOS
+     - Tile area
+   * - W = 4 um, 2 fingers of 2 um (signed off)
+     - 29.449 um²
+   * - W = 8 um, 4 fingers of 2 um
+     - 35.894 um²
+   * - W = 8 um, 2 fingers of 4 um
+     - 39.565 um²
+   * - W = 12 um, 4 fingers of 3 um
+     - 41.374 um²
 
 The tie is an ntap1 1.5 um wide (an ntap1 below 1 um fails NBL.a) and 1.56 um
 tall. Its PCell draws a buried layer 0.24 um around its active, and the buried
