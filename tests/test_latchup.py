@@ -192,7 +192,6 @@ def test_one_open_ring_of_two_fails(results, name, bad, good):
     assert good not in results[name][1]
 
 
-
 def test_open_ring_around_spaced_cells_gives_their_extent(results):
     message = "no closed ptap guard ring around 32 bit cells in x 66..91.5 um, y 20..63.5 um"
     fails(results, "spaced_groups_bad_last", message)

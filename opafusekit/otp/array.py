@@ -45,9 +45,9 @@ def generate(name="otp_array", rows=ROWS, columns=COLUMNS, ring_spacing=RING_SPA
     grid = placement_grid()
     matrix = [[tile.generate(name=f"X{row}_{column}") for column in range(columns)] for row in range(rows)]
     design.place(grid=grid, inst=matrix, mn=[0, 0])
-    for row in matrix:
-        for column, instance in enumerate(row):
-            if tuple(int(v) for v in instance.bbox[0]) != (column * size[0], matrix.index(row) * size[1]):
+    for row, instances in enumerate(matrix):
+        for column, instance in enumerate(instances):
+            if tuple(int(v) for v in instance.bbox[0]) != (column * size[0], row * size[1]):
                 raise RuntimeError(f"tile {instance.name} landed at {instance.bbox[0].tolist()}, off the pitch")
     tiles = (0, 0, columns * size[0], rows * size[1])
 
