@@ -1,0 +1,115 @@
+"""The column's bench circuit: supplies, the read sequence and the other columns' load on VPD."""
+
+import os
+import sys
+from pathlib import Path
+
+import netlist
+
+CELL = "otp_column"
+INSTANCE = "xdut"
+ROWS = 8
+
+# The selected cell lies in the row farthest from the periphery.
+ROW = 7
+
+# Read sequence (ns). PHASE is the shortest phase that the sequencer may give at any
+# corner, and a verify read evaluates for four phases (finding N1).
+PHASE = 5.0
+EVALUATE = {"normal": PHASE, "verify": 4 * PHASE}
+EDGE = 0.1
+HOLD = 2.0
+
+# The other seven columns of the block load VPD with their pull-down gates.
+OTHER_COLUMNS = 7
+
+
+def environment():
+    """(netlist, header, folder) from signoff's variables; a missing one stops the bench."""
+    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
+    if missing := [name for name in names if not os.environ.get(name)]:
+        sys.exit(f"{Path(sys.argv[0]).name}: {', '.join(missing)} not set; signoff runs this bench")
+    paths = [Path(os.environ[name]) for name in names]
+    for path in paths[:2]:
+        if not path.is_file():
+            sys.exit(f"{Path(sys.argv[0]).name}: {path} does not exist")
+    return paths
+
+
+def nets(ports):
+    """The bench net for each port of the column."""
+    joined = {}
+    for port in ports:
+        if port.upper().startswith("WWLB["):
+            joined[port] = "VPGM"
+        elif port.upper().startswith("RWLB[") and port.upper() != f"RWLB[{ROW}]":
+            joined[port] = "VPGM"
+        else:
+            joined[port] = port
+    expected = {"SL", "VPGM", f"RWLB[{ROW}]", "PASS", "PRE_B", "SEN", "REFEN", "VERIFY", "Q", "VPD", "VDDLV", "VSS"}
+    if missing := expected - set(joined):
+        raise netlist.NetlistError(f"{CELL} has no port {', '.join(sorted(missing))}")
+    return joined
+
+
+def times(mode):
+    """Precharge, evaluate, sense and hold, in ns from the start."""
+    precharge = PHASE
+    sense = precharge + EVALUATE[mode]
+    release = sense + PHASE
+    return {"precharge": precharge, "sense": sense, "release": release, "stop": release + HOLD}
+
+
+def pulses(mode, vdd):
+    """PULSE arguments of the sources VPRE, VROW and VSEN for a read in this mode."""
+    at = times(mode)
+    return {
+        "vpre": [vdd, 0, "0.2n", f"{EDGE}n", f"{EDGE}n", f"{at['precharge'] - 0.2 - EDGE:g}n", 1],
+        "vrow": [vdd, 0, f"{at['precharge']:g}n", f"{EDGE}n", f"{EDGE}n", 1, 2],
+        "vsen": [0, vdd, f"{at['sense']:g}n", f"{EDGE}n", f"{EDGE}n", f"{at['release'] - at['sense'] - EDGE:g}n", 1],
+    }
+
+
+def stimulus(mode, vdd):
+    """alter commands that set the sequence of a read in this mode, and VERIFY."""
+    commands = [f"alter @{source}[pulse] = [ {' '.join(map(str, words))} ]" for source, words in pulses(mode, vdd).items()]
+    return commands + [f"alter vver dc = {vdd if mode == 'verify' else 0}"]
+
+
+def loads(devices):
+    """Copies of the column pull-down (the device on BLI gated by VPD) for the other columns."""
+    pulldowns = [device for device in netlist.gates(devices, "VPD") if "BLI" in (device.nets[0], device.nets[2])]
+    if not pulldowns:
+        raise netlist.NetlistError(f"{CELL} has no device gated by VPD on BLI")
+    lines = []
+    for column in range(1, OTHER_COLUMNS + 1):
+        for index, device in enumerate(pulldowns):
+            params = " ".join(f"{key}={value}" for key, value in device.params.items())
+            lines.append(f"XLOAD{column}_{index} VDDLV VPD VSS VSS {device.model} {params}")
+    return lines
+
+
+def deck(title, header, cells, ports, devices, mode="normal"):
+    """The bench deck: the column with its supplies, the read sequence of one mode, and the VPD load."""
+    joined = nets(ports)
+    vdd = "{vdd}"
+    lines = [
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        "",
+        f"VDD VDDLV 0 {vdd}",
+        "VGND VSS 0 0",
+        f"VSL SL 0 {vdd}",
+        f"VPG VPGM 0 {vdd}",
+        "VPASS PASS 0 {vddhv}",
+        f"VEN REFEN 0 PULSE({vdd} {vdd} 0 1n 1n 1 2)",
+        "VVER VERIFY 0 0",
+        *(f"{source.upper()} {net} 0 PULSE({' '.join(map(str, words))})" for (source, words), net
+          in zip(pulses(mode, vdd).items(), ("PRE_B", f"RWLB[{ROW}]", "SEN"))),
+        "",
+        f"{INSTANCE} " + " ".join(joined[port] for port in ports) + f" {CELL}",
+        *loads(devices),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

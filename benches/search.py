@@ -1,0 +1,51 @@
+"""The trip of a read: the link resistance at which the latched output turns from 1 (intact) to 0."""
+
+import math
+
+
+class SearchError(Exception):
+    pass
+
+
+def trip(read, low, high, resolution=0.01, steps=40, known=None, smallest=None):
+    """Bisect in log(R) from the window edges low and high, searching outward first when the trip lies outside.
+
+    read(R) is 1 below the trip and 0 above it. known holds reads already made ({R: bit}).
+    Returns (trip, reads) with the trip as the geometric mean of a bracket no wider than 1 + resolution.
+    """
+    if not 0 < low < high or resolution <= 0:
+        raise SearchError(f"a window from {low} to {high} at a resolution of {resolution} can't be searched")
+    reads = dict(known or {})
+    count = 0
+
+    def bit(resistance):
+        nonlocal count
+        if resistance not in reads:
+            if count >= steps:
+                raise SearchError(f"no trip within {steps} reads; the last bracket was {bracket}")
+            count += 1
+            value = read(resistance)
+            if value not in (0, 1):
+                raise SearchError(f"a read at {resistance:g} Ohm gave {value!r}, neither 0 nor 1")
+            reads[resistance] = value
+        return reads[resistance]
+
+    bracket = (low, high)
+    # outward, never clamped to the window
+    while bit(high) == 1:
+        low, high = high, high * 2
+        bracket = (low, high)
+    while bit(low) == 0:
+        if smallest is not None and low / 2 < smallest:
+            raise SearchError(f"the read is 0 down to {low:g} Ohm, and no smaller link can be set")
+        low, high = low / 2, low
+        bracket = (low, high)
+
+    while high / low > 1 + resolution:
+        middle = math.sqrt(low * high)
+        if bit(middle):
+            low = middle
+        else:
+            high = middle
+        bracket = (low, high)
+    return math.sqrt(low * high), reads

@@ -1,0 +1,104 @@
+"""One interactive ngspice process per run, so that a search keeps its mismatch sample."""
+
+import itertools
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Lines after which ngspice's answers mean nothing. A failed measure prints
+# "Error: measure ..." and is caught here as well.
+FAULT = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|unable to find|could not find|singular matrix|is not a valid|"
+                   r"cannot open|too (few|many) parameters|undefined parameter|no such vector|no such variable", re.I)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def faults(text):
+    return [line.strip() for line in text.splitlines() if FAULT.search(line)]
+
+
+def values(text, names):
+    """{name: float} from the lines 'VALUE name number' that the bench's echo commands print."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["VALUE"]:
+            continue
+        if len(words) != 3 or not re.fullmatch(NUMBER, words[2]):
+            raise SimulationError(f"an unreadable value line: {line.strip()}")
+        if words[1] in found:
+            raise SimulationError(f"{words[1]} was printed twice")
+        found[words[1]] = float(words[2])
+    if missing := [name for name in names if name not in found]:
+        raise SimulationError(f"no value for {', '.join(missing)}")
+    if unasked := [name for name in found if name not in names]:
+        raise SimulationError(f"values that were not asked for: {', '.join(unasked)}")
+    if bad := [name for name, value in found.items() if not math.isfinite(value)]:
+        raise SimulationError(f"values that are not finite: {', '.join(bad)}")
+    return found
+
+
+class Session:
+    """ngspice -p on one deck; each ask() sends commands and reads up to a marker."""
+
+    def __init__(self, folder, deck_text, name="bench"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(deck_text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        env=environment)
+        self.marks = itertools.count()
+        self.ask(["set num_threads=1"])
+
+    def ask(self, commands, names=()):
+        """Run commands; each name in names must come back from an 'echo VALUE name ...' line."""
+        mark = f"END_OF_STEP_{next(self.marks)}"
+        text = "\n".join([*commands, f"echo {mark}"]) + "\n"
+        self.log.write(f"### sent\n{text}### answer\n")
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"ngspice has stopped; see {self.log.name}") from None
+        answer = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            answer.append(line)
+        else:
+            self.log.flush()
+            raise SimulationError(f"ngspice stopped before answering; see {self.log.name}")
+        self.log.flush()
+        answer = "".join(answer)
+        if found := faults(answer):
+            raise SimulationError(f"ngspice printed: {found[0]}; see {self.log.name}")
+        return values(answer, names)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if exception[0] is not None:
+            self.process.kill()
+        self.close()

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Trip bench of otp_column: fixed reads, then the trip of each mode by bisection, in one ngspice run."""
+
+import os
+import sys
+
+import column
+import netlist
+import search
+from session import Session, SimulationError
+
+# Fixed reads (Ohm) and what they must return, which are also the first brackets.
+FIXED = {
+    "normal": {1e3: 1, 30e3: 0, 1e6: 0},
+    "verify": {30e3: 1, 61e3: 0, 1e6: 0},
+}
+WINDOW = {"normal": (1e3, 30e3), "verify": (30e3, 61e3)}
+RESOLUTION = 0.01
+STEP = "0.05n"
+STEPS = 40
+
+# A read with the link as drawn gives the largest current through an intact link.
+DRAWN = "drawn"
+
+# Link lengths (um) that give about 3 and 55 kOhm at tt; the mapping is measured at each run's own corner.
+GAUGE_LENGTHS = (200.0, 4000.0)
+CHECK_OHMS = 30e3
+CHECK_TOLERANCE = 0.01
+SHORTEST_LINK = 0.5
+
+
+class Link:
+    """The selected link: its resistance set through the length of its rsil instance."""
+
+    def __init__(self, session, device, ports, vdd):
+        self.session = session
+        self.name = netlist.device_name(column.INSTANCE, device, "nr1")
+        if "l" not in device.params:
+            raise netlist.NetlistError(f"the link {self.name} has no l")
+        self.drawn = netlist.number(device.params["l"]) * 1e6
+        lower = device.nets[1] if device.nets[0] == "SL" else device.nets[0]
+        self.nodes = [netlist.node(column.INSTANCE, net, ports) for net in ("SL", lower)]
+        self.vdd = vdd
+        self.offset = self.slope = None
+
+    def set_length(self, microns):
+        self.session.ask([f"alter @{self.name}[l] = {microns:.9g}e-6"])
+
+    def measure(self, microns):
+        """Resistance by DC with the cell selected: the link's voltage over the current from SL."""
+        self.set_length(microns)
+        commands = [
+            "alter @vrow[pulse] = [ 0 0 0 1n 1n 1 2 ]",
+            "op",
+            f"let link_ohms = (v({self.nodes[0]}) - v({self.nodes[1]})) / (-i(vsl))",
+            "echo VALUE link_ohms $&link_ohms",
+        ]
+        return self.session.ask(commands, ["link_ohms"])["link_ohms"]
+
+    def map(self):
+        """R = offset + slope * l, from two DC points at this run's corner and temperature."""
+        short, long = GAUGE_LENGTHS
+        low, high = self.measure(short), self.measure(long)
+        self.slope = (high - low) / (long - short)
+        self.offset = low - self.slope * short
+        if self.slope <= 0:
+            raise SimulationError(f"the link measured {low:g} Ohm at {short} um and {high:g} Ohm at {long} um")
+
+    def length(self, ohms):
+        return (ohms - self.offset) / self.slope
+
+    def smallest(self):
+        return self.offset + self.slope * SHORTEST_LINK
+
+    def check(self):
+        """The mapping against a DC measurement of the altered link at CHECK_OHMS."""
+        measured = self.measure(self.length(CHECK_OHMS))
+        return measured / CHECK_OHMS - 1
+
+
+def read(session, link, mode, ohms, vdd):
+    """One read from BL at 0: the latched bit and the largest current drawn from SL."""
+    at = column.times(mode)
+    if ohms == DRAWN:
+        link.set_length(link.drawn)
+    else:
+        link.set_length(link.length(ohms))
+    commands = column.stimulus(mode, vdd) + [
+        f"tran {STEP} {at['stop']:g}n",
+        f"meas tran q_end FIND v(q) AT={at['stop']:g}n",
+        "meas tran sl_least MIN i(vsl)",
+        "echo VALUE q_end $&q_end",
+        "echo VALUE sl_least $&sl_least",
+    ]
+    found = session.ask(commands, ["q_end", "sl_least"])
+    q = found["q_end"] / vdd
+    if 0.2 < q < 0.8:
+        raise SimulationError(f"{mode} read at {ohms} Ohm left Q at {found['q_end']:.3f} V, neither 0 nor 1")
+    return int(q >= 0.8), -found["sl_least"]
+
+
+def main():
+    cells, header, folder = column.environment()
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit("trip.py: SIGNOFF_VDD is not a number")
+    try:
+        ports, devices = netlist.flatten(cells.read_text(), column.CELL)
+        device = netlist.link(devices, "SL", f"RWLB[{column.ROW}]")
+        deck = column.deck("trip bench of otp_column", header, cells, ports, devices)
+    except netlist.NetlistError as error:
+        sys.exit(f"trip.py: {error}")
+
+    errors, peak, trips = 0, 0.0, {}
+    try:
+        with Session(folder, deck, "trip") as session:
+            link = Link(session, device, ports, vdd)
+            link.map()
+            deviation = link.check()
+            if abs(deviation) > CHECK_TOLERANCE:
+                raise SimulationError(f"the link set to {CHECK_OHMS:g} Ohm measured {100 * deviation:+.2f} % off")
+
+            for mode in ("normal", "verify"):
+                bit, current = read(session, link, mode, DRAWN, vdd)
+                errors += bit != 1
+                peak = max(peak, current)
+                known = {}
+                for ohms, expected in FIXED[mode].items():
+                    bit, current = read(session, link, mode, ohms, vdd)
+                    errors += bit != expected
+                    known[ohms] = bit
+                    if ohms <= 1e3:
+                        peak = max(peak, current)
+                    print(f"trip: {mode} read at {ohms / 1e3:g} kOhm gave {bit}, expected {expected}")
+
+                def bit_at(ohms, mode=mode):
+                    return read(session, link, mode, ohms, vdd)[0]
+
+                trips[mode], reads = search.trip(bit_at, *WINDOW[mode], RESOLUTION, STEPS, known, link.smallest())
+                print(f"trip: {mode} read trips at {trips[mode] / 1e3:.3f} kOhm after {len(reads)} reads")
+    except (SimulationError, search.SearchError, netlist.NetlistError) as error:
+        sys.exit(f"trip.py: {error}")
+
+    print(f"map_error_pct = {100 * deviation:.4f}")
+    print(f"normal_kohm = {trips['normal'] / 1e3:.4f}")
+    print(f"verify_kohm = {trips['verify'] / 1e3:.4f}")
+    print(f"read_errors = {errors}")
+    print(f"peak_link_current_ua = {peak * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()
