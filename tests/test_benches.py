@@ -1,0 +1,745 @@
+import cmath
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "benches"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import column  # noqa: E402
+import loop  # noqa: E402
+import netlist  # noqa: E402
+import search  # noqa: E402
+import trip  # noqa: E402
+from session import Session, SimulationError, faults, values  # noqa: E402
+
+FIGURE = re.compile(r"^\w+ = \S+$", re.M)
+
+
+def schematic():
+    return "".join((ROOT / "netlists" / name).read_text()
+                   for name in ("otp_bitcell.spice", "otp_replica.spice", "otp_column.spice"))
+
+
+def kit():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+# Value lines
+
+def test_values_reads_each_name():
+    text = "ngspice 12 -> echo VALUE q_end $&q_end\nVALUE q_end 1.19\nVALUE sl_least -6.1e-05\n"
+    assert values(text, ["q_end", "sl_least"]) == {"q_end": 1.19, "sl_least": -6.1e-05}
+
+
+@pytest.mark.parametrize("text", [
+    "VALUE q_end 1.19\n",
+    "VALUE q_end 1.19\nVALUE sl_least\n",
+    "VALUE q_end 1.19\nVALUE sl_least $&sl_least\n",
+    "VALUE q_end 1.19\nVALUE sl_least 1.5x\n",
+    "VALUE q_end 1.19\nVALUE sl_least 1 2\n",
+    "VALUE q_end 1.19\nVALUE sl_least -6e-5\nVALUE q_end 1.19\n",
+    "VALUE q_end 1.19\nVALUE sl_least -6e-5\nVALUE q_end 0.02\n",
+    "VALUE q_end 1e999\nVALUE sl_least -6e-5\n",
+    "VALUE q_end nan\nVALUE sl_least -6e-5\n",
+    "VALUE q_end 1.19\nVALUE sl_least -6e-5\nVALUE extra 1\n",
+], ids=["missing", "no number", "unexpanded", "garbled", "two numbers", "twice", "twice unequal",
+        "overflow", "nan", "unasked"])
+def test_values_fail(text):
+    with pytest.raises(SimulationError):
+        values(text, ["q_end", "sl_least"])
+
+
+def test_faults_finds_a_failed_measure():
+    # as ngspice -p prints a measure whose WHEN never comes
+    text = ("ngspice 2584 -> meas tran q WHEN v(a)=5\n\n"
+            "Error: measure  q  WHEN(WHEN) : out of interval\n"
+            " meas tran q WHEN v(a)=5 failed!\n\n"
+            "ngspice 2585 -> echo VALUE q $&q\n"
+            "Error: &q: no such variable.\nVALUE q\n")
+    found = faults(text)
+    assert found[0] == "Error: measure  q  WHEN(WHEN) : out of interval"
+    assert "Error: &q: no such variable." in found
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 5e-09, timestep = 1.25e-22: trouble with node \"q\"",
+    "Error: Could not find include file /nowhere/cornerRES.lib",
+    "ERROR: fatal error in ngspice, exit(1)",
+    "tran simulation(s) aborted",
+    "Warning: singular matrix:  check node xdut.x7.s",
+])
+def test_faults_finds(line):
+    assert faults(f"No. of Data Rows : 1\n{line}\n") == [line]
+
+
+def test_faults_passes_a_clean_answer():
+    text = ("ngspice 1271 -> op\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n"
+            "No. of Data Rows : 1\nngspice 1273 -> echo VALUE link_ohms $&link_ohms\nVALUE link_ohms 2710.32\n")
+    assert faults(text) == []
+
+
+# Column files
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_columns(tmp_path):
+    path = write(tmp_path / "wave.txt", " 0.0e+00  1.2e+00\n\n 1.0e-09  1.1e+00\n")
+    assert loop.read_columns(path, 2) == [[0.0, 1.2], [1e-9, 1.1]]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "0 1.2\n",
+    "0 1.2\n1e-9 1.1 7\n",
+    "0 1.2\n1e-9\n",
+    "0 1.2\n1e-9 1.1x\n",
+], ids=["empty", "one row", "extra column", "short row", "garbled"])
+def test_read_columns_fails(tmp_path, text):
+    with pytest.raises(SimulationError):
+        loop.read_columns(write(tmp_path / "wave.txt", text), 2)
+
+
+@pytest.mark.xfail(strict=True, reason="read_columns takes nan and inf through float(), and settling() "
+                   "counts a nan sample as settled")
+@pytest.mark.parametrize("word", ["nan", "inf"])
+def test_read_columns_fails_on_non_finite(tmp_path, word):
+    with pytest.raises(SimulationError):
+        loop.read_columns(write(tmp_path / "wave.txt", f"0 1.2\n1e-9 {word}\n2e-9 1.1\n"), 2)
+
+
+def test_read_columns_fails_without_a_file(tmp_path):
+    with pytest.raises((SimulationError, FileNotFoundError)):
+        loop.read_columns(tmp_path / "absent.txt", 2)
+
+
+# Numbers
+
+@pytest.mark.parametrize("text, expected", [
+    ("1.5u", 1.5e-6), ("1.5U", 1.5e-6), ("2meg", 2e6), ("10m", 1e-2), ("-4.7k", -4.7e3),
+    (".5n", 0.5e-9), ("3", 3.0), ("1e-3", 1e-3), ("2.5E+2p", 250e-12), ("20.8u", 20.8e-6),
+])
+def test_number(text, expected):
+    assert netlist.number(text) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1.5x", "", "u", "1.5 u", "1..5", "1e", "meg", "1.5uu", "0x10"])
+def test_number_fails(text):
+    with pytest.raises(netlist.NetlistError):
+        netlist.number(text)
+
+
+# Failed runs
+
+@pytest.fixture
+def spiceinit(tmp_path, monkeypatch):
+    folder = tmp_path / "init"
+    folder.mkdir()
+    shutil.copy(kit() / ".spiceinit", folder / ".spiceinit")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    return folder
+
+
+def bench(name, **settings):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update({key: str(value) for key, value in settings.items() if value is not None})
+    return subprocess.run([sys.executable, f"benches/{name}.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+@pytest.fixture
+def inputs(tmp_path):
+    cells = write(tmp_path / "cells.spice", schematic())
+    header = write(tmp_path / "header.spice", "* tt\n.temp 27\n.param vdd=1.2\n.param vddhv=3.3\n")
+    missing = tmp_path / "no_models" / "cornerMOSlv.lib"
+    broken = write(tmp_path / "broken_header.spice", f"* tt\n.lib {missing} mos_tt\n.param vdd=1.2\n.param vddhv=3.3\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    return {"cells": cells, "header": header, "broken": broken, "dir": run,
+            "bitcell": ROOT / "netlists" / "otp_bitcell.spice"}
+
+
+@pytest.mark.parametrize("name", ["trip", "loop"])
+@pytest.mark.parametrize("case, reason", [
+    ("no netlist", "SIGNOFF_NETLIST not set"),
+    ("no header file", "does not exist"),
+    ("no column", "no .subckt otp_column"),
+    ("no vdd", "SIGNOFF_VDD is not a number"),
+    ("garbled vdd", "SIGNOFF_VDD is not a number"),
+    ("missing models", "ngspice"),
+])
+def test_bench_fails(spiceinit, tmp_path, inputs, name, case, reason):
+    settings = {"SIGNOFF_NETLIST": inputs["cells"], "SIGNOFF_HEADER": inputs["header"],
+                "SIGNOFF_DIR": inputs["dir"], "SIGNOFF_VDD": "1.2"}
+    if case == "no netlist":
+        settings["SIGNOFF_NETLIST"] = None
+    elif case == "no header file":
+        settings["SIGNOFF_HEADER"] = tmp_path / "absent.spice"
+    elif case == "no column":
+        settings["SIGNOFF_NETLIST"] = inputs["bitcell"]
+    elif case == "no vdd":
+        settings["SIGNOFF_VDD"] = None
+    elif case == "garbled vdd":
+        settings["SIGNOFF_VDD"] = "1.2V"
+    else:
+        settings["SIGNOFF_HEADER"] = inputs["broken"]
+
+    result = bench(name, **settings)
+    assert result.returncode != 0
+    assert not FIGURE.search(result.stdout)
+    assert result.stderr.startswith(f"{name}.py: ")
+    assert reason in result.stderr
+
+
+# Sessions
+
+RESISTOR = "* 1 V across 2 kOhm\nV1 a 0 PULSE(0 1 1n 1n 1n 5n 20n)\nR1 a 0 2k\n.end\n"
+
+
+def test_session_reads_values(tmp_path):
+    with Session(tmp_path, RESISTOR, "resistor") as session:
+        found = session.ask(["tran 0.1n 10n", "meas tran least MIN i(v1)", "echo VALUE least $&least"], ["least"])
+    assert found["least"] == pytest.approx(-0.5e-3, rel=1e-6)
+
+
+def test_session_fails_on_a_failed_measure(tmp_path):
+    with Session(tmp_path, RESISTOR, "resistor") as session:
+        with pytest.raises(SimulationError, match="out of interval"):
+            session.ask(["tran 0.1n 10n", "meas tran q WHEN v(a)=5", "echo VALUE q $&q"], ["q"])
+
+
+def test_session_fails_on_a_missing_model(tmp_path):
+    deck = f"* no models\n.lib {tmp_path / 'absent.lib'} res_typ\n" + RESISTOR
+    with pytest.raises(SimulationError):
+        Session(tmp_path, deck, "absent").close()
+
+
+# Trip search
+
+def latch(true_trip, calls=None):
+    def read(ohms):
+        if calls is not None:
+            calls.append(ohms)
+        return 1 if ohms < true_trip else 0
+    return read
+
+
+@pytest.mark.parametrize("true_trip", [1.02e3, 8.4e3, 29.5e3])
+@pytest.mark.parametrize("resolution", [0.01, 0.001])
+def test_trip_inside_the_window(true_trip, resolution):
+    found, _ = search.trip(latch(true_trip), 1e3, 30e3, resolution)
+    assert abs(found / true_trip - 1) <= resolution
+
+
+@pytest.mark.parametrize("true_trip", [100e3, 30.5e3, 980.0, 200.0])
+def test_trip_outside_the_window_is_not_clamped(true_trip):
+    found, reads = search.trip(latch(true_trip), 1e3, 30e3, 0.01)
+    assert abs(found / true_trip - 1) <= 0.01
+    assert not 1e3 <= found <= 30e3
+
+
+@pytest.mark.parametrize("answer", [0.5, 2, -1, None, "1", math.nan])
+def test_trip_fails_on_a_read_that_is_not_a_bit(answer):
+    with pytest.raises(search.SearchError):
+        search.trip(lambda ohms: answer, 1e3, 30e3)
+
+
+@pytest.mark.xfail(strict=True, reason="known reads are taken without a check, so a known 2 passes as a 1")
+def test_trip_fails_on_a_known_read_that_is_not_a_bit():
+    with pytest.raises(search.SearchError):
+        search.trip(latch(8.4e3), 1e3, 30e3, known={1e3: 2, 30e3: 0})
+
+
+@pytest.mark.parametrize("low, high, resolution", [
+    (30e3, 1e3, 0.01), (1e3, 1e3, 0.01), (0, 30e3, 0.01), (-1e3, 30e3, 0.01), (1e3, 30e3, 0), (1e3, 30e3, -0.01),
+])
+def test_trip_fails_on_a_bad_window(low, high, resolution):
+    with pytest.raises(search.SearchError):
+        search.trip(latch(8.4e3), low, high, resolution)
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+def test_trip_stops_after_its_steps(bit):
+    calls = []
+
+    def read(ohms):
+        calls.append(ohms)
+        return bit
+
+    with pytest.raises(search.SearchError):
+        search.trip(read, 1e3, 30e3, 0.01, steps=40)
+    assert len(calls) == 40
+
+
+def test_trip_step_limit_is_exact():
+    calls = []
+    search.trip(latch(8.4e3, calls), 1e3, 30e3, 0.01, steps=1000)
+    needed = len(calls)
+
+    found, _ = search.trip(latch(8.4e3), 1e3, 30e3, 0.01, steps=needed)
+    assert abs(found / 8.4e3 - 1) <= 0.01
+    with pytest.raises(search.SearchError):
+        search.trip(latch(8.4e3), 1e3, 30e3, 0.01, steps=needed - 1)
+
+
+def test_trip_reuses_known_reads():
+    plain = []
+    search.trip(latch(8.4e3, plain), 1e3, 30e3, 0.01)
+
+    calls = []
+    known = {1e3: 1, 30e3: 0, 1e6: 0}
+    found, reads = search.trip(latch(8.4e3, calls), 1e3, 30e3, 0.01, steps=len(plain) - 2, known=known)
+    assert abs(found / 8.4e3 - 1) <= 0.01
+    assert not set(calls) & set(known)
+    assert len(calls) == len(set(calls)) == len(plain) - 2
+    assert known.items() <= reads.items()
+
+
+def test_smallest_stops_a_downward_search():
+    calls = []
+    with pytest.raises(search.SearchError):
+        search.trip(latch(0.0, calls), 1e3, 30e3, 0.01, smallest=100.0)
+    assert min(calls) >= 100.0
+
+
+@pytest.mark.parametrize("smallest", [750.0, 701.0])
+def test_smallest_above_the_trip_fails(smallest):
+    with pytest.raises(search.SearchError):
+        search.trip(latch(700.0), 1e3, 30e3, 0.01, smallest=smallest)
+
+
+def test_smallest_below_the_next_halving():
+    found, _ = search.trip(latch(700.0), 1e3, 30e3, 0.01, smallest=400.0)
+    assert abs(found / 700 - 1) <= 0.01
+
+
+@pytest.mark.xfail(strict=True, reason="the downward search gives up when the next halving lies below smallest "
+                   "instead of reading at smallest, so a trip between smallest and low / 2 is never found")
+@pytest.mark.parametrize("smallest", [699.0, 600.0])
+def test_smallest_just_below_the_trip(smallest):
+    calls = []
+    found, _ = search.trip(latch(700.0, calls), 1e3, 30e3, 0.01, smallest=smallest)
+    assert abs(found / 700 - 1) <= 0.01
+    assert min(calls) >= smallest
+
+
+# Link mapping
+
+RSIL = """* rsil link
+.lib {models}/cornerRES.lib res_typ
+.temp 27
+.subckt cell SL S
+XRL SL S 0 rsil w=0.5u l=1.5u
+.ends cell
+VSL SL 0 1.2
+VS S 0 0
+VROW row 0 PULSE(1.2 0 1n 0.1n 0.1n 1 2)
+RROW row 0 1k
+{instance} SL S cell
+.end
+"""
+
+
+def test_link_length_against_the_sheet_resistance(spiceinit, tmp_path):
+    deck = RSIL.format(models=kit() / "models", instance=column.INSTANCE)
+    ports, devices = netlist.flatten(deck, "cell")
+    with Session(tmp_path / "run", deck, "link") as session:
+        link = trip.Link(session, devices[0], ports, 1.2)
+        link.map()
+        microns = link.length(30e3)
+        deviation = link.check()
+
+    # rsh_rsil is 7 Ohm/sq at res_typ (cornerRES.lib) and the rsil card sets weff = w + 0.01 um
+    # (resistors_mod.lib). The card's r3_cmc model adds xw = 0.01 um and an end resistance that
+    # this hand value leaves out, which puts the mapped length about 2 % longer.
+    hand = 30e3 * (0.5 + 0.01) / 7
+    assert microns == pytest.approx(hand, rel=0.03)
+    assert abs(deviation) < trip.CHECK_TOLERANCE
+    assert link.name == "n.xdut.xrl.nr1"
+    assert link.drawn == pytest.approx(1.5)
+
+
+class Resistor:
+    """Answers a Link as ngspice would for a link of offset + slope * l Ohm, and a read with Q at q."""
+
+    def __init__(self, offset, slope, q=0.0, least=-60e-6):
+        self.offset, self.slope, self.q, self.least = offset, slope, q, least
+        self.microns = None
+        self.sent = []
+
+    def ask(self, commands, names=()):
+        self.sent += commands
+        for command in commands:
+            if match := re.fullmatch(r"alter @(\S+)\[l\] = (\S+)", command):
+                self.microns = float(match[2]) * 1e6
+        answers = {"link_ohms": self.offset + self.slope * self.microns, "q_end": self.q, "sl_least": self.least}
+        return {name: answers[name] for name in names}
+
+
+def bitcell_link():
+    ports, devices = netlist.flatten(schematic(), column.CELL)
+    return ports, netlist.link(devices, "SL", f"RWLB[{column.ROW}]")
+
+
+def test_link_maps_a_straight_line():
+    ports, device = bitcell_link()
+    session = Resistor(18.0, 13.46)
+    link = trip.Link(session, device, ports, 1.2)
+    link.map()
+    assert link.length(30e3) == pytest.approx((30e3 - 18.0) / 13.46)
+    assert link.check() == pytest.approx(0.0, abs=1e-6)
+    assert link.smallest() == pytest.approx(18.0 + 13.46 * trip.SHORTEST_LINK)
+    assert "alter @n.xdut.x7.xrl.nr1[l] = 200e-6" in session.sent
+    assert link.nodes == ["SL", "xdut.x7.s"]
+
+
+@pytest.mark.parametrize("slope", [0.0, -13.46])
+def test_link_fails_without_a_rising_line(slope):
+    ports, device = bitcell_link()
+    with pytest.raises(SimulationError):
+        trip.Link(Resistor(2000.0, slope), device, ports, 1.2).map()
+
+
+def test_link_fails_without_a_length():
+    ports, device = bitcell_link()
+    device.params.pop("l")
+    with pytest.raises(netlist.NetlistError):
+        trip.Link(Resistor(18.0, 13.46), device, ports, 1.2)
+
+
+@pytest.mark.parametrize("fraction, bit", [(0.0, 0), (0.19, 0), (0.81, 1), (1.0, 1)])
+def test_read_bit(fraction, bit):
+    ports, device = bitcell_link()
+    session = Resistor(18.0, 13.46, q=1.2 * fraction)
+    link = trip.Link(session, device, ports, 1.2)
+    link.map()
+    assert trip.read(session, link, "normal", 30e3, 1.2) == (bit, pytest.approx(60e-6))
+    assert session.microns == pytest.approx(link.length(30e3))
+
+
+@pytest.mark.parametrize("fraction", [0.21, 0.5, 0.79])
+def test_read_fails_between_the_rails(fraction):
+    ports, device = bitcell_link()
+    session = Resistor(18.0, 13.46, q=1.2 * fraction)
+    link = trip.Link(session, device, ports, 1.2)
+    link.map()
+    with pytest.raises(SimulationError):
+        trip.read(session, link, "verify", 30e3, 1.2)
+
+
+# Phase margin
+
+SWEEP = [1e3 * 10 ** (step / 40) for step in range(281)]
+
+
+def response(gain, poles, frequencies=SWEEP):
+    values = []
+    for frequency in frequencies:
+        value = complex(gain)
+        for pole in poles:
+            value /= 1 + 1j * frequency / pole
+        values.append(value)
+    return values
+
+
+def hand_margin(gain, poles):
+    """Crossover and margin of gain / prod(1 + jf / p) from |T|^2 = 1 as a polynomial in f^2."""
+    polynomial = numpy.array([1.0])
+    for pole in poles:
+        polynomial = numpy.polymul(polynomial, [1 / pole ** 2, 1.0])
+    polynomial[-1] -= gain ** 2
+    roots = [root.real for root in numpy.roots(polynomial) if abs(root.imag) < 1e-6 * abs(root) and root.real > 0]
+    assert len(roots) == 1
+    crossover = math.sqrt(roots[0])
+    return 180 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles), crossover
+
+
+def test_two_pole_margin_in_closed_form():
+    # with A0 = 1000, p1 = 10 kHz and p2 = 20 MHz the crossover is at the positive root of
+    # x^2 / (p1 p2)^2 + x (1 / p1^2 + 1 / p2^2) + 1 - A0^2 = 0 with x = f^2
+    gain, p1, p2 = 1000.0, 10e3, 20e6
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - gain ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / p1) + math.atan(crossover / p2))
+    assert (margin, crossover) == pytest.approx(hand_margin(gain, [p1, p2]))
+
+    found, frequency = loop.phase_margin(SWEEP, response(gain, [p1, p2]))
+    assert found == pytest.approx(margin, abs=1.0)
+    assert frequency == pytest.approx(crossover, rel=0.01)
+
+
+@pytest.mark.parametrize("gain, poles", [
+    (1.05, [10e3, 20e6]),
+    (300.0, [10e3, 2e6, 2e6]),
+    (1000.0, [10e3, 1e6, 1e6]),
+], ids=["barely above one", "three poles", "unstable"])
+def test_margin_against_the_hand_value(gain, poles):
+    margin, crossover = hand_margin(gain, poles)
+    found, frequency = loop.phase_margin(SWEEP, response(gain, poles))
+    assert found == pytest.approx(margin, abs=1.0)
+    assert frequency == pytest.approx(crossover, rel=0.01)
+
+
+def test_unstable_loop_reads_negative():
+    found, _ = loop.phase_margin(SWEEP, response(1000.0, [10e3, 1e6, 1e6]))
+    assert found < -10
+
+
+@pytest.mark.parametrize("gain", [1.0, 0.999, 0.5])
+def test_margin_fails_without_gain(gain):
+    with pytest.raises(ValueError):
+        loop.phase_margin(SWEEP, response(gain, [10e3, 20e6]))
+
+
+def test_margin_fails_when_the_gain_stays_above_one():
+    with pytest.raises(ValueError):
+        loop.phase_margin(SWEEP, response(1e12, [10e3, 20e6]))
+
+
+def test_margin_fails_on_positive_feedback():
+    with pytest.raises(ValueError):
+        loop.phase_margin(SWEEP, [-value for value in response(1000.0, [10e3, 20e6])])
+
+
+@pytest.mark.parametrize("frequencies, values", [
+    (SWEEP[:-1], response(1000.0, [10e3, 20e6])),
+    (SWEEP[:1], response(1000.0, [10e3, 20e6], SWEEP[:1])),
+    ([], []),
+], ids=["lengths differ", "one point", "empty"])
+def test_margin_fails_on_a_short_sweep(frequencies, values):
+    with pytest.raises(ValueError):
+        loop.phase_margin(frequencies, values)
+
+
+def test_margin_fails_on_nan():
+    values = response(1000.0, [10e3, 20e6])
+    values[5] = complex(math.nan, math.nan)
+    with pytest.raises(ValueError):
+        loop.phase_margin(SWEEP, values)
+
+
+def polar(gains, degrees):
+    return [cmath.rect(gain, math.radians(angle)) for gain, angle in zip(gains, degrees)]
+
+
+@pytest.mark.parametrize("degrees, margin, crossover", [
+    ([-10, -40, -40, -40, -140, -140], 40.0, math.sqrt(1e4 * 1e5)),
+    ([-10, -140, -140, -40, -40, -40], 40.0, math.sqrt(10 * 100)),
+], ids=["second least", "first least"])
+def test_margin_of_two_crossings_is_the_least(degrees, margin, crossover):
+    frequencies = [1, 10, 100, 1e3, 1e4, 1e5]
+    found, frequency = loop.phase_margin(frequencies, polar([10, 10, 0.1, 10, 10, 0.1], degrees))
+    assert found == pytest.approx(margin)
+    assert frequency == pytest.approx(crossover)
+
+
+# Settling
+
+TIMES = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+
+
+def test_settling_counts_from_the_last_excursion():
+    # rings back out of the band at 3 ns before it stays
+    assert loop.settling(TIMES, [0.0, 0.6, 0.5, 0.52, 0.5, 0.5], 0.5, 1.0, 1e-3) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("last, settle", [(0.5 + 0.99e-3, 2.0), (0.5 + 1.01e-3, None)])
+def test_settling_band_edge(last, settle):
+    assert loop.settling(TIMES, [0.0, 0.3, 0.6, 0.5, 0.5, last], 0.5, 1.0, 1e-3) == settle
+
+
+def test_settling_inside_from_the_start():
+    assert loop.settling(TIMES, [0.5] * 6, 0.5, 1.0, 1e-3) == 0.0
+
+
+# Loop break
+
+def test_broken_moves_only_the_replica_pulldown():
+    text = schematic()
+    before = netlist.subcircuits(text)
+    after = netlist.subcircuits(loop.broken(text))
+
+    assert after["otp_bitcell"] == before["otp_bitcell"]
+    assert after["otp_replica"] == before["otp_replica"]
+    ports, body = after["otp_column"]
+    assert ports == before["otp_column"][0]
+    assert [card for card in body if card.startswith("VLOOP")] == ["VLOOP VPD_LOOP VPD DC 0 AC 1"]
+    changed = [card for card in body if card not in before["otp_column"][1] and not card.startswith("VLOOP")]
+    assert changed == ["XMRPD RBLI VPD_LOOP VSS VSS sg13_lv_nmos w=2u l=2u ng=1"]
+    assert len(body) == len(before["otp_column"][1]) + 1
+    assert "XMPD BLI VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1" in body
+
+
+def test_broken_moves_a_pulldown_with_source_and_drain_swapped():
+    text = schematic().replace("XMRPD RBLI VPD VSS VSS", "XMRPD VSS VPD RBLI VSS")
+    body = netlist.subcircuits(loop.broken(text))["otp_column"][1]
+    assert "XMRPD VSS VPD_LOOP RBLI VSS sg13_lv_nmos w=2u l=2u ng=1" in body
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XMRPD RBLI VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1\n", ""),
+    ("XMRPD RBLI VPD VSS VSS", "XMRPD RBLX VPD VSS VSS"),
+    ("XMRPD RBLI VPD VSS VSS", "XMRPD RBLI VPB VSS VSS"),
+    ("XMRPD RBLI VPD VSS VSS", "XMRPD VSS VPD VSS RBLI"),
+], ids=["removed", "off RBLI", "other gate", "RBLI as bulk"])
+def test_broken_fails_without_the_pulldown(old, new):
+    text = schematic()
+    assert old in text
+    with pytest.raises(netlist.NetlistError):
+        loop.broken(text.replace(old, new))
+
+
+def test_broken_fails_without_the_column():
+    with pytest.raises(netlist.NetlistError):
+        loop.broken((ROOT / "netlists" / "otp_bitcell.spice").read_text())
+
+
+# Netlists and the selected link
+
+def test_link_in_the_schematic():
+    ports, devices = netlist.flatten(schematic(), column.CELL)
+    device = netlist.link(devices, "SL", "RWLB[7]")
+    assert device.path == ["X7", "XRL"]
+    assert device.nets == ["SL", "X7.S", "VSS"]
+    assert netlist.device_name(column.INSTANCE, device, "nr1") == "n.xdut.x7.xrl.nr1"
+    assert netlist.node(column.INSTANCE, device.nets[1], ports) == "xdut.x7.s"
+    assert netlist.node(column.INSTANCE, "SL", ports) == "SL"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XRL SL S VSS rsil w=0.5u l=1.5u\nXMP", "XRL SL S VSS rsil w=0.5u l=1.5u\nXRL2 SL S VSS rsil w=0.5u l=1.5u\nXMP"),
+    ("XRL SL S VSS rsil w=0.5u l=1.5u\nXMP", "XRL BL S VSS rsil w=0.5u l=1.5u\nXMP"),
+    ("XRL SL S VSS rsil w=0.5u l=1.5u\nXMP", "XRL SL S VSS rppd w=0.5u l=1.5u\nXMP"),
+    ("XMP BL RWLB S WWLB sg13_hv_pmos", "XMP BL RWLB S WWLB sg13_lv_pmos"),
+], ids=["two", "off SL", "not rsil", "not hv"])
+def test_link_in_the_schematic_fails(old, new):
+    cells = (ROOT / "netlists" / "otp_bitcell.spice").read_text()
+    assert old in cells
+    text = schematic().replace(cells, cells.replace(old, new))
+    ports, devices = netlist.flatten(text, column.CELL)
+    with pytest.raises(netlist.NetlistError):
+        netlist.link(devices, "SL", "RWLB[7]")
+
+
+@pytest.mark.parametrize("name", ["flat_column.spice", "flat_swapped.spice"])
+def test_link_in_a_flat_netlist(name):
+    ports, devices = netlist.flatten((CASES / name).read_text(), column.CELL)
+    device = netlist.link(devices, "SL", "RWLB[7]")
+    assert device.path == ["XR1"]
+    assert set(device.nets[:2]) == {"SL", "x7_S"}
+    assert netlist.device_name(column.INSTANCE, device, "nr1") == "n.xdut.xr1.nr1"
+
+
+@pytest.mark.parametrize("name", ["flat_column.spice", "flat_swapped.spice"])
+def test_link_in_a_flat_netlist_fails(name):
+    text = (CASES / name).read_text()
+    row = next(line for line in text.splitlines() if line.startswith("XR1 "))
+    two = text.replace(row, f"{row}\n{row.replace('XR1', 'XR9')}")
+    none = text.replace(row + "\n", "")
+    for changed in (two, none):
+        ports, devices = netlist.flatten(changed, column.CELL)
+        with pytest.raises(netlist.NetlistError):
+            netlist.link(devices, "SL", "RWLB[7]")
+
+
+@pytest.mark.parametrize("text", [
+    "* no column\n.subckt otp_bitcell SL BL RWLB WWLB VSS\nXRL SL S VSS rsil w=0.5u l=1.5u\n.ends\n",
+    "* nested\n.subckt otp_column SL\n.subckt inner A\n.ends\n.ends\n",
+    "* no ends\n.subckt otp_column SL\nXRL SL S VSS rsil w=0.5u l=1.5u\n",
+    "* stray ends\n.ends\n.subckt otp_column SL\n.ends\n",
+    "+ SL\n.subckt otp_column SL\n.ends\n",
+    "* a bare resistor\n.subckt otp_column SL\nR1 SL S 1k\n.ends\n",
+    "* ports\n.subckt cell A B\nXRL A B 0 rsil\n.ends\n.subckt otp_column SL\nX1 SL cell\n.ends\n",
+    "* self\n.subckt otp_column SL\nX1 SL otp_column\n.ends\n",
+], ids=["no column", "nested", "no ends", "stray ends", "continuation first", "not an instance",
+        "port count", "recursion"])
+def test_flatten_fails(text):
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(text, column.CELL)
+
+
+# Figures
+
+class Quiet:
+    def __init__(self, *arguments):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+
+@pytest.fixture
+def signoff(tmp_path, monkeypatch, inputs):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(inputs["cells"]))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(inputs["header"]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(inputs["dir"]))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    return inputs
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if FIGURE.match(line))
+
+
+@pytest.mark.parametrize("margins, settles", [
+    ({"normal": 62.0, "verify": 48.0}, {"normal": 31.0, "verify": 84.0}),
+    ({"normal": 48.0, "verify": 62.0}, {"normal": 84.0, "verify": 31.0}),
+])
+def test_loop_figures_are_the_worst_mode(signoff, monkeypatch, capsys, margins, settles):
+    monkeypatch.setattr(loop, "Session", Quiet)
+    monkeypatch.setattr(loop, "measure", lambda session, folder, mode, vdd, nodes: (margins[mode], settles[mode]))
+    loop.main()
+    found = figures(capsys.readouterr().out)
+    assert found["phase_margin_deg"] == "48.00"
+    assert found["settle_ns"] == "84.00"
+
+
+class Gauge:
+    def __init__(self, *arguments):
+        pass
+
+    def map(self):
+        pass
+
+    def check(self):
+        return 0.002
+
+    def smallest(self):
+        return 25.0
+
+
+@pytest.mark.parametrize("currents", [{"normal": 92e-6, "verify": 71e-6}, {"normal": 71e-6, "verify": 92e-6}])
+def test_trip_figures_are_the_worst_mode(signoff, monkeypatch, capsys, currents):
+    trips = {"normal": 8.4e3, "verify": 47.1e3}
+
+    def read(session, link, mode, ohms, vdd):
+        if ohms == trip.DRAWN:
+            return 1, currents[mode]
+        return int(ohms < trips[mode]), currents[mode] * 1e3 / (1e3 + ohms)
+
+    monkeypatch.setattr(trip, "Session", Quiet)
+    monkeypatch.setattr(trip, "Link", Gauge)
+    monkeypatch.setattr(trip, "read", read)
+    trip.main()
+    found = figures(capsys.readouterr().out)
+    assert found["peak_link_current_ua"] == "92.000"
+    assert found["read_errors"] == "0"
+    assert float(found["normal_kohm"]) == pytest.approx(8.4, rel=0.01)
+    assert float(found["verify_kohm"]) == pytest.approx(47.1, rel=0.01)
+    assert found["map_error_pct"] == "0.2000"
