@@ -14,11 +14,16 @@ ROWS = 8
 ROW = 7
 
 # Read sequence (ns). PHASE is the shortest phase that the sequencer may give at any
-# corner, and a verify read evaluates for four phases (finding N1).
+# corner, and a verify read evaluates for five phases (finding N1).
 PHASE = 5.0
-EVALUATE = {"normal": PHASE, "verify": 4 * PHASE}
+EVALUATE = {"normal": PHASE, "verify": 5 * PHASE}
 EDGE = 0.1
 HOLD = 2.0
+
+# RWLb falls over ROW_EDGE at the start of evaluate, and the precharge lets go of BL only
+# once it has fallen. A faster edge pushes its displacement current through the link, and a
+# BL released before the cell conducts is pulled far below VM by the pull-down.
+ROW_EDGE = 1.0
 
 # The other seven columns of the block load VPD with their pull-down gates.
 OTHER_COLUMNS = 7
@@ -53,20 +58,20 @@ def nets(ports):
 
 
 def times(mode):
-    """Precharge, evaluate, sense and hold, in ns from the start."""
-    precharge = PHASE
-    sense = precharge + EVALUATE[mode]
-    release = sense + PHASE
-    return {"precharge": precharge, "sense": sense, "release": release, "stop": release + HOLD}
+    """Start of evaluate, precharge off, sense on, sense off and the end, in ns from BL at 0."""
+    evaluate = PHASE
+    sense = evaluate + EVALUATE[mode]
+    hold = sense + PHASE
+    return {"evaluate": evaluate, "released": evaluate + ROW_EDGE, "sense": sense, "hold": hold, "stop": hold + HOLD}
 
 
 def pulses(mode, vdd):
     """PULSE arguments of the sources VPRE, VROW and VSEN for a read in this mode."""
     at = times(mode)
     return {
-        "vpre": [vdd, 0, "0.2n", f"{EDGE}n", f"{EDGE}n", f"{at['precharge'] - 0.2 - EDGE:g}n", 1],
-        "vrow": [vdd, 0, f"{at['precharge']:g}n", f"{EDGE}n", f"{EDGE}n", 1, 2],
-        "vsen": [0, vdd, f"{at['sense']:g}n", f"{EDGE}n", f"{EDGE}n", f"{at['release'] - at['sense'] - EDGE:g}n", 1],
+        "vpre": [vdd, 0, "0.2n", f"{EDGE}n", f"{EDGE}n", f"{at['released'] - 0.2 - EDGE:g}n", 1],
+        "vrow": [vdd, 0, f"{at['evaluate']:g}n", f"{ROW_EDGE}n", f"{ROW_EDGE}n", 1, 2],
+        "vsen": [0, vdd, f"{at['sense']:g}n", f"{EDGE}n", f"{EDGE}n", f"{at['hold'] - at['sense'] - EDGE:g}n", 1],
     }
 
 

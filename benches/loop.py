@@ -76,6 +76,8 @@ def phase_margin(frequencies, loop):
 
 
 def read_columns(path, count):
+    if not Path(path).is_file():
+        raise SimulationError(f"ngspice wrote no {path}")
     rows = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
@@ -87,6 +89,8 @@ def read_columns(path, count):
             raise SimulationError(f"{path}: an unreadable line: {line.strip()}") from None
         if len(numbers) != count:
             raise SimulationError(f"{path}: {len(numbers)} columns where {count} were written")
+        if not all(map(math.isfinite, numbers)):
+            raise SimulationError(f"{path}: a value that is not finite: {line.strip()}")
         rows.append(numbers)
     if len(rows) < 2:
         raise SimulationError(f"{path} holds {len(rows)} rows")
@@ -111,6 +115,8 @@ def measure(session, folder, mode, vdd, nodes):
     session.ask([SWEEP, f"wrdata {spectrum} v({nodes['driven']}) v({nodes['injected']})"])
     rows = read_columns(spectrum, 6)
     frequencies = [row[0] for row in rows]
+    if any(complex(row[4], row[5]) == 0 for row in rows):
+        raise SimulationError(f"{mode}: the gate side of the break reads 0 V in {spectrum}")
     loop = [-complex(row[1], row[2]) / complex(row[4], row[5]) for row in rows]
     try:
         margin, crossover = phase_margin(frequencies, loop)

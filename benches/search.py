@@ -7,15 +7,18 @@ class SearchError(Exception):
     pass
 
 
-def trip(read, low, high, resolution=0.01, steps=40, known=None, smallest=None):
+def trip(read, low, high, resolution=0.01, steps=40, known=None, smallest=None, largest=None):
     """Bisect in log(R) from the window edges low and high, searching outward first when the trip lies outside.
 
     read(R) is 1 below the trip and 0 above it. known holds reads already made ({R: bit}).
-    Returns (trip, reads) with the trip as the geometric mean of a bracket no wider than 1 + resolution.
+    Returns (trip, reads) with the trip as the geometric mean of a bracket no wider than 1 + resolution,
+    or infinity when the read is still 1 at largest, which stands for an open link.
     """
     if not 0 < low < high or resolution <= 0:
         raise SearchError(f"a window from {low} to {high} at a resolution of {resolution} can't be searched")
     reads = dict(known or {})
+    if bad := {resistance: value for resistance, value in reads.items() if value not in (0, 1)}:
+        raise SearchError(f"known reads that are neither 0 nor 1: {bad}")
     count = 0
 
     def bit(resistance):
@@ -33,12 +36,14 @@ def trip(read, low, high, resolution=0.01, steps=40, known=None, smallest=None):
     bracket = (low, high)
     # outward, never clamped to the window
     while bit(high) == 1:
-        low, high = high, high * 2
+        if largest is not None and high >= largest:
+            return math.inf, reads
+        low, high = high, high * 2 if largest is None else min(high * 2, largest)
         bracket = (low, high)
     while bit(low) == 0:
-        if smallest is not None and low / 2 < smallest:
+        if smallest is not None and low <= smallest:
             raise SearchError(f"the read is 0 down to {low:g} Ohm, and no smaller link can be set")
-        low, high = low / 2, low
+        low, high = max(low / 2, smallest or 0), low
         bracket = (low, high)
 
     while high / low > 1 + resolution:

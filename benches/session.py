@@ -59,7 +59,13 @@ class Session:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
                                         env=environment)
         self.marks = itertools.count()
-        self.ask(["set num_threads=1"])
+        try:
+            self.ask(["set num_threads=1"])
+        except SimulationError:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+            raise
 
     def ask(self, commands, names=()):
         """Run commands; each name in names must come back from an 'echo VALUE name ...' line."""

@@ -24,6 +24,10 @@ DRAWN = "drawn"
 
 # Link lengths (um) that give about 3 and 55 kOhm at tt; the mapping is measured at each run's own corner.
 GAUGE_LENGTHS = (200.0, 4000.0)
+
+# A link of 1 TOhm passes about 1 pA, less than the cell's own leakage, so it stands for an open link.
+# A read that still returns 1 there has no trip at any link resistance, and the trip prints as inf.
+OPEN_OHMS = 1e12
 CHECK_OHMS = 30e3
 CHECK_TOLERANCE = 0.01
 SHORTEST_LINK = 0.5
@@ -137,7 +141,8 @@ def main():
                 def bit_at(ohms, mode=mode):
                     return read(session, link, mode, ohms, vdd)[0]
 
-                trips[mode], reads = search.trip(bit_at, *WINDOW[mode], RESOLUTION, STEPS, known, link.smallest())
+                trips[mode], reads = search.trip(bit_at, *WINDOW[mode], RESOLUTION, STEPS, known, link.smallest(),
+                                                OPEN_OHMS)
                 print(f"trip: {mode} read trips at {trips[mode] / 1e3:.3f} kOhm after {len(reads)} reads")
     except (SimulationError, search.SearchError, netlist.NetlistError) as error:
         sys.exit(f"trip.py: {error}")

@@ -18,11 +18,11 @@ XMPASS BL PASS BLI VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XMPRE BLI PRE_B VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
 XMPD BLI VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
-* sense: clocked inverter and hold latch
-XMSC1 SP SEN_B VDDLV VDDLV sg13_lv_pmos w=2u l=0.13u ng=1
-XMSP SO BLI SP VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
-XMSN SO BLI SN VSS sg13_lv_nmos w=1u l=0.5u ng=1
-XMSC2 SN SEN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* sense: clocked inverter with its clock devices next to SO, to keep kickback off BLI, and hold latch
+XMSP SP BLI VDDLV VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
+XMSC1 SO SEN_B SP VDDLV sg13_lv_pmos w=2u l=0.13u ng=1
+XMSC2 SO SEN SN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSN SN BLI VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMQP Q SO VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMQN Q SO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMHC1 HP SEN VDDLV VDDLV sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -33,14 +33,14 @@ XMBP SEN_B SEN VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMBN SEN_B SEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * reference: one rppd unit in normal read, eight in verify read
-XRR0 RS RA VSS rppd w=1u l=20.8u
-XRR1 RA R1 VSS rppd w=1u l=20.8u
-XRR2 R1 R2 VSS rppd w=1u l=20.8u
-XRR3 R2 R3 VSS rppd w=1u l=20.8u
-XRR4 R3 R4 VSS rppd w=1u l=20.8u
-XRR5 R4 R5 VSS rppd w=1u l=20.8u
-XRR6 R5 R6 VSS rppd w=1u l=20.8u
-XRR7 R6 VPGM VSS rppd w=1u l=20.8u
+XRR0 RS RA VSS rppd w=1u l=19.8u
+XRR1 RA R1 VSS rppd w=1u l=19.8u
+XRR2 R1 R2 VSS rppd w=1u l=19.8u
+XRR3 R2 R3 VSS rppd w=1u l=19.8u
+XRR4 R3 R4 VSS rppd w=1u l=19.8u
+XRR5 R4 R5 VSS rppd w=1u l=19.8u
+XRR6 R5 R6 VSS rppd w=1u l=19.8u
+XRR7 R6 VPGM VSS rppd w=1u l=19.8u
 XMSW RA VERIFY VPGM VPGM sg13_hv_pmos w=10u l=0.5u ng=2
 
 * replica path
@@ -53,10 +53,10 @@ XMRPD RBLI VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XRSH RBLI VM VSS rppd w=0.5u l=38u
 
 * VM: self-biased copy of the sense inverter
-XMVC1 VP REFEN_B VDDLV VDDLV sg13_lv_pmos w=2u l=0.13u ng=1
-XMVP VM VM VP VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
-XMVN VM VM VN VSS sg13_lv_nmos w=1u l=0.5u ng=1
-XMVC2 VN REFEN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMVP VP VM VDDLV VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
+XMVC1 VM REFEN_B VP VDDLV sg13_lv_pmos w=2u l=0.13u ng=1
+XMVC2 VM REFEN VN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMVN VN VM VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMEP REFEN_B REFEN VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMEN REFEN_B REFEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 

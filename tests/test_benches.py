@@ -112,8 +112,6 @@ def test_read_columns_fails(tmp_path, text):
         loop.read_columns(write(tmp_path / "wave.txt", text), 2)
 
 
-@pytest.mark.xfail(strict=True, reason="read_columns takes nan and inf through float(), and settling() "
-                   "counts a nan sample as settled")
 @pytest.mark.parametrize("word", ["nan", "inf"])
 def test_read_columns_fails_on_non_finite(tmp_path, word):
     with pytest.raises(SimulationError):
@@ -121,7 +119,7 @@ def test_read_columns_fails_on_non_finite(tmp_path, word):
 
 
 def test_read_columns_fails_without_a_file(tmp_path):
-    with pytest.raises((SimulationError, FileNotFoundError)):
+    with pytest.raises(SimulationError):
         loop.read_columns(tmp_path / "absent.txt", 2)
 
 
@@ -257,7 +255,6 @@ def test_trip_fails_on_a_read_that_is_not_a_bit(answer):
         search.trip(lambda ohms: answer, 1e3, 30e3)
 
 
-@pytest.mark.xfail(strict=True, reason="known reads are taken without a check, so a known 2 passes as a 1")
 def test_trip_fails_on_a_known_read_that_is_not_a_bit():
     with pytest.raises(search.SearchError):
         search.trip(latch(8.4e3), 1e3, 30e3, known={1e3: 2, 30e3: 0})
@@ -326,14 +323,25 @@ def test_smallest_below_the_next_halving():
     assert abs(found / 700 - 1) <= 0.01
 
 
-@pytest.mark.xfail(strict=True, reason="the downward search gives up when the next halving lies below smallest "
-                   "instead of reading at smallest, so a trip between smallest and low / 2 is never found")
 @pytest.mark.parametrize("smallest", [699.0, 600.0])
 def test_smallest_just_below_the_trip(smallest):
     calls = []
     found, _ = search.trip(latch(700.0, calls), 1e3, 30e3, 0.01, smallest=smallest)
     assert abs(found / 700 - 1) <= 0.01
     assert min(calls) >= smallest
+
+
+def test_read_of_1_at_an_open_link_is_an_infinite_trip():
+    calls = []
+    found, _ = search.trip(latch(math.inf, calls), 1e3, 30e3, 0.01, largest=1e12)
+    assert found == math.inf
+    assert max(calls) == 1e12
+
+
+@pytest.mark.parametrize("true_trip", [0.99e12, 0.5e12])
+def test_trip_just_below_the_open_link_is_finite(true_trip):
+    found, _ = search.trip(latch(true_trip), 1e3, 30e3, 0.01, steps=60, largest=1e12)
+    assert abs(found / true_trip - 1) <= 0.01
 
 
 # Link mapping
