@@ -425,21 +425,34 @@ Read path
 ---------
 
 Each column has a BL precharge PMOS, a pull-down NMOS and a clocked-inverter
-sense amplifier, all sg13_lv devices behind the hv pass device. One reference
-generator serves all eight columns, and its replica path contains the same pass
-device.
+sense amplifier with a hold latch, all sg13_lv devices behind the hv NMOS pass
+device. One reference generator serves all eight columns. Its replica path
+holds the same pass device and the same pull-down. ``netlists/otp_column.spice``
+is one column (the eight cells of the array's column, on one SL and one BL)
+with its periphery and the reference generator, and the replica is its own
+cell, ``otp_replica``, so that the array's count of bit cells leaves it out.
+The column is a schematic for now, and signoff judges its rows on it.
 
 A plain divider does not work here. The thick-oxide gate is weak at 1.2 V, and
 at the trip the PMOS source has already dropped by the voltage across the link,
 so the PMOS behaves as a resistor that varies strongly over the corners. We
-therefore bias the pull-down from a replica. The reference generator contains a
-replica cell (the same hv PMOS, gate at 0 and well at VPGM), a reference rppd
-between VPGM and the replica source, a replica pull-down, a self-biased copy of
-the sense inverter that gives its threshold VM, and an amplifier built from the
-diff pair and mirror primitives. The amplifier sets the common pull-down gate
-voltage VPD so that the replica bit line sits at VM. A column whose link equals
-the reference resistor then sits at VM too, so the trip is the reference
-resistor.
+therefore bias the pull-down from a replica. The replica cell has the same hv
+PMOS and link, with its gate at 0 and its well at VPGM. A reference rppd runs
+from VPGM to the replica's link, the replica bit line passes through its own
+pass device to the replica pull-down, and an amplifier sets the common
+pull-down gate voltage VPD so that the replica bit line RBLI sits at VM, the
+threshold of the sense inverter. VM comes from a self-biased copy of the sense
+inverter (input tied to output, clock devices on). A column whose link equals
+the reference then sits at VM too, so the trip follows the reference resistor
+and not the PMOS.
+
+The reference is a string of eight equal rppd units (1 um by 19.8 um, about
+5.2 kOhm each at tt). In normal read an hv PMOS switch (10 um, gate on VERIFY,
+well on VPGM) shorts seven of them, and in verify read all eight are in series,
+about 41.6 kOhm. The switch sees VPGM, which is VDDHV in program mode, so it is
+a thick-oxide device. Its on-resistance adds about 2 kOhm in normal read, which
+the wide normal window takes easily, and nothing in verify read, where the
+window is narrow.
 
 .. list-table:: Trip targets
    :header-rows: 1
@@ -449,23 +462,268 @@ resistor.
      - Reference rppd
      - Trip window
    * - normal read
-     - about 5.5 kOhm
+     - one unit and the switch, about 7 kOhm
      - 1 to 30 kOhm
    * - verify read
-     - about 43 kOhm
+     - eight units, about 41.6 kOhm
      - 30 to 61 kOhm
 
-A row is selected only after precharge. RWLb falls at the start of evaluate,
-when BL is already at VDDLV, and rises before the next precharge. With RWLb low
-and BL still at 0, an intact cell at ff would carry more than the read current
-limit.
+The amplifier has an NMOS input pair (VM is near 0.5 V at ss and -40 C, too
+low for a PMOS pair) with a PMOS mirror load. Its output X drives a PMOS whose
+drain current flows into four pull-down units in diode, so that VPD is a
+low-impedance node that drives the nine pull-down gates of the block. The
+dominant pole is placed at X with a 10 um by 5 um PMOS gate capacitor. The
+replica bit line is a high-impedance node with a gain of about 30 from VPD in
+verify read, so a 20 kOhm rppd joins RBLI to VM. Once the loop has settled RBLI
+sits at VM and this resistor carries no current, but it holds the pole of RBLI
+well above the crossover. The amplifier, its bias (an rppd into a diode NMOS)
+and the VM copy are powered only while REFEN is high. With REFEN low X is
+pulled to VDDLV and VPD to 0, so every pull-down is off.
 
-The amplifier is powered only during a load. It must settle before the first
-evaluate and be stable at every corner with the gate load of nine pull-downs.
-Its offset moves the trip, most of all in verify read. The trip and the peak
-link current come from the trip bench on otp_column.
+The sense inverter has its clock devices next to its output SO and its input
+devices at the rails. With the clock devices at the rails, SO's swing at the
+start of sense coupled onto BLI through the input devices and moved the trip.
+The hold latch keeps SO while SEN is low, and Q is SO inverted, so Q is 1 for
+an intact link.
 
-The column, the reference generator and the trip bench are later parts.
+.. list-table:: Ports of otp_column
+   :header-rows: 1
+   :widths: 18 8 10 64
+
+   * - Port
+     - Dir
+     - Domain
+     - Function
+   * - SL
+     - in
+     - VPGM
+     - source line of the column, at VPGM in a read
+   * - VPGM
+     - supply
+     -
+     - top of the reference string, well of the replica and of the verify
+       switch
+   * - RWLB[7:0]
+     - in
+     - VPGM
+     - read word lines, low for the selected row from the start of evaluate
+   * - WWLB[7:0]
+     - in
+     - VPGM
+     - row wells, at VPGM in a read
+   * - PASS
+     - in
+     - VDDHV
+     - gates of the column and replica pass devices, VDDHV in a read and 0 in
+       program mode
+   * - PRE_B
+     - in
+     - VDDLV
+     - precharge of BLI (and BL through the pass device), active low
+   * - SEN
+     - in
+     - VDDLV
+     - sense phase, Q holds while SEN is low
+   * - REFEN
+     - in
+     - VDDLV
+     - powers the amplifier, its bias and the VM copy
+   * - VERIFY
+     - in
+     - VDDLV
+     - high selects the verify reference
+   * - Q
+     - out
+     - VDDLV
+     - read bit, 1 for an intact link
+   * - VPD
+     - out
+     - VDDLV
+     - pull-down gate voltage, for the other seven columns of the block
+   * - VDDLV, VSS
+     - supply
+     -
+     - lv supply and ground
+
+A read goes through four phases of the sequencer. The row is selected only
+after precharge: RWLb falls at the start of evaluate, when BL is already at
+VDDLV, and rises before the next precharge. With RWLb low and BL still at 0,
+an intact cell at ff would carry more than the read current limit. Two details
+of the edges matter. RWLb must take at least 1 ns to fall, because a faster
+edge pushes the gate's displacement current through the link (a 0.1 ns edge
+gave 104 uA at ff and -40 C). And the precharge must let go of BL only after
+RWLb has fallen. Released earlier, BL was pulled about 0.6 V down by the
+pull-down before the cell conducted, and the cell then recharged it with
+84 uA.
+
+Near the trip the bit line moves only by the small difference between the
+pull-down current and the cell current, and in verify read the replica current
+is only about 6 uA. A verify read therefore needs a longer evaluate than a
+normal read. The sequencer built later must meet these numbers at every
+corner, and the trip bench uses them as they stand here, which is the hard case
+for a blown link.
+
+.. list-table:: Read sequence (shortest at any corner)
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Phase
+     - Length
+     - Signals
+   * - precharge
+     - 1 phase, 5 ns
+     - PRE_B low, RWLb high, SEN low
+   * - evaluate, normal read
+     - 1 phase, 5 ns
+     - RWLb falls over 1 ns at the start, then PRE_B rises
+   * - evaluate, verify read
+     - 5 phases, 25 ns
+     - as in normal read
+   * - sense
+     - 1 phase, 5 ns
+     - SEN high, the clocked inverter drives SO
+   * - latch
+     - 1 phase
+     - SEN low, Q held, the row's latches take Q
+
+The shortest phase at any corner is 5 ns, against about 7 ns at tt. A verify
+load then takes 64 phases plus the reference's settling, which the load time
+row must cover at the slowest corner.
+
+The trip bench
+~~~~~~~~~~~~~~
+
+``benches/trip.py`` runs once per corner and sample, in one ngspice process
+that it drives command by command (``ngspice -p``), so that the mismatch
+sample stays fixed over the whole search. The reference is enabled in the
+operating point of every transient, so it is settled at the start of each
+read. The selected cell is in row 7, the row farthest from the periphery, and
+the other seven links are intact.
+
+The bench finds the selected link as the rsil between SL and the source of the
+hv PMOS gated by RWLB[7], by its nets, and sets its resistance by altering
+that instance's length (``alter @n.xdut.x7.xrl.nr1[l]`` on the schematic). The
+mapping from resistance to length is made in each run by two DC measurements of
+the link itself (at 200 um and 4000 um, with the cell selected) and checked at
+30 kOhm by a third. The third point uses the same measurement as the first two,
+so it shows only that the resistance is linear in the length. The hand value
+from the kit's sheet resistance is compared in the bench's tests instead
+(2227 um for 30 kOhm at tt against 2186 um by hand).
+
+Each read starts from BL at 0. The bench first reads fixed points on both sides
+of each window and counts wrong bits as trip.read_errors. Then it bisects in
+log(R) from the window edges to 1 %. A trip outside the window is searched for
+outward, by doubling or halving, and printed as it is. If a read is still 1
+with the link at 1 TOhm, which stands for an open link, the trip is printed as
+inf and fails its row.
+
+.. list-table:: Fixed reads
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Mode
+     - Must read 1
+     - Must read 0
+   * - normal read
+     - link as drawn, 1 kOhm
+     - 30 kOhm, 1 MOhm
+   * - verify read
+     - link as drawn, 30 kOhm
+     - 61 kOhm, 1 MOhm
+
+trip.peak_link_current_ua is the largest current drawn from SL over the whole
+sequence in the reads with the link as drawn and at 1 kOhm. SL feeds all eight
+links of the column, so the figure also holds the off current of the seven
+unselected cells, which is negligible.
+
+The loop bench
+~~~~~~~~~~~~~~
+
+``benches/loop.py`` breaks the loop at the gate of the replica pull-down, the
+one device gated by VPD with a drain on RBLI. There VPD's low impedance drives
+a single small gate, so a voltage injection alone reads the loop gain, and every
+loop through the amplifier passes the break (the path through the 20 kOhm rppd
+to VM enters the amplifier at its other input, so a break at the amplifier's
+input would miss it). The bench loads VPD with seven copies of the column
+pull-down for the other columns. It reports the least phase margin over the
+falling unity crossings in each mode, and the time from REFEN rising until VPD
+stays within 1 mV of its operating point, starting with the reference off.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``signoff run signoff/otp64.toml`` at commit 75f4120
+(2026-12-21), on the schematic of otp_column.
+
+.. list-table:: Trip bench and loop bench over the corners
+   :header-rows: 1
+   :widths: 12 14 14 14 12 14 14
+
+   * - Corner
+     - Normal trip (kOhm)
+     - Verify trip (kOhm)
+     - Peak link current (uA)
+     - Read errors
+     - Phase margin (deg)
+     - VPD settling (ns)
+   * - tt
+     - 8.13
+     - 42.4
+     - 23.1
+     - 0
+     - 65.2
+     - 34.9
+   * - ss_cold
+     - 12.6
+     - 50.1
+     - 11.0
+     - 0
+     - 67.6
+     - 43.9
+   * - ss_hot
+     - 11.5
+     - 49.0
+     - 14.0
+     - 0
+     - 75.6
+     - 51.6
+   * - ff_cold
+     - 6.19
+     - 37.1
+     - 38.3
+     - 0
+     - 54.7
+     - 29.1
+   * - ff_hot
+     - 6.84
+     - 37.8
+     - 36.6
+     - 0
+     - 70.6
+     - 36.1
+   * - sf
+     - 7.71
+     - 42.2
+     - 25.2
+     - 0
+     - 65.7
+     - 34.9
+   * - fs
+     - 8.58
+     - 42.9
+     - 21.0
+     - 0
+     - 64.8
+     - 35.1
+
+Under mismatch (40 fixed-seed samples at tt, same run) the normal trip lies
+between 7.26 and 8.93 kOhm (sigma 0.45 kOhm) and the verify trip between 38.2
+and 47.9 kOhm (sigma 2.5 kOhm). Every sample keeps 10 % of margin on both sides
+of each window, that is 1.1 to 27 kOhm in normal read and 33 to 54.9 kOhm in
+verify read. Over the corners the verify trip keeps it too, with the least
+margin at ss_cold (50.1 kOhm against 54.9 kOhm). The largest read current is
+38.3 uA at ff_cold, against the limit of 100 uA and the budget of 80 uA for the
+settled current at ff.
 
 Supplies and mode changes
 -------------------------
