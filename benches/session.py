@@ -10,9 +10,10 @@ from pathlib import Path
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Lines after which ngspice's answers mean nothing. A failed measure prints
-# "Error: measure ..." and is caught here as well.
+# "Error: measure ..." and is caught here as well. "Warning: singular matrix" is left out,
+# because ngspice goes on to gmin stepping and says so when that fails too.
 FAULT = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                   r"no such command|unable to find|could not find|singular matrix|is not a valid|"
+                   r"no such command|unable to find|could not find|is not a valid|"
                    r"cannot open|too (few|many) parameters|undefined parameter|no such vector|no such variable", re.I)
 
 

@@ -953,10 +953,10 @@ removed. The check must then require the innermost ring to be the array's.
    * - otp_array
      - the 8 by 8 tiles in their ptap ring
      - drawn
-   * - otp_column
+   * - otp_column, otp_replica
      - one column (8 cells, pass device, precharge, pull-down, sense
-       amplifier) with the reference generator
-     - later part
+       amplifier) with the reference generator, and the replica cell
+     - schematic, layout a later part
    * - otp64
      - the whole block
      - later part
@@ -970,8 +970,11 @@ Benches
 
 Sign-off is ``signoff run signoff/otp64.toml``, which CI runs on what it has
 just built. Only SIGNOFF PASS is signed off. Every row, cell and fault that is
-not met yet stands on the pending list with its reason. Today that includes
-every bench row below, because no bench is built.
+not met yet stands on the pending list with its reason. The trip and loop
+benches run today on the schematic of otp_column, which has no layout yet.
+signoff then judges each of their rows on the schematic (the item
+ROW/schematic, which gates) and keeps the row itself open. The load, program
+and powerup benches are not built, so their rows stand pending whole.
 
 .. list-table::
    :header-rows: 1
@@ -982,7 +985,12 @@ every bench row below, because no bench is built.
      - Figures
    * - trip
      - otp_column
-     - trip.normal_kohm, trip.verify_kohm, trip.peak_link_current_ua
+     - trip.normal_kohm, trip.verify_kohm, trip.peak_link_current_ua,
+       trip.read_errors (own row read_errors)
+   * - loop
+     - otp_column
+     - loop.phase_margin_deg, loop.settle_ns (own rows loop_phase_margin and
+       loop_settle)
    * - load
      - otp64
      - load.latched_ns, load.bit_errors, load.standby_na
@@ -1001,12 +1009,8 @@ example ``alter @n.xdut.X.nr1[l]``), and finds each link in the extracted
 netlist by its two nets (the column's SL and the cell's source net), because
 signoff renumbers devices. The resistance is set at the run's own corner and
 temperature, so 30 kOhm means 30 kOhm in that run. One point of this mapping is
-compared with a DC measurement of the altered link in the same run.
-
-The trip bench finds the link resistance at which the latched sense output
-changes, by bisection in one ngspice run per corner or sample, so that
-mismatch stays fixed during the search. It also reports the peak link current
-over the whole precharge and evaluate sequence, starting from BL at 0.
+compared with a DC measurement of the altered link in the same run. The trip
+and loop benches are described with the read path.
 
 The load bench loads a fixed 64-bit pattern in which every row and every column
 holds both values, with blown links at 30 kOhm and intact links at their drawn
@@ -1045,7 +1049,14 @@ otp64-study:mode_changes), and a forced 10 mA DC run of the program path at ss
 and 125 C.
 
 Two faults are planted as patches, each of which says in its first lines that
-it is a deliberate test bug. The product has no switch for either.
+it is a deliberate test bug. The product has no switch for either. signoff
+catches both today. undersized_pulldown narrows the column pull-down of
+``netlists/otp_column.spice`` from 2 um to 0.25 um and leaves the replica's as
+it is. On the schematic the normal read then returns 1 even for an open link at
+tt, sf, fs and both ss corners (the trip prints as inf), and trips at 396 and
+407 kOhm at the two ff corners, so normal_read_blown/schematic fails (the
+faults check of ``signoff run signoff/otp64.toml`` at 75f4120). When the
+column's layout lands, the patch must narrow the generator's pull-down too.
 
 .. list-table:: Planted faults
    :header-rows: 1

@@ -9,9 +9,10 @@ it. Most of the cover comes with the column, the block and the benches, which
 are later parts, so their rows stand on the pending list until then.
 
 What exists now is the R8 cover (the corners, the bit cell generator and the
-netlist length check), the doubled trip rows of R11, which are part of the
-specification, and the R13 cover (the array in its ring, the latch-up check and
-its planted fault).
+netlist length check), the R13 cover (the array in its ring, the latch-up check
+and its planted fault), and the read path on schematic with its trip and loop
+benches, which covers R1, R5, R9 and R11 there. Those rows stay open on the
+pending list until the column's layout is extracted.
 
 Findings R1 to R13
 ------------------
@@ -36,10 +37,13 @@ Findings R1 to R13
        rppd. An amplifier holds the replica bit line at the threshold VM of
        the sense inverter, so the trip follows the reference resistor and not
        the PMOS.
-     - Trip bench on otp_column, rows normal_read_* and verify_read_* over
-       the corners and the matching _mc rows under mismatch, and the
-       crossings study outside CI. Later part (trip bench, column and
-       reference generator), pending.
+     - Covered on the schematic. The trip bench on otp_column (rows
+       normal_read_* and verify_read_* at the seven corners, the _mc rows
+       over 40 samples) gave a verify trip of 37.1 to 50.1 kOhm over the
+       corners and 38.2 to 47.9 kOhm under mismatch, and a normal trip of
+       6.2 to 12.6 kOhm, in ``signoff run signoff/otp64.toml`` at 75f4120.
+       The rows stay pending until the column's layout is extracted, and the
+       crossings study outside CI is still to be run.
    * - R2
      - high
      - In a normal load the VDDLV-side VPGM switch had its N-well at VDDHV.
@@ -83,8 +87,12 @@ Findings R1 to R13
      - RWLb falls only at the start of evaluate, after precharge. The bench
        measures the peak link current over the whole sequence, starting from
        BL at 0.
-     - Trip bench, row read_current. Later part (trip bench and column),
-       pending.
+     - Covered on the schematic. The trip bench reads from BL at 0 and
+       reports the largest current drawn from SL in the reads with the link
+       as drawn and at 1 kOhm. Row read_current gave at most 38.3 uA (ff and
+       -40 C) in the run at 75f4120. The bench's RWLb edge is 1 ns, and the
+       precharge lets go of BL only after it, which the sequencer and the
+       row drivers must keep (see the read sequence in the design notes).
    * - R6
      - medium
      - Standby at ff and 27 C. Kit latches and flops leak many times their
@@ -137,8 +145,11 @@ Findings R1 to R13
        pull-down about eightfold against the replica, which moved the normal
        trip well past 30 kOhm at every corner of the schematic sweep in the
        design review.
-     - Fault undersized_pulldown in the faults check of signoff, which must
-       fail normal_read_blown. Later part (column and fault patch), pending.
+     - Covered on the schematic. ``tests/faults/undersized_pulldown.patch``
+       narrows the column pull-down from 2 um to 0.25 um and leaves the
+       replica's. signoff's faults check catches it on
+       normal_read_blown/schematic (the normal trip becomes inf at five
+       corners and about 400 kOhm at the ff corners).
    * - R10
      - medium
      - CI on a 2-core machine. The simulation time of the first architecture was
@@ -155,9 +166,9 @@ Findings R1 to R13
        row with samples would never be judged at ss, ff, sf or fs.
      - Every trip row is written twice, once over the corners and once with
        40 samples.
-     - Exists now in the specification, as pairs such as normal_read_blown and
-       normal_read_blown_mc. The rows are judged once the trip bench is
-       built and stand pending until then.
+     - Covered on the schematic. The pairs such as normal_read_blown and
+       normal_read_blown_mc are both judged by the trip bench, the first at
+       the seven corners and the second over 40 samples at tt.
    * - R12
      - medium
      - Program path at ss and 125 C. The kit model linearises the cell
@@ -302,7 +313,8 @@ Review of the next steps (N1 to N5)
 A third review read the opafusekit architecture, the generators and the
 signoff manual for faults between the array, the read path and the column
 layout, with a few short simulations on the kit's models. Its five findings are
-entered below. Only N2 belongs to a part that is built.
+entered below. N2 belongs to the array, and N1, N3, N4 and N5 to the read path,
+which is built on schematic.
 
 .. list-table::
    :header-rows: 1
@@ -320,8 +332,13 @@ entered below. Only N2 belongs to a part that is built.
      - A verify evaluate of about four phase clocks. The trip bench evaluates
        for the shortest time that the sequencer gives in each mode at any
        corner, and the verify load must still finish within 1 us.
-     - Rows verify_read_* and load_time. Later parts (read path and
-       sequencer), pending.
+     - Rows verify_read_*, covered on the schematic. We give the sequencer a
+       shortest phase of 5 ns at any corner, one phase of evaluate in normal
+       read and five in verify read, and the trip bench evaluates for exactly
+       that. With four phases a scratch run of the
+       bench gave 53.5 kOhm at ss and -40 C, against 54.9 kOhm for 10 % of
+       margin below 61 kOhm. Row load_time, which must hold the longer verify
+       load, comes with the sequencer.
    * - N2
      - high
      - The exporter flattened every project cell, so ``make latchup`` found no
@@ -342,8 +359,9 @@ entered below. Only N2 belongs to a part that is built.
      - The reference settles once per run in the operating point, the window
        edges are the first brackets, and the trip bench has 30 core-minutes
        on the extracted column.
-     - CI time under ``taskset -c 0,1``, recorded with the trip bench. Later
-       part.
+     - The trip bench settles the reference in each read's operating point
+       and takes the fixed reads as the first brackets. Its 47 runs on the
+       schematic took TRIP_CORE_MINUTES core-minutes, and CI took CI_TIMES.
    * - N4
      - medium
      - A fault patch on the schematic alone, a shared pull-down width, or a
@@ -351,7 +369,12 @@ entered below. Only N2 belongs to a part that is built.
      - Separate widths for the column and replica pull-downs, a patch in both
        schematic and generator, and a trip searched outward and never
        clamped.
-     - Fault undersized_pulldown. Later part, pending.
+     - Covered on the schematic. The column and replica pull-downs are
+       separate devices with their own widths, the patch narrows only the
+       column's, and the trip is searched outward and printed as found
+       (``tests/test_benches.py`` holds trips above and below the window). The
+       patch must also narrow the generator's pull-down when the column is
+       drawn.
    * - N5
      - high
      - A plain diff pair driving nine pull-down gates from a high-impedance
@@ -359,4 +382,8 @@ entered below. Only N2 belongs to a part that is built.
        ss and -40 C.
      - An NMOS input pair whose output current feeds a diode-connected NMOS
        mirrored to the pull-downs, with the dominant pole placed on purpose.
-     - Own bench loop (phase margin and settling). Later part.
+     - Covered on the schematic. The loop bench breaks the loop at the
+       replica pull-down's gate and loads VPD with seven more pull-downs.
+       Over the seven corners and both modes the phase margin was at least
+       54.7 degrees and VPD settled within 51.6 ns (rows loop_phase_margin
+       and loop_settle, run at 75f4120).

@@ -75,10 +75,18 @@ def test_faults_finds_a_failed_measure():
     "Error: Could not find include file /nowhere/cornerRES.lib",
     "ERROR: fatal error in ngspice, exit(1)",
     "tran simulation(s) aborted",
-    "Warning: singular matrix:  check node xdut.x7.s",
 ])
 def test_faults_finds(line):
     assert faults(f"No. of Data Rows : 1\n{line}\n") == [line]
+
+
+def test_faults_passes_a_singular_matrix_that_gmin_stepping_mends():
+    # as a mismatch sample printed it, before the transient went on
+    text = ("ngspice 10294 -> tran 0.05n 37n\n"
+            "Warning: singular matrix:  check node n.xdut.xrr3.nr1#i2\n\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n"
+            "Initial Transient Solution\n")
+    assert faults(text) == []
 
 
 def test_faults_passes_a_clean_answer():

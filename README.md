@@ -44,7 +44,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 
 ## Sign-off
 
-`signoff/otp64.toml` includes the locked specification `signoff/otp64.limits.toml` (corners, rows and planted faults), which is copied unchanged and must never be edited. The configuration adds what follows the implementation: the cells, each with its layout in `build/gds/` and its schematic in `netlists/`, and the four benches.
+`signoff/otp64.toml` includes the locked specification `signoff/otp64.limits.toml` (corners, rows and planted faults), which is copied unchanged and must never be edited. The configuration adds what follows the implementation: the cells, each with its layout in `build/gds/` and its schematic in `netlists/`, and the benches.
 
 | cell | judged by |
 |---|---|
@@ -52,12 +52,19 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | prim_array_hvp, prim_array_hvn (the device array on sg13_hv_pmos and sg13_hv_nmos), prim_mirror_lvp (a 1:1 mirror on sg13_lv_pmos) | drc, lvs, pex |
 | otp_bitcell | drc, lvs, pex, stretch row cell_area |
 | otp_array | drc, lvs, pex, the latch-up check (`make latchup`, through signoff's faults check) |
-| otp_column | drc, lvs, pex, bench trip |
+| otp_column | drc, lvs, pex, benches trip and loop; until its layout is drawn (`layout = ""`), signoff runs the benches on its schematic, which also takes `netlists/otp_replica.spice` |
 | otp64 | drc, lvs, pex, benches load, program and powerup |
 
-Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that signoff runs once per corner and sample on the extracted netlist. Our own rows go in `signoff/otp64.toml`, never in the locked file. So far there is one, `powerup_disturb_supply`, which limits the current that flows from VDDLV into VDDHV while VDDHV is held at 0 V (figure `powerup.hv_backfeed_ua`, at most 1 uA).
+Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that signoff runs once per corner and sample on the extracted netlist, or on the schematic of a cell with no layout. It drives one `ngspice -p` process per run and exits non-zero when a simulation fails. The trip and loop benches exist so far. Our own rows go in `signoff/otp64.toml`, never in the locked file:
 
-`signoff/pending` holds the rows that are not met yet, one per line with its reason. It starts as the locked list, and a row is removed as soon as nothing under it fails, because signoff fails on a pending row that covers nothing. We may drop or narrow rows, but the only rows we may add are those whose reason starts with `tool:`. `signoff lock` checks both files against the locked copies.
+| row | figure | limit |
+|---|---|---|
+| read_errors | trip.read_errors, wrong bits at the fixed reads on both sides of each window | at most 0 |
+| loop_phase_margin | loop.phase_margin_deg, the reference amplifier's loop in normal and verify read | at least 45 deg |
+| loop_settle | loop.settle_ns, VPD within 1 mV after the reference is enabled | at most 100 ns |
+| powerup_disturb_supply | powerup.hv_backfeed_ua, the current from VDDLV into VDDHV held at 0 V | at most 1 uA |
+
+`signoff/pending` holds the rows that are not met yet, one per line with its reason. It starts as the locked list, and a row is removed as soon as nothing under it fails, because signoff fails on a pending row that covers nothing. We may drop or narrow rows, but the only rows we may add are those whose reason starts with `tool:`. `signoff lock` checks both files against the locked copies. The trip rows are narrowed to the row itself (for example `otp64:spec:normal_read_blown`), so that the item `normal_read_blown/schematic` is not covered and gates. Our own rows read_errors, loop_phase_margin and loop_settle fail in the same way while otp_column has no layout, and the lock takes no new pending row for them, so each stands on the list with a `tool:` reason that says so. Their `/schematic` items gate too.
 
 ## Repository
 
@@ -68,7 +75,7 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 | opafusekit/otp/ | bit cell, column, reference, drivers, decode, sequencer, latch bank and top |
 | opafusekit/export.py | laygo2 design to KLayout layout |
 | netlists/ | SPICE schematics, one subcircuit per file, written by hand except otp_array.spice, which otp_array.py writes |
-| benches/ | the trip, load, program and powerup benches |
+| benches/ | the benches (trip and loop so far, later load, program and powerup) and their shared netlist reader, ngspice session and trip search |
 | studies/ | short studies outside CI, each recorded in doc/ with the run that made it |
 | checks/ | our own checks: the hv gate length of the netlists (finding R8), and the latch-up check that looks for a closed ptap ring on VSS around the bit cells |
 | signoff/ | otp64.toml, the locked limits copy and pending |
