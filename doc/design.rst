@@ -473,8 +473,8 @@ low for a PMOS pair) with a PMOS mirror load. Its output X drives a PMOS whose
 drain current flows into four pull-down units in diode, so that VPD is a
 low-impedance node that drives the nine pull-down gates of the block. The
 dominant pole is placed at X with a 10 um by 5 um PMOS gate capacitor. The
-replica bit line is a high-impedance node with a gain of about 30 from VPD in
-verify read, so a 20 kOhm rppd joins RBLI to VM. Once the loop has settled RBLI
+replica bit line is a high-impedance node with a large gain from VPD (finding
+N5), so a 20 kOhm rppd joins RBLI to VM. Once the loop has settled RBLI
 sits at VM and this resistor carries no current, but it holds the pole of RBLI
 well above the crossover. The amplifier, its bias (an rppd into a diode NMOS)
 and the VM copy are powered only while REFEN is high. With REFEN low X is
@@ -482,7 +482,8 @@ pulled to VDDLV and VPD to 0, so every pull-down is off.
 
 The sense inverter has its clock devices next to its output SO and its input
 devices at the rails. With the clock devices at the rails, SO's swing at the
-start of sense coupled onto BLI through the input devices and moved the trip.
+start of sense coupled onto BLI through the input devices and raised the verify
+trip at the ss corners.
 The hold latch keeps SO while SEN is low, and Q is SO inverted, so Q is 1 for
 an intact link.
 
@@ -549,12 +550,13 @@ A read goes through four phases of the sequencer. The row is selected only
 after precharge: RWLb falls at the start of evaluate, when BL is already at
 VDDLV, and rises before the next precharge. With RWLb low and BL still at 0,
 an intact cell at ff would carry more than the read current limit. Two details
-of the edges matter. RWLb must take at least 1 ns to fall, because a faster
-edge pushes the gate's displacement current through the link (a 0.1 ns edge
-gave 104 uA at ff and -40 C). And the precharge must let go of BL only after
-RWLb has fallen. Released earlier, BL was pulled about 0.6 V down by the
-pull-down before the cell conducted, and the cell then recharged it with
-84 uA.
+of the edges matter, and both were found in sizing runs on an earlier version
+of the column at ff and -40 C. RWLb must take at least 1 ns to fall, because a
+faster edge pushes the gate's displacement current through the link (a 0.1 ns
+edge gave a spike of 104 uA). And the precharge must let go of BL only after
+RWLb has fallen. Released together with the RWLb edge, BL was pulled about
+0.6 V down by the pull-down before the cell conducted, and the cell then
+recharged it with 84 uA.
 
 Near the trip the bit line moves only by the small difference between the
 pull-down current and the cell current, and in verify read the replica current
@@ -724,6 +726,42 @@ verify read. Over the corners the verify trip keeps it too, with the least
 margin at ss_cold (50.1 kOhm against 54.9 kOhm). The largest read current is
 38.3 uA at ff_cold, against the limit of 100 uA and the budget of 80 uA for the
 settled current at ff.
+
+The cell PMOS width was chosen from the same 40 samples. The replica cancels
+the mean of the cell PMOS but not its mismatch against the replica's, so a
+narrower PMOS spreads the trip more. We ran the mismatch rows at three widths,
+with the replica's PMOS always equal to the cell's. Each row below is
+``signoff sim signoff/otp64.toml trip --corner tt`` on a scratch copy with the
+width changed in both netlists (2026-12-21, code of 75f4120 with the bench fix
+of the next commit for the 8 um run), except 4 um, which is the run above.
+
+.. list-table:: Trip under mismatch against cell PMOS width (40 samples, tt)
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Cell PMOS
+     - Normal trip (kOhm)
+     - Verify trip (kOhm)
+     - Verify sigma (kOhm)
+   * - 2 um, 2 fingers
+     - 7.22 to 10.47
+     - 36.1 to 48.7
+     - 3.19
+   * - 4 um, 2 fingers
+     - 7.26 to 8.93
+     - 38.2 to 47.9
+     - 2.52
+   * - 8 um, 4 fingers
+     - 7.46 to 8.52
+     - 40.1 to 48.2
+     - 2.17
+
+All three keep every sample inside 33 to 54.9 kOhm in verify read and 1.1 to
+27 kOhm in normal read. The cell keeps W = 4 um, the smallest width that the
+plan allows for the bit cell (4 to 12 um). The mismatch runs would allow 2 um,
+but the source junction would then carry the program current at twice the
+density, and the tile would not shrink, because its size is set by the 5 um SL
+and WWLb lines. The 2 um and 8 um cells were not drawn.
 
 Supplies and mode changes
 -------------------------
