@@ -1,0 +1,289 @@
+# Slow: runs the trip and loop benches once at tt
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "benches"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import column  # noqa: E402
+import loop  # noqa: E402
+import netlist  # noqa: E402
+from session import Session  # noqa: E402
+
+VDD = 1.2
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+FIXED_READ = re.compile(r"^trip: (normal|verify) read at (\S+) kOhm gave ([01]), expected ([01])$", re.M)
+CROSSOVER = re.compile(r"^loop: (normal|verify) read, crossover (\S+) MHz, VPD (\S+) V$", re.M)
+
+CORNER = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+          ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
+
+LINK = f"n.{column.INSTANCE}.x{column.ROW}.xrl.nr1"
+
+
+def kit():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def schematic():
+    return "".join((ROOT / "netlists" / name).read_text()
+                   for name in ("otp_bitcell.spice", "otp_replica.spice", "otp_column.spice"))
+
+
+def figures(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+# Inputs as signoff writes them at tt
+
+def header():
+    models = kit() / "models"
+    lines = ["* tt", *(f".lib {models / name} {section}" for name, section in CORNER),
+             f".include {models / 'sg13g2_bondpad.lib'}", ".option seed=1", ".temp 27",
+             f".param vdd={VDD}", ".param vddhv=3.3"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             *(f"osdi {path}" for path in sorted((kit() / "osdi").glob("*.osdi")))]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def inputs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("figures")
+    (folder / ".spiceinit").write_text(spiceinit())
+    cells = folder / "cells.spice"
+    cells.write_text(schematic())
+    corner = folder / "header.spice"
+    corner.write_text(header())
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("SPICE_USERINIT_DIR", str(folder))
+        patch.setenv("PDK", "ihp-sg13g2")
+        yield {"folder": folder, "cells": cells, "header": corner}
+
+
+@pytest.fixture(scope="module")
+def printed(inputs):
+    """What each bench prints, from one run of both side by side."""
+    runs = {}
+    for name in ("trip", "loop"):
+        folder = inputs["folder"] / name
+        folder.mkdir()
+        environment = dict(os.environ, SIGNOFF_NETLIST=str(inputs["cells"]), SIGNOFF_HEADER=str(inputs["header"]),
+                           SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+        runs[name] = subprocess.Popen([sys.executable, f"benches/{name}.py"], cwd=ROOT, env=environment, text=True,
+                                      stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    answers = {name: process.communicate() for name, process in runs.items()}
+    for name, process in runs.items():
+        assert process.returncode == 0, f"{name}.py failed: {answers[name][1]}"
+    return {name: out for name, (out, _) in answers.items()}
+
+
+def simulation(inputs, name, cells=None, extra=()):
+    """An ngspice session on the bench's own deck, with extra cards at the top level."""
+    ports, devices = netlist.flatten(schematic(), column.CELL)
+    deck = column.deck(f"{name} check of otp_column", inputs["header"], cells or inputs["cells"], ports, devices)
+    deck = deck.removesuffix(".end\n") + "".join(f"{card}\n" for card in extra) + ".end\n"
+    return Session(inputs["folder"] / name, deck, name)
+
+
+# Hand resistance
+
+# cornerRES.lib sets rsh_rppd = 260 and rsh_rsil = 7 Ohm/sq in res_typ. In resistors_mod.lib the
+# rppd card hands weff = w + 0.006 um to r3_cmc, whose model line adds xw = 0.006 um once more,
+# and sets rc = rzspec / w at each end with rzspec = 35e-6. The rsil card has 0.01 um for both
+# and rzspec = 4.5e-6. The header runs at 27 C, the models' tnom, so tc1 and tc2 drop out.
+RPPD = {"sheet": 260.0, "widening": 0.006e-6, "rzspec": 35e-6}
+RSIL = {"sheet": 7.0, "widening": 0.01e-6, "rzspec": 4.5e-6}
+
+# sizes from the design notes
+UNIT = (1e-6, 19.8e-6)
+LINK_DRAWN = (0.5e-6, 1.5e-6)
+
+
+def hand_ohms(card, width, length):
+    return card["sheet"] * length / (width + 2 * card["widening"]) + 2 * card["rzspec"] / width
+
+
+def test_verify_trip_against_the_reference_string(printed):
+    string = 8 * hand_ohms(RPPD, *UNIT)
+    hand = string + hand_ohms(RSIL, *LINK_DRAWN)
+    found = figures(printed["trip"])["verify_kohm"] * 1e3
+
+    # A column whose link matches the string and the replica's link sits at VM. The short evaluate
+    # leaves BL high for a link somewhat above that, so the trip may lie up to 25 % above. Below, we
+    # allow 10 % for the loop's finite gain, which leaves RBLI a little off VM.
+    assert -0.10 <= found / hand - 1 <= 0.25
+
+
+# Static trip
+
+SEARCH_STEPS = 12
+SEARCH_MICRONS = (1.0, 8000.0)
+
+
+def static_trip(spice, mode):
+    """Link resistance (Ohm) at which BLI sits at VM in DC, with row 7 selected and the precharge off."""
+    spice.ask([f"alter @vpre[pulse] = [ {VDD} {VDD} 0 1n 1n 1 2 ]",
+               "alter @vrow[pulse] = [ 0 0 0 1n 1n 1 2 ]",
+               "alter @vsen[pulse] = [ 0 0 0 1n 1n 1 2 ]",
+               f"alter @ven[pulse] = [ {VDD} {VDD} 0 1n 1n 1 2 ]",
+               f"alter vver dc = {VDD if mode == 'verify' else 0}"])
+
+    def above(microns):
+        commands = [f"alter @{LINK}[l] = {microns:.9g}e-6", "op",
+                    "let over = v(xdut.bli) - v(xdut.vm)", "echo VALUE over $&over"]
+        return spice.ask(commands, ["over"])["over"] > 0
+
+    low, high = SEARCH_MICRONS
+    assert above(low) and not above(high), f"BLI does not cross VM between {low:g} and {high:g} um of link"
+    for _ in range(SEARCH_STEPS):
+        middle = math.sqrt(low * high)
+        if above(middle):
+            low = middle
+        else:
+            high = middle
+
+    commands = [f"alter @{LINK}[l] = {math.sqrt(low * high):.9g}e-6", "op",
+                f"let link_ohms = (v(sl) - v(xdut.x{column.ROW}.s)) / (-i(vsl))", "echo VALUE link_ohms $&link_ohms"]
+    return spice.ask(commands, ["link_ohms"])["link_ohms"]
+
+
+@pytest.mark.parametrize("mode", ["normal", "verify"])
+def test_trip_against_the_static_trip(inputs, printed, mode):
+    with simulation(inputs, f"static_{mode}") as spice:
+        static = static_trip(spice, mode)
+    found = figures(printed["trip"])[f"{mode}_kohm"] * 1e3
+
+    # For a link a little above the static trip, the evaluate ends before BL has fallen to VM,
+    # so the read still gives 1 there. A trip below the static one would mean a swapped sense.
+    assert static < found <= 1.25 * static
+
+
+# Peak link current
+
+def test_peak_link_current_against_the_replica(inputs, printed):
+    with simulation(inputs, "replica") as spice:
+        commands = [f"alter @vrow[pulse] = [ {VDD} {VDD} 0 1n 1n 1 2 ]",
+                    f"alter @ven[pulse] = [ {VDD} {VDD} 0 1n 1n 1 2 ]",
+                    "alter vver dc = 0", "op", "let replica = -i(vpg)", "echo VALUE replica $&replica"]
+        replica = spice.ask(commands, ["replica"])["replica"]
+    peak = figures(printed["trip"])["peak_link_current_ua"] * 1e-6
+
+    # An intact cell settles at the pull-down's current. That is a little above the replica's,
+    # because BLI sits near VDDLV and not at VM, and the start of sense pulls a short extra
+    # current through BLI. 1.6 leaves room for both and still catches a doubled current.
+    assert 1.0 * replica <= peak <= 1.6 * replica
+
+
+# Read errors
+
+FIXED = {"normal": {1: 1, 30: 0, 1000: 0}, "verify": {30: 1, 61: 0, 1000: 0}}
+
+
+def test_read_errors_against_the_trips(printed):
+    found = figures(printed["trip"])
+    reads = {(mode, float(kohm)): (int(bit), int(expected))
+             for mode, kohm, bit, expected in FIXED_READ.findall(printed["trip"])}
+    assert set(reads) == {(mode, kohm) for mode, points in FIXED.items() for kohm in points}
+
+    drawn = hand_ohms(RSIL, *LINK_DRAWN) / 1e3
+    wrong = 0
+    for mode, points in FIXED.items():
+        trip = found[f"{mode}_kohm"]
+        for kohm, expected in {drawn: 1, **points}.items():
+            wrong += int(kohm < trip) != expected
+        for kohm, expected in points.items():
+            assert reads[(mode, kohm)] == (int(kohm < trip), expected)
+    assert wrong == found["read_errors"]
+
+
+# Phase margin
+
+# Middlebrook's double injection. VLOOP lies between the driving side a (VPD) and the loaded side b
+# (VPD_LOOP). Take the driving side as a source e = -K v(b) behind Zs and the loaded side as Zl to
+# ground. The return ratio is then T = K Zl / (Zs + Zl).
+#
+# With VLOOP at AC 1, v(b) - v(a) = 1 and Tv = -v(a) / v(b) = K + Zs / Zl, which is what the bench
+# reads. With VLOOP at AC 0 and IINJ driving 1 A into a, ngspice's i(VLOOP) flows from b to a, so the
+# load takes il = -i(VLOOP) and the driving side delivers is = il - 1. Ti = -is / il = (K + 1) Zl / Zs,
+# and (Tv Ti - 1) / (Tv + Ti + 2) = T exactly for any Zs and Zl.
+def double_injection(spice, folder, driven, injected, source, injection):
+    """(frequencies, Tv, T) at one break; source is the series voltage source and injection the current source."""
+    voltage, current = folder / "voltage.txt", folder / "current.txt"
+    spice.ask([f"alter @{injection}[acmag] = 0", f"alter @{source}[acmag] = 1", loop.SWEEP,
+               f"wrdata {voltage} v({driven}) v({injected})"])
+    spice.ask([f"alter @{source}[acmag] = 0", f"alter @{injection}[acmag] = 1", loop.SWEEP,
+               f"wrdata {current} i({source})"])
+
+    rows = loop.read_columns(voltage, 6)
+    frequencies = [row[0] for row in rows]
+    by_voltage = [-complex(row[1], row[2]) / complex(row[4], row[5]) for row in rows]
+    through = [complex(row[1], row[2]) for row in loop.read_columns(current, 3)]
+    by_current = [-(value + 1) / value for value in through]
+    combined = [(tv * ti - 1) / (tv + ti + 2) for tv, ti in zip(by_voltage, by_current)]
+    return frequencies, by_voltage, combined
+
+
+def test_double_injection_on_a_known_loop(inputs):
+    deck = (CASES / "two_stage_loop.spice").read_text()
+    value = {card.split()[0].upper(): netlist.number(card.split()[-1])
+             for card in netlist.cards(deck) if card[0].upper() in "RCGE"}
+    folder = inputs["folder"] / "two_stage"
+    with Session(folder, deck, "two_stage") as spice:
+        frequencies, by_voltage, combined = double_injection(spice, folder, "vpd", "vpd_loop", "vloop", "iinj")
+
+    expected = []
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        filtered = 1 / (1 + s * value["R2"] * value["C2"])
+        gain = value["G1"] * value["R1"] / (1 + s * value["R1"] * value["C1"]) * value["E2"] * filtered
+        driving = value["RS"] + value["R2"] * filtered
+        loaded = value["RL"] / (1 + s * value["RL"] * value["CL"])
+        expected.append(gain * loaded / (driving + loaded))
+
+    assert max(abs(found / hand - 1) for found, hand in zip(combined, expected)) < 1e-4
+    # Tv alone is far off on this loop, so the check needs both injections
+    assert max(abs(found / hand - 1) for found, hand in zip(by_voltage, expected)) > 0.5
+
+
+def test_phase_margin_against_double_injection(inputs, printed):
+    cells = inputs["folder"] / "cells_broken.spice"
+    cells.write_text(loop.broken(schematic()))
+    folder = inputs["folder"] / "double_injection"
+    with simulation(inputs, folder.name, cells, ["IINJ 0 VPD DC 0 AC 0"]) as spice:
+        spice.ask(column.stimulus("verify", VDD) + [f"alter @ven[pulse] = [ {VDD} {VDD} 0 1n 1n 1 2 ]"])
+        frequencies, _, combined = double_injection(spice, folder, "vpd", f"{column.INSTANCE}.vpd_loop",
+                                                     f"v.{column.INSTANCE}.vloop", "iinj")
+    margin, crossover = loop.phase_margin(frequencies, combined)
+
+    found = figures(printed["loop"])["verify_phase_margin_deg"]
+    crossovers = {mode: float(megahertz) * 1e6 for mode, megahertz, _ in CROSSOVER.findall(printed["loop"])}
+    assert abs(margin - found) <= 5
+    assert crossover == pytest.approx(crossovers["verify"], rel=0.2)
+
+
+# Settling
+
+BAND = 1e-3
+
+
+def test_settling_against_a_single_pole(printed):
+    lines = {mode: (float(megahertz) * 1e6, float(volts))
+             for mode, megahertz, volts in CROSSOVER.findall(printed["loop"])}
+    crossover, final = lines["verify"]
+
+    # VPD starts at 0 with the reference off
+    hand = math.log(final / BAND) / (2 * math.pi * crossover) * 1e9
+    found = figures(printed["loop"])["verify_settle_ns"]
+    assert 1 / 1.7 <= found / hand <= 1.7
