@@ -144,6 +144,7 @@ def main():
     try:
         text = cells.read_text()
         ports, devices = netlist.flatten(text, column.CELL)
+        folder.mkdir(parents=True, exist_ok=True)
         opened = folder / "cells_broken.spice"
         opened.write_text(broken(text))
         deck = column.deck("loop bench of otp_column", header, opened, ports, devices)

@@ -446,10 +446,10 @@ inverter (input tied to output, clock devices on). A column whose link equals
 the reference then sits at VM too, so the trip follows the reference resistor
 and not the PMOS.
 
-The reference is a string of eight equal rppd units (1 um by 19.8 um, about
-5.2 kOhm each at tt). In normal read an hv PMOS switch (10 um, gate on VERIFY,
+The reference is a string of eight equal rppd units (1 um by 19.8 um,
+5.16 kOhm each at tt). In normal read an hv PMOS switch (10 um, gate on VERIFY,
 well on VPGM) shorts seven of them, and in verify read all eight are in series,
-about 41.6 kOhm. The switch sees VPGM, which is VDDHV in program mode, so it is
+41.3 kOhm at tt. The switch sees VPGM, which is VDDHV in program mode, so it is
 a thick-oxide device. Its on-resistance adds about 2 kOhm in normal read, which
 the wide normal window takes easily, and nothing in verify read, where the
 window is narrow.
@@ -465,7 +465,7 @@ window is narrow.
      - one unit and the switch, about 7 kOhm
      - 1 to 30 kOhm
    * - verify read
-     - eight units, about 41.6 kOhm
+     - eight units, 41.3 kOhm at tt
      - 30 to 61 kOhm
 
 The amplifier has an NMOS input pair (VM is near 0.5 V at ss and -40 C, too
@@ -477,7 +477,10 @@ replica bit line is a high-impedance node with a large gain from VPD (finding
 N5), so a 20 kOhm rppd joins RBLI to VM. Once the loop has settled RBLI
 sits at VM and this resistor carries no current, but it holds the pole of RBLI
 well above the crossover. The amplifier, its bias (an rppd into a diode NMOS)
-and the VM copy are powered only while REFEN is high. With REFEN low X is
+and the VM copy are powered only while REFEN is high. The loop gain at DC is
+only about 25 in verify read, so RBLI settles about 2 mV below VM at tt, and
+the static verify trip lies 2.3 % below the string and the replica's link
+(``tests/test_figures.py``). With REFEN low X is
 pulled to VDDLV and VPD to 0, so every pull-down is off.
 
 The sense inverter has its clock devices next to its output SO and its input
@@ -634,7 +637,9 @@ inf and fails its row.
      - 61 kOhm, 1 MOhm
 
 trip.peak_link_current_ua is the largest current drawn from SL over the whole
-sequence in the reads with the link as drawn and at 1 kOhm. SL feeds all eight
+sequence in the reads with the link as drawn and at 1 kOhm. At tt it comes at
+the start of sense, when SEN rises and BLI dips, and lies 1.17 times above the
+replica's settled current. SL feeds all eight
 links of the column, so the figure also holds the off current of the seven
 unselected cells, which is negligible.
 
