@@ -30,15 +30,20 @@ OTHER_COLUMNS = 7
 
 
 def environment():
-    """(netlist, header, folder) from signoff's variables; a missing one stops the bench."""
+    """(netlist, header, folder, vdd) from signoff's variables; a missing one stops the bench."""
+    script = Path(sys.argv[0]).name
     names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
     if missing := [name for name in names if not os.environ.get(name)]:
-        sys.exit(f"{Path(sys.argv[0]).name}: {', '.join(missing)} not set; signoff runs this bench")
+        sys.exit(f"{script}: {', '.join(missing)} not set; signoff runs this bench")
     paths = [Path(os.environ[name]) for name in names]
     for path in paths[:2]:
         if not path.is_file():
-            sys.exit(f"{Path(sys.argv[0]).name}: {path} does not exist")
-    return paths
+            sys.exit(f"{script}: {path} does not exist")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit(f"{script}: SIGNOFF_VDD is not a number")
+    return (*paths, vdd)
 
 
 def nets(ports):

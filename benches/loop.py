@@ -3,7 +3,6 @@
 
 import cmath
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -136,11 +135,7 @@ def measure(session, folder, mode, vdd, nodes):
 
 
 def main():
-    cells, header, folder = column.environment()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        sys.exit("loop.py: SIGNOFF_VDD is not a number")
+    cells, header, folder, vdd = column.environment()
     try:
         text = cells.read_text()
         ports, devices = netlist.flatten(text, column.CELL)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Trip bench of otp_column: fixed reads, then the trip of each mode by bisection, in one ngspice run."""
 
-import os
 import sys
 
 import column
@@ -25,18 +24,19 @@ DRAWN = "drawn"
 # Link lengths (um) that give about 3 and 55 kOhm at tt; the mapping is measured at each run's own corner.
 GAUGE_LENGTHS = (200.0, 4000.0)
 
-# A link of 1 TOhm passes about 1 pA, less than the cell's own leakage, so it stands for an open link.
-# A read that still returns 1 there has no trip at any link resistance, and the trip prints as inf.
-OPEN_OHMS = 1e12
 CHECK_OHMS = 30e3
 CHECK_TOLERANCE = 0.01
 SHORTEST_LINK = 0.5
+
+# A link of 1 TOhm passes about 1 pA, less than the cell's own leakage, so it stands for an open link.
+# A read that still returns 1 there has no trip at any link resistance, and the trip prints as inf.
+OPEN_OHMS = 1e12
 
 
 class Link:
     """The selected link: its resistance set through the length of its rsil instance."""
 
-    def __init__(self, session, device, ports, vdd):
+    def __init__(self, session, device, ports):
         self.session = session
         self.name = netlist.device_name(column.INSTANCE, device, "nr1")
         if "l" not in device.params:
@@ -44,7 +44,6 @@ class Link:
         self.drawn = netlist.number(device.params["l"]) * 1e6
         lower = device.nets[1] if device.nets[0] == "SL" else device.nets[0]
         self.nodes = [netlist.node(column.INSTANCE, net, ports) for net in ("SL", lower)]
-        self.vdd = vdd
         self.offset = self.slope = None
 
     def set_length(self, microns):
@@ -104,11 +103,7 @@ def read(session, link, mode, ohms, vdd):
 
 
 def main():
-    cells, header, folder = column.environment()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        sys.exit("trip.py: SIGNOFF_VDD is not a number")
+    cells, header, folder, vdd = column.environment()
     try:
         ports, devices = netlist.flatten(cells.read_text(), column.CELL)
         device = netlist.link(devices, "SL", f"RWLB[{column.ROW}]")
@@ -119,7 +114,7 @@ def main():
     errors, peak, trips = 0, 0.0, {}
     try:
         with Session(folder, deck, "trip") as session:
-            link = Link(session, device, ports, vdd)
+            link = Link(session, device, ports)
             link.map()
             deviation = link.check()
             if abs(deviation) > CHECK_TOLERANCE:

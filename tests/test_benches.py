@@ -373,7 +373,7 @@ def test_link_length_against_the_sheet_resistance(spiceinit, tmp_path):
     deck = RSIL.format(models=kit() / "models", instance=column.INSTANCE)
     ports, devices = netlist.flatten(deck, "cell")
     with Session(tmp_path / "run", deck, "link") as session:
-        link = trip.Link(session, devices[0], ports, 1.2)
+        link = trip.Link(session, devices[0], ports)
         link.map()
         microns = link.length(30e3)
         deviation = link.check()
@@ -413,7 +413,7 @@ def bitcell_link():
 def test_link_maps_a_straight_line():
     ports, device = bitcell_link()
     session = Resistor(18.0, 13.46)
-    link = trip.Link(session, device, ports, 1.2)
+    link = trip.Link(session, device, ports)
     link.map()
     assert link.length(30e3) == pytest.approx((30e3 - 18.0) / 13.46)
     assert link.check() == pytest.approx(0.0, abs=1e-6)
@@ -426,21 +426,21 @@ def test_link_maps_a_straight_line():
 def test_link_fails_without_a_rising_line(slope):
     ports, device = bitcell_link()
     with pytest.raises(SimulationError):
-        trip.Link(Resistor(2000.0, slope), device, ports, 1.2).map()
+        trip.Link(Resistor(2000.0, slope), device, ports).map()
 
 
 def test_link_fails_without_a_length():
     ports, device = bitcell_link()
     device.params.pop("l")
     with pytest.raises(netlist.NetlistError):
-        trip.Link(Resistor(18.0, 13.46), device, ports, 1.2)
+        trip.Link(Resistor(18.0, 13.46), device, ports)
 
 
 @pytest.mark.parametrize("fraction, bit", [(0.0, 0), (0.19, 0), (0.81, 1), (1.0, 1)])
 def test_read_bit(fraction, bit):
     ports, device = bitcell_link()
     session = Resistor(18.0, 13.46, q=1.2 * fraction)
-    link = trip.Link(session, device, ports, 1.2)
+    link = trip.Link(session, device, ports)
     link.map()
     assert trip.read(session, link, "normal", 30e3, 1.2) == (bit, pytest.approx(60e-6))
     assert session.microns == pytest.approx(link.length(30e3))
@@ -450,7 +450,7 @@ def test_read_bit(fraction, bit):
 def test_read_fails_between_the_rails(fraction):
     ports, device = bitcell_link()
     session = Resistor(18.0, 13.46, q=1.2 * fraction)
-    link = trip.Link(session, device, ports, 1.2)
+    link = trip.Link(session, device, ports)
     link.map()
     with pytest.raises(SimulationError):
         trip.read(session, link, "verify", 30e3, 1.2)
