@@ -18,7 +18,7 @@ XMPASS BL PASS BLI VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XMPRE BLI PRE_B VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
 XMPD BLI VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
-* sense: clocked inverter with its clock devices next to SO, to keep kickback off BLI, and hold latch
+* sense: clocked inverter, its clock devices next to SO to keep kickback off BLI, and hold latch
 XMSP SP BLI VDDLV VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
 XMSC1 SO SEN_B SP VDDLV sg13_lv_pmos w=2u l=0.13u ng=1
 XMSC2 SO SEN SN VSS sg13_lv_nmos w=1u l=0.13u ng=1
