@@ -768,6 +768,13 @@ but the source junction would then carry the program current at twice the
 density, and the tile would not shrink, because its size is set by the 5 um SL
 and WWLb lines. The 2 um and 8 um cells were not drawn.
 
+The 47 runs of the trip bench (seven corners and 40 samples) took 9.4
+core-minutes on the schematic, and the seven runs of the loop bench 1.3
+core-minutes (``/usr/bin/time signoff sim signoff/otp64.toml trip``, and the
+same with ``loop``, at 750c430 and 60a9813). The budgets are 30 and 5
+core-minutes on the extracted column, which will be larger than the
+schematic.
+
 Supplies and mode changes
 -------------------------
 

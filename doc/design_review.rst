@@ -158,8 +158,10 @@ Findings R1 to R13
        2 cores, measured under ``taskset -c 0,1``. The stretch row
        program_current is judged at tt only.
      - CI timing under ``taskset -c 0,1``, recorded as each bench lands.
-       Later part, since no bench exists yet. It has no entry on the pending
-       list.
+       With the trip and loop benches on the schematic, CI took 591 s under
+       ``taskset -c 0,1`` at 60a9813 (the signoff spec check 319 s of it).
+       The load, program and powerup benches are later parts. It has no
+       entry on the pending list.
    * - R11
      - medium
      - signoff draws mismatch samples only at the typical corner, so a trip
@@ -361,7 +363,11 @@ which is built on schematic.
        on the extracted column.
      - The trip bench settles the reference in each read's operating point
        and takes the fixed reads as the first brackets. Its 47 runs on the
-       schematic took TRIP_CORE_MINUTES core-minutes, and CI took CI_TIMES.
+       schematic took 9.4 core-minutes (``/usr/bin/time signoff sim
+       signoff/otp64.toml trip`` at 750c430), against 30 core-minutes
+       after extraction. CI on a fresh clone took 225 s on eight cores and
+       591 s under ``taskset -c 0,1`` (at be3c61f and 60a9813, which differ
+       only in bench code that does not simulate).
    * - N4
      - medium
      - A fault patch on the schematic alone, a shared pull-down width, or a
