@@ -763,7 +763,7 @@ of the next commit for the 8 um run), except 4 um, which is the run above.
 
 All three keep every sample inside 33 to 54.9 kOhm in verify read and 1.1 to
 27 kOhm in normal read. The cell keeps W = 4 um, the smallest width that the
-plan allows for the bit cell (4 to 12 um). The mismatch runs would allow 2 um,
+opafusekit architecture gives the bit cell (4 to 12 um). The mismatch runs would allow 2 um,
 but the source junction would then carry the program current at twice the
 density, and the tile would not shrink, because its size is set by the 5 um SL
 and WWLb lines. The 2 um and 8 um cells were not drawn.
