@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench of the reference generator: phase margin with the loop broken at the amplifier's input, and VPD settling after enable."""
+"""Loop bench of the reference generator: phase margin with the loop broken at the replica pull-downs' gates, and VPD settling after enable."""
 
 import cmath
 import math
@@ -10,9 +10,8 @@ import column
 import netlist
 from session import Session, SimulationError
 
-# The loop is broken at the gate of the replica pull-down, where VPD's low impedance drives
-# one small gate, so that a voltage injection alone reads the loop gain. Every loop through the
-# amplifier's two inputs passes here.
+# The loop is broken at the gates of the replica pull-downs. Every loop through the amplifier's
+# two inputs passes there.
 BREAK = "VPD"
 BESIDE = "RBLI"
 INJECTED = "VPD_LOOP"
@@ -25,7 +24,8 @@ SETTLE_BAND = 1e-3
 
 
 def broken(text, cell=column.CELL, net=BREAK, beside=BESIDE, injected=INJECTED):
-    """The netlist with the MOS gates on net whose drain or source is on beside moved to injected, and a source that joins them."""
+    """The netlist with the MOS gates on net whose drain or source is on beside moved to injected, a voltage source
+    that joins them and a current source into net, both at AC 0."""
     lines, inside, moved = [], False, 0
     for card in netlist.cards(text):
         words = card.split()
@@ -33,7 +33,8 @@ def broken(text, cell=column.CELL, net=BREAK, beside=BESIDE, injected=INJECTED):
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
             inside = True
         elif keyword == ".ends" and inside:
-            lines.append(f"VLOOP {injected} {net} DC 0 AC 1")
+            lines.append(f"VLOOP {injected} {net} DC 0 AC 0")
+            lines.append(f"IINJ 0 {net} DC 0 AC 0")
             inside = False
         elif inside and keyword.startswith("x"):
             positional = [word for word in words[1:] if "=" not in word]
@@ -45,6 +46,30 @@ def broken(text, cell=column.CELL, net=BREAK, beside=BESIDE, injected=INJECTED):
     if not moved:
         raise netlist.NetlistError(f"no MOS in {cell} has its gate on {net} and a drain or source on {beside}")
     return "\n".join(lines) + "\n"
+
+
+# Middlebrook's double injection. VLOOP lies between the driving side a (net) and the loaded side b
+# (injected). Take the driving side as a source e = -K v(b) behind Zs and the loaded side as Zl to
+# ground. The return ratio is then T = K Zl / (Zs + Zl).
+#
+# With VLOOP at AC 1, v(b) - v(a) = 1 and Tv = -v(a) / v(b) = K + Zs / Zl. With VLOOP at AC 0 and IINJ
+# driving 1 A into a, ngspice's i(VLOOP) flows from b to a, so the load takes il = -i(VLOOP) and the
+# driving side delivers is = il - 1. Ti = -is / il = (K + 1) Zl / Zs, and (Tv Ti - 1) / (Tv + Ti + 2) = T
+# exactly for any Zs and Zl. A voltage injection alone reads Tv, which lies above T wherever Zs is
+# not small against Zl.
+def return_ratio(driven, injected, through):
+    """T at each frequency from v(a) and v(b) with the voltage injected, and i(VLOOP) with the current injected."""
+    if not len(driven) == len(injected) == len(through):
+        raise ValueError("the two injections hold different numbers of points")
+    ratios = []
+    for a, b, current in zip(driven, injected, through):
+        if b == 0 or current == 0:
+            raise ValueError("the loaded side of the break carries nothing")
+        by_voltage, by_current = -a / b, -(current + 1) / current
+        if by_voltage + by_current + 2 == 0:
+            raise ValueError("the two injections cancel")
+        ratios.append((by_voltage * by_current - 1) / (by_voltage + by_current + 2))
+    return ratios
 
 
 def phase_margin(frequencies, loop):
@@ -110,14 +135,20 @@ def settling(times, values, final, start, band=SETTLE_BAND):
 def measure(session, folder, mode, vdd, nodes):
     session.ask(column.stimulus(mode, vdd) + [f"alter @ven[pulse] = [ {vdd} {vdd} 0 1n 1n 1 2 ]"])
 
-    spectrum = folder / f"loop_{mode}.txt"
-    session.ask([SWEEP, f"wrdata {spectrum} v({nodes['driven']}) v({nodes['injected']})"])
-    rows = read_columns(spectrum, 6)
-    frequencies = [row[0] for row in rows]
-    if any(complex(row[4], row[5]) == 0 for row in rows):
-        raise SimulationError(f"{mode}: the gate side of the break reads 0 V in {spectrum}")
-    loop = [-complex(row[1], row[2]) / complex(row[4], row[5]) for row in rows]
+    voltage, current = folder / f"loop_{mode}_voltage.txt", folder / f"loop_{mode}_current.txt"
+    session.ask([f"alter @{nodes['current']}[acmag] = 0", f"alter @{nodes['voltage']}[acmag] = 1", SWEEP,
+                 f"wrdata {voltage} v({nodes['driven']}) v({nodes['injected']})"])
+    session.ask([f"alter @{nodes['voltage']}[acmag] = 0", f"alter @{nodes['current']}[acmag] = 1", SWEEP,
+                 f"wrdata {current} i({nodes['voltage']})"])
+    by_voltage = read_columns(voltage, 6)
+    by_current = read_columns(current, 3)
+    frequencies = [row[0] for row in by_voltage]
+    if [row[0] for row in by_current] != frequencies:
+        raise SimulationError(f"{mode}: the two injections were swept at different frequencies")
     try:
+        loop = return_ratio([complex(row[1], row[2]) for row in by_voltage],
+                            [complex(row[4], row[5]) for row in by_voltage],
+                            [complex(row[1], row[2]) for row in by_current])
         margin, crossover = phase_margin(frequencies, loop)
     except ValueError as error:
         raise SimulationError(f"{mode}: {error}") from None
@@ -146,7 +177,8 @@ def main():
     except netlist.NetlistError as error:
         sys.exit(f"loop.py: {error}")
     nodes = {"driven": netlist.node(column.INSTANCE, BREAK, ports),
-             "injected": netlist.node(column.INSTANCE, INJECTED, ports)}
+             "injected": netlist.node(column.INSTANCE, INJECTED, ports),
+             "voltage": f"v.{column.INSTANCE}.vloop", "current": f"i.{column.INSTANCE}.iinj"}
 
     margins, settles = {}, {}
     try:

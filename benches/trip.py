@@ -15,11 +15,20 @@ FIXED = {
 }
 WINDOW = {"normal": (1e3, 30e3), "verify": (30e3, 61e3)}
 RESOLUTION = 0.01
-STEP = "0.05n"
 STEPS = 40
 
-# A read with the link as drawn gives the largest current through an intact link.
+# Largest time step (ns) of a read. The reads that give the peak link current resolve its spike at
+# the start of evaluate; the search reads only need the bit line's level at the end of evaluate.
+# Gear integration, because the trapezoidal rule rings on the latch's edges at these steps and a
+# read near the trip then flipped Q after sense.
+PEAK_STEP = 0.05
+SEARCH_STEP = 0.2
+INTEGRATION = "option method=gear"
+
+# The reads with the link as drawn and at PEAK_OHMS or less give the largest current through an
+# intact link.
 DRAWN = "drawn"
+PEAK_OHMS = 1e3
 
 # Link lengths (um) that give about 3 and 55 kOhm at tt; the mapping is measured at each run's own corner.
 GAUGE_LENGTHS = (200.0, 4000.0)
@@ -27,6 +36,10 @@ GAUGE_LENGTHS = (200.0, 4000.0)
 CHECK_OHMS = 30e3
 CHECK_TOLERANCE = 0.01
 SHORTEST_LINK = 0.5
+
+# Q must lie this close to a rail when the sense phase ends, because the latch bank takes it as it
+# stands, and must not move after that.
+DECIDED = 0.1
 
 # A link of 1 TOhm passes about 1 pA, less than the cell's own leakage, so it stands for an open link.
 # A read that still returns 1 there has no trip at any link resistance, and the trip prints as inf.
@@ -81,25 +94,37 @@ class Link:
         return measured / CHECK_OHMS - 1
 
 
-def read(session, link, mode, ohms, vdd):
-    """One read from BL at 0: the latched bit and the largest current drawn from SL."""
+def sense(session, link, mode, ohms, vdd, step=SEARCH_STEP):
+    """One read from BL at 0: Q (V) when sense ends and at the end of the read, and the least current from SL."""
     at = column.times(mode)
     if ohms == DRAWN:
         link.set_length(link.drawn)
     else:
         link.set_length(link.length(ohms))
     commands = column.stimulus(mode, vdd) + [
-        f"tran {STEP} {at['stop']:g}n",
+        f"tran {step:g}n {at['stop']:g}n 0 {step:g}n",
+        f"meas tran q_sense FIND v(q) AT={at['hold']:g}n",
         f"meas tran q_end FIND v(q) AT={at['stop']:g}n",
         "meas tran sl_least MIN i(vsl)",
+        "echo VALUE q_sense $&q_sense",
         "echo VALUE q_end $&q_end",
         "echo VALUE sl_least $&sl_least",
     ]
-    found = session.ask(commands, ["q_end", "sl_least"])
-    q = found["q_end"] / vdd
-    if 0.2 < q < 0.8:
-        raise SimulationError(f"{mode} read at {ohms} Ohm left Q at {found['q_end']:.3f} V, neither 0 nor 1")
-    return int(q >= 0.8), -found["sl_least"]
+    return session.ask(commands, ["q_sense", "q_end", "sl_least"])
+
+
+def read(session, link, mode, ohms, vdd, step=SEARCH_STEP):
+    """The bit at the end of sense and the largest current drawn from SL; Q between the rails fails."""
+    found = sense(session, link, mode, ohms, vdd, step)
+    sensed, held = found["q_sense"] / vdd, found["q_end"] / vdd
+    if DECIDED < sensed < 1 - DECIDED:
+        raise SimulationError(f"{mode} read at {ohms} Ohm left Q at {found['q_sense']:.3f} V when sense ended, "
+                              "neither 0 nor 1")
+    bit = int(sensed >= 1 - DECIDED)
+    if abs(held - bit) > DECIDED:
+        raise SimulationError(f"{mode} read at {ohms} Ohm: Q moved from {found['q_sense']:.3f} V at the end of sense "
+                              f"to {found['q_end']:.3f} V")
+    return bit, -found["sl_least"]
 
 
 def main():
@@ -114,6 +139,7 @@ def main():
     errors, peak, trips = 0, 0.0, {}
     try:
         with Session(folder, deck, "trip") as session:
+            session.ask([INTEGRATION])
             link = Link(session, device, ports)
             link.map()
             deviation = link.check()
@@ -121,15 +147,16 @@ def main():
                 raise SimulationError(f"the link set to {CHECK_OHMS:g} Ohm measured {100 * deviation:+.2f} % off")
 
             for mode in ("normal", "verify"):
-                bit, current = read(session, link, mode, DRAWN, vdd)
+                bit, current = read(session, link, mode, DRAWN, vdd, PEAK_STEP)
                 errors += bit != 1
                 peak = max(peak, current)
                 known = {}
                 for ohms, expected in FIXED[mode].items():
-                    bit, current = read(session, link, mode, ohms, vdd)
+                    intact = ohms <= PEAK_OHMS
+                    bit, current = read(session, link, mode, ohms, vdd, PEAK_STEP if intact else SEARCH_STEP)
                     errors += bit != expected
                     known[ohms] = bit
-                    if ohms <= 1e3:
+                    if intact:
                         peak = max(peak, current)
                     print(f"trip: {mode} read at {ohms / 1e3:g} kOhm gave {bit}, expected {expected}")
 

@@ -13,44 +13,76 @@ X5 SL BL RWLB[5] WWLB[5] VSS otp_bitcell
 X6 SL BL RWLB[6] WWLB[6] VSS otp_bitcell
 X7 SL BL RWLB[7] WWLB[7] VSS otp_bitcell
 
-* pass device, precharge and pull-down
+* pass device and pull-down
 XMPASS BL PASS BLI VSS sg13_hv_nmos w=2u l=0.6u ng=1
-XMPRE BLI PRE_B VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
-XMPD BLI VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMPD BLI VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
-* sense: clocked inverter, its clock devices next to SO to keep kickback off BLI, and hold latch
+* Sense. The preamp is an inverter on BLI whose input is shorted to its output during
+* precharge, so BL and BLI start each evaluate at its own threshold and the read settles
+* toward the static trip instead of falling from VDDLV. It is off during sense, when the
+* latch on SA and SB regenerates.
 XMSP SP BLI VDDLV VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
-XMSC1 SO SEN_B SP VDDLV sg13_lv_pmos w=2u l=0.13u ng=1
-XMSC2 SO SEN SN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSC1 SA SEN SP VDDLV sg13_lv_pmos w=2u l=0.13u ng=1
+XMSC2 SA SEN_B SN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSN SN BLI VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XMZN SA PRE BLI VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMZP SA PRE_B BLI VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
+XMRP PRE PRE_B VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMRN PRE PRE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* latch on SA during sense; SB's inverter has the preamp's input devices
+XMLP SB SA VDDLV VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
+XMLN SB SA VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XMKP KP SB VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
+XMKC1 SA SEN_B KP VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
+XMKC2 SA SEN KN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMKN KN SB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* SB to SO during sense, Q, and the hold latch while SEN is low
+XMTP TP SB VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMTC1 SO SEN_B TP VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMTC2 SO SEN TN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMTN TN SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMQP Q SO VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMQN Q SO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMHC1 HP SEN VDDLV VDDLV sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMHP SO Q HP VDDLV sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMHN SO Q HN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMHC2 HN SEN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMHC1 HP SEN VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
+XMHP SO Q HP VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
+XMHN SO Q HN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMHC2 HN SEN_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMBP SEN_B SEN VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMBN SEN_B SEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* reference: one rppd unit in normal read, eight in verify read
-XRR0 RS RA VSS rppd w=1u l=19.8u
-XRR1 RA R1 VSS rppd w=1u l=19.8u
-XRR2 R1 R2 VSS rppd w=1u l=19.8u
-XRR3 R2 R3 VSS rppd w=1u l=19.8u
-XRR4 R3 R4 VSS rppd w=1u l=19.8u
-XRR5 R4 R5 VSS rppd w=1u l=19.8u
-XRR6 R5 R6 VSS rppd w=1u l=19.8u
-XRR7 R6 VPGM VSS rppd w=1u l=19.8u
-XMSW RA VERIFY VPGM VPGM sg13_hv_pmos w=10u l=0.5u ng=2
+* Reference: one rppd unit in normal read, eight in verify read. Four replica paths share
+* the string, so each unit stands for four times its resistance in a column's link.
+XRR0 RS RA VSS rppd w=4u l=20.4u
+XRR1 RA R1 VSS rppd w=4u l=20.4u
+XRR2 R1 R2 VSS rppd w=4u l=20.4u
+XRR3 R2 R3 VSS rppd w=4u l=20.4u
+XRR4 R3 R4 VSS rppd w=4u l=20.4u
+XRR5 R4 R5 VSS rppd w=4u l=20.4u
+XRR6 R5 R6 VSS rppd w=4u l=20.4u
+XRR7 R6 VPGM VSS rppd w=4u l=20.4u
+XMSW RA VERIFY VPGM VPGM sg13_hv_pmos w=40u l=0.5u ng=8
 
-* replica path
-XR RS RBL VSS VPGM VSS otp_replica
-XMRPASS RBL PASS RBLI VSS sg13_hv_nmos w=2u l=0.6u ng=1
-XMRPD RBLI VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+* Replica path, four copies of the column's path in parallel. The amplifier's offset
+* drives a current through XRSH, which four paths make four times smaller against
+* the replica current.
+XR0 RS RBL VSS VPGM VSS otp_replica
+XR1 RS RBL VSS VPGM VSS otp_replica
+XR2 RS RBL VSS VPGM VSS otp_replica
+XR3 RS RBL VSS VPGM VSS otp_replica
+XMRPASS0 RBL PASS RBLI VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XMRPASS1 RBL PASS RBLI VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XMRPASS2 RBL PASS RBLI VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XMRPASS3 RBL PASS RBLI VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XMRPD0 RBLI VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+XMRPD1 RBLI VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+XMRPD2 RBLI VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+XMRPD3 RBLI VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
-* The replica bit line carries no current into this rppd once it sits at VM, and
-* the rppd keeps that node's pole well above the loop's crossover.
-XRSH RBLI VM VSS rppd w=0.5u l=38u
+* This rppd keeps the pole at RBLI well above the loop's crossover. It carries only the
+* amplifier's offset over 10 kOhm once the loop has settled.
+XRSH RBLI VM VSS rppd w=0.5u l=19u
 
 * VM: self-biased copy of the sense inverter
 XMVP VP VM VDDLV VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
@@ -70,15 +102,15 @@ XMBE BT REFEN_B VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
 XRB BT NB VSS rppd w=0.5u l=100u
 XMB NB NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
-* output: the current from X into four pull-down units in diode, mirrored at VPD
-XMO VPD X VDDLV VDDLV sg13_lv_pmos w=8u l=0.5u ng=1
+* output: the current from X into four diodes, so VPD is a low-impedance node
+XMO VPD X VDDLV VDDLV sg13_lv_pmos w=16u l=0.5u ng=1
 XMD0 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMD1 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMD2 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMD3 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
 * dominant pole at X
-XCC VDDLV X VDDLV VDDLV sg13_lv_pmos w=10u l=5u ng=1
+XCC VDDLV X VDDLV VDDLV sg13_lv_pmos w=20u l=5u ng=1
 
 * off: X high, VPD low
 XMXU X REFEN VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1

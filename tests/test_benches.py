@@ -391,8 +391,9 @@ def test_link_length_against_the_sheet_resistance(spiceinit, tmp_path):
 class Resistor:
     """Answers a Link as ngspice would for a link of offset + slope * l Ohm, and a read with Q at q."""
 
-    def __init__(self, offset, slope, q=0.0, least=-60e-6):
+    def __init__(self, offset, slope, q=0.0, least=-60e-6, held=None):
         self.offset, self.slope, self.q, self.least = offset, slope, q, least
+        self.held = q if held is None else held
         self.microns = None
         self.sent = []
 
@@ -401,7 +402,8 @@ class Resistor:
         for command in commands:
             if match := re.fullmatch(r"alter @(\S+)\[l\] = (\S+)", command):
                 self.microns = float(match[2]) * 1e6
-        answers = {"link_ohms": self.offset + self.slope * self.microns, "q_end": self.q, "sl_least": self.least}
+        answers = {"link_ohms": self.offset + self.slope * self.microns, "q_sense": self.q, "q_end": self.held,
+                   "sl_least": self.least}
         return {name: answers[name] for name in names}
 
 
@@ -436,7 +438,7 @@ def test_link_fails_without_a_length():
         trip.Link(Resistor(18.0, 13.46), device, ports)
 
 
-@pytest.mark.parametrize("fraction, bit", [(0.0, 0), (0.19, 0), (0.81, 1), (1.0, 1)])
+@pytest.mark.parametrize("fraction, bit", [(0.0, 0), (0.09, 0), (0.91, 1), (1.0, 1)])
 def test_read_bit(fraction, bit):
     ports, device = bitcell_link()
     session = Resistor(18.0, 13.46, q=1.2 * fraction)
@@ -446,14 +448,33 @@ def test_read_bit(fraction, bit):
     assert session.microns == pytest.approx(link.length(30e3))
 
 
-@pytest.mark.parametrize("fraction", [0.21, 0.5, 0.79])
+@pytest.mark.parametrize("fraction", [0.11, 0.5, 0.89])
 def test_read_fails_between_the_rails(fraction):
     ports, device = bitcell_link()
     session = Resistor(18.0, 13.46, q=1.2 * fraction)
     link = trip.Link(session, device, ports)
     link.map()
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="when sense ended"):
         trip.read(session, link, "verify", 30e3, 1.2)
+
+
+@pytest.mark.parametrize("sensed, held", [(0.0, 0.11), (0.0, 1.0), (1.0, 0.89), (1.0, 0.0)])
+def test_read_fails_when_q_moves_after_sense(sensed, held):
+    ports, device = bitcell_link()
+    session = Resistor(18.0, 13.46, q=1.2 * sensed, held=1.2 * held)
+    link = trip.Link(session, device, ports)
+    link.map()
+    with pytest.raises(SimulationError, match="moved"):
+        trip.read(session, link, "normal", 30e3, 1.2)
+
+
+@pytest.mark.parametrize("sensed, held", [(0.0, 0.09), (1.0, 0.91)])
+def test_read_passes_a_small_move_after_sense(sensed, held):
+    ports, device = bitcell_link()
+    session = Resistor(18.0, 13.46, q=1.2 * sensed, held=1.2 * held)
+    link = trip.Link(session, device, ports)
+    link.map()
+    assert trip.read(session, link, "normal", 30e3, 1.2)[0] == round(sensed)
 
 
 # Phase margin
@@ -551,6 +572,40 @@ def polar(gains, degrees):
     return [cmath.rect(gain, math.radians(angle)) for gain, angle in zip(gains, degrees)]
 
 
+# Return ratio from two injections
+
+def injections(gain, source, load):
+    """v(a), v(b) and i(VLOOP) at a break where the driving side is e = -K v(b) behind Zs into Zl."""
+    # voltage injection: v(b) - v(a) = 1, v(a) = e + Zs i, i = -v(b) / Zl into the load
+    b = 1 / (1 + gain + source / load) * (1 + 0j)
+    a = b - 1
+    # current injection of 1 A into a, with VLOOP at 0 so v(a) = v(b)
+    node = 1 / (1 / load + (1 + gain) / source)
+    through = -node / load
+    return a, b, through
+
+
+@pytest.mark.parametrize("gain, source, load", [(50.0, 100.0, 1e6), (50.0, 5e3, 10e3), (3.0, 10e3, 1e3),
+                                                (-0.5, 1e3, 1e3)])
+def test_return_ratio_against_the_hand_value(gain, source, load):
+    a, b, through = injections(gain, source, load)
+    ratio = loop.return_ratio([a], [b], [through])[0]
+    assert ratio == pytest.approx(gain * load / (source + load), rel=1e-9)
+
+
+def test_return_ratio_differs_from_the_voltage_ratio_at_a_loaded_break():
+    a, b, through = injections(50.0, 5e3, 10e3)
+    assert abs(-a / b) > 1.4 * abs(loop.return_ratio([a], [b], [through])[0])
+
+
+@pytest.mark.parametrize("driven, injected, through", [
+    ([1j], [1j, 2j], [1j]), ([1j], [1j], []), ([1j], [0j], [1j]), ([1j], [1j], [0j]),
+])
+def test_return_ratio_fails(driven, injected, through):
+    with pytest.raises(ValueError):
+        loop.return_ratio(driven, injected, through)
+
+
 @pytest.mark.parametrize("degrees, margin, crossover", [
     ([-10, -40, -40, -40, -140, -140], 40.0, math.sqrt(1e4 * 1e5)),
     ([-10, -140, -140, -40, -40, -40], 40.0, math.sqrt(10 * 100)),
@@ -592,30 +647,43 @@ def test_broken_moves_only_the_replica_pulldown():
     assert after["otp_replica"] == before["otp_replica"]
     ports, body = after["otp_column"]
     assert ports == before["otp_column"][0]
-    assert [card for card in body if card.startswith("VLOOP")] == ["VLOOP VPD_LOOP VPD DC 0 AC 1"]
-    changed = [card for card in body if card not in before["otp_column"][1] and not card.startswith("VLOOP")]
-    assert changed == ["XMRPD RBLI VPD_LOOP VSS VSS sg13_lv_nmos w=2u l=2u ng=1"]
-    assert len(body) == len(before["otp_column"][1]) + 1
-    assert "XMPD BLI VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1" in body
+    assert [card for card in body if card.startswith(("VLOOP", "IINJ"))] == ["VLOOP VPD_LOOP VPD DC 0 AC 0",
+                                                                               "IINJ 0 VPD DC 0 AC 0"]
+    changed = [card for card in body if card not in before["otp_column"][1] and not card.startswith(("VLOOP", "IINJ"))]
+    assert changed == [f"XMRPD{unit} RBLI VPD_LOOP VSS VSS sg13_lv_nmos w=2u l=4u ng=1" for unit in range(4)]
+    assert len(body) == len(before["otp_column"][1]) + 2
+    assert "XMPD BLI VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1" in body
 
 
 def test_broken_moves_a_pulldown_with_source_and_drain_swapped():
-    text = schematic().replace("XMRPD RBLI VPD VSS VSS", "XMRPD VSS VPD RBLI VSS")
+    text = schematic().replace("XMRPD2 RBLI VPD VSS VSS", "XMRPD2 VSS VPD RBLI VSS")
     body = netlist.subcircuits(loop.broken(text))["otp_column"][1]
-    assert "XMRPD VSS VPD_LOOP RBLI VSS sg13_lv_nmos w=2u l=2u ng=1" in body
+    assert "XMRPD2 VSS VPD_LOOP RBLI VSS sg13_lv_nmos w=2u l=4u ng=1" in body
+
+
+def pulldowns_changed(old, new):
+    text = schematic()
+    for unit in range(4):
+        card = f"XMRPD{unit} RBLI VPD VSS VSS"
+        assert card in text
+        text = text.replace(card, card.replace(old, new))
+    return text
 
 
 @pytest.mark.parametrize("old, new", [
-    ("XMRPD RBLI VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1\n", ""),
-    ("XMRPD RBLI VPD VSS VSS", "XMRPD RBLX VPD VSS VSS"),
-    ("XMRPD RBLI VPD VSS VSS", "XMRPD RBLI VPB VSS VSS"),
-    ("XMRPD RBLI VPD VSS VSS", "XMRPD VSS VPD VSS RBLI"),
-], ids=["removed", "off RBLI", "other gate", "RBLI as bulk"])
+    ("RBLI VPD VSS VSS", "RBLX VPD VSS VSS"),
+    ("RBLI VPD VSS VSS", "RBLI VPB VSS VSS"),
+    ("RBLI VPD VSS VSS", "VSS VPD VSS RBLI"),
+], ids=["off RBLI", "other gate", "RBLI as bulk"])
 def test_broken_fails_without_the_pulldown(old, new):
-    text = schematic()
-    assert old in text
     with pytest.raises(netlist.NetlistError):
-        loop.broken(text.replace(old, new))
+        loop.broken(pulldowns_changed(old, new))
+
+
+def test_broken_fails_with_the_pulldowns_removed():
+    text = "".join(line + "\n" for line in schematic().splitlines() if not line.startswith("XMRPD"))
+    with pytest.raises(netlist.NetlistError):
+        loop.broken(text)
 
 
 def test_broken_fails_without_the_column():
@@ -691,7 +759,11 @@ def test_flatten_fails(text):
 
 class Quiet:
     def __init__(self, *arguments):
-        pass
+        self.sent = []
+
+    def ask(self, commands, names=()):
+        self.sent += commands
+        return {}
 
     def __enter__(self):
         return self
@@ -744,7 +816,10 @@ class Gauge:
 def test_trip_figures_are_the_worst_mode(signoff, monkeypatch, capsys, currents):
     trips = {"normal": 8.4e3, "verify": 47.1e3}
 
-    def read(session, link, mode, ohms, vdd):
+    steps = {}
+
+    def read(session, link, mode, ohms, vdd, step=trip.SEARCH_STEP):
+        steps[ohms] = step
         if ohms == trip.DRAWN:
             return 1, currents[mode]
         return int(ohms < trips[mode]), currents[mode] * 1e3 / (1e3 + ohms)
@@ -759,3 +834,6 @@ def test_trip_figures_are_the_worst_mode(signoff, monkeypatch, capsys, currents)
     assert float(found["normal_kohm"]) == pytest.approx(8.4, rel=0.01)
     assert float(found["verify_kohm"]) == pytest.approx(47.1, rel=0.01)
     assert found["map_error_pct"] == "0.2000"
+    # the reads that give the peak take the finer step
+    assert {ohms for ohms, step in steps.items() if step == trip.PEAK_STEP} == {trip.DRAWN, 1e3}
+    assert all(step == trip.SEARCH_STEP for ohms, step in steps.items() if ohms not in (trip.DRAWN, 1e3))

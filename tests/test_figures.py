@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import column  # noqa: E402
 import loop  # noqa: E402
 import netlist  # noqa: E402
+import trip  # noqa: E402
 from session import Session  # noqa: E402
 
 VDD = 1.2
@@ -107,7 +108,9 @@ RPPD = {"sheet": 260.0, "widening": 0.006e-6, "rzspec": 35e-6}
 RSIL = {"sheet": 7.0, "widening": 0.01e-6, "rzspec": 4.5e-6}
 
 # sizes from the design notes
-UNIT = (1e-6, 19.8e-6)
+UNIT = (4e-6, 20.4e-6)
+UNITS = 8
+REPLICAS = 4
 LINK_DRAWN = (0.5e-6, 1.5e-6)
 
 
@@ -116,14 +119,15 @@ def hand_ohms(card, width, length):
 
 
 def test_verify_trip_against_the_reference_string(printed):
-    string = 8 * hand_ohms(RPPD, *UNIT)
-    hand = string + hand_ohms(RSIL, *LINK_DRAWN)
+    # Four replica paths share the string, so one path sees four times its resistance.
+    string = UNITS * hand_ohms(RPPD, *UNIT)
+    hand = REPLICAS * string + hand_ohms(RSIL, *LINK_DRAWN)
     found = figures(printed["trip"])["verify_kohm"] * 1e3
 
-    # A column whose link matches the string and the replica's link sits at VM. The short evaluate
-    # leaves BL high for a link somewhat above that, so the trip may lie up to 25 % above. Below, we
-    # allow 10 % for the loop's finite gain, which leaves RBLI a little off VM.
-    assert -0.10 <= found / hand - 1 <= 0.25
+    # A column whose link matches that sits at VM. BLI starts the evaluate at the preamp's own
+    # threshold, so the read trips close to the static balance; 10 % leaves room for the loop's
+    # finite gain and the amplifier's offset, and still catches a string counted once.
+    assert abs(found / hand - 1) <= 0.10
 
 
 # Static trip
@@ -165,25 +169,52 @@ def test_trip_against_the_static_trip(inputs, printed, mode):
         static = static_trip(spice, mode)
     found = figures(printed["trip"])[f"{mode}_kohm"] * 1e3
 
-    # For a link a little above the static trip, the evaluate ends before BL has fallen to VM,
-    # so the read still gives 1 there. A trip below the static one would mean a swapped sense.
-    assert static < found <= 1.25 * static
+    # BLI starts the evaluate at the preamp's threshold, a little below it because the preamp
+    # supplies the pull-down's current while it is shorted, and moves toward its static level.
+    # The short normal evaluate therefore trips a few percent below the static balance (5.1 % at
+    # tt on the first run); 10 % still catches a halved or doubled trip.
+    assert abs(found / static - 1) <= 0.10
 
 
 # Peak link current
 
-def test_peak_link_current_against_the_replica(inputs, printed):
-    with simulation(inputs, "replica") as spice:
-        commands = [f"alter @vrow[pulse] = [ {VDD} {VDD} 0 1n 1n 1 2 ]",
-                    f"alter @ven[pulse] = [ {VDD} {VDD} 0 1n 1n 1 2 ]",
-                    "alter vver dc = 0", "op", "let replica = -i(vpg)", "echo VALUE replica $&replica"]
-        replica = spice.ask(commands, ["replica"])["replica"]
+def test_peak_link_current_against_the_cell_on_a_held_bit_line(inputs, printed):
+    # The selected intact cell with the precharge still on, which holds BLI near VM: the state in
+    # which RWLb falls at the start of evaluate.
+    with simulation(inputs, "held") as spice:
+        commands = ["alter @vpre[pulse] = [ 0 0 0 1n 1n 1 2 ]", "alter @vrow[pulse] = [ 0 0 0 1n 1n 1 2 ]",
+                    "alter @vsen[pulse] = [ 0 0 0 1n 1n 1 2 ]", f"alter @ven[pulse] = [ {VDD} {VDD} 0 1n 1n 1 2 ]",
+                    "alter vver dc = 0", "op", "let held = -i(vsl)", "let bli = v(xdut.bli)",
+                    "echo VALUE held $&held", "echo VALUE bli $&bli"]
+        found = spice.ask(commands, ["held", "bli"])
     peak = figures(printed["trip"])["peak_link_current_ua"] * 1e-6
 
-    # An intact cell settles at the pull-down's current. That is a little above the replica's,
-    # because BLI sits near VDDLV and not at VM, and the start of sense pulls a short extra
-    # current through BLI. 1.6 leaves room for both and still catches a doubled current.
-    assert 1.0 * replica <= peak <= 1.6 * replica
+    # BL lies a little below the held BLI when the cell turns on, so the peak is somewhat larger
+    # (1.13 times at tt on the first run); a doubled or halved peak fails.
+    assert 1.0 * found["held"] <= peak <= 1.4 * found["held"]
+
+
+# Time step
+
+def test_figures_at_a_tenth_of_the_time_step(inputs, printed):
+    found = figures(printed["trip"])
+    ports, devices = netlist.flatten(schematic(), column.CELL)
+    device = netlist.link(devices, "SL", f"RWLB[{column.ROW}]")
+    with simulation(inputs, "tenth") as spice:
+        spice.ask([trip.INTEGRATION])
+        link = trip.Link(spice, device, ports)
+        link.map()
+
+        # the bench's trips hold 1 % either side at a tenth of its search step
+        for mode in ("normal", "verify"):
+            at = found[f"{mode}_kohm"] * 1e3
+            below = trip.read(spice, link, mode, at * 0.99, VDD, trip.SEARCH_STEP / 10)[0]
+            above = trip.read(spice, link, mode, at * 1.01, VDD, trip.SEARCH_STEP / 10)[0]
+            assert (below, above) == (1, 0), mode
+
+        # and the peak current within 2 % at a tenth of its peak step
+        peak = max(trip.read(spice, link, mode, trip.DRAWN, VDD, trip.PEAK_STEP / 10)[1] for mode in ("normal", "verify"))
+    assert peak == pytest.approx(found["peak_link_current_ua"] * 1e-6, rel=0.02)
 
 
 # Read errors
@@ -210,14 +241,6 @@ def test_read_errors_against_the_trips(printed):
 
 # Phase margin
 
-# Middlebrook's double injection. VLOOP lies between the driving side a (VPD) and the loaded side b
-# (VPD_LOOP). Take the driving side as a source e = -K v(b) behind Zs and the loaded side as Zl to
-# ground. The return ratio is then T = K Zl / (Zs + Zl).
-#
-# With VLOOP at AC 1, v(b) - v(a) = 1 and Tv = -v(a) / v(b) = K + Zs / Zl, which is what the bench
-# reads. With VLOOP at AC 0 and IINJ driving 1 A into a, ngspice's i(VLOOP) flows from b to a, so the
-# load takes il = -i(VLOOP) and the driving side delivers is = il - 1. Ti = -is / il = (K + 1) Zl / Zs,
-# and (Tv Ti - 1) / (Tv + Ti + 2) = T exactly for any Zs and Zl.
 def double_injection(spice, folder, driven, injected, source, injection):
     """(frequencies, Tv, T) at one break; source is the series voltage source and injection the current source."""
     voltage, current = folder / "voltage.txt", folder / "current.txt"
@@ -228,11 +251,11 @@ def double_injection(spice, folder, driven, injected, source, injection):
 
     rows = loop.read_columns(voltage, 6)
     frequencies = [row[0] for row in rows]
-    by_voltage = [-complex(row[1], row[2]) / complex(row[4], row[5]) for row in rows]
+    driving = [complex(row[1], row[2]) for row in rows]
+    loaded = [complex(row[4], row[5]) for row in rows]
     through = [complex(row[1], row[2]) for row in loop.read_columns(current, 3)]
-    by_current = [-(value + 1) / value for value in through]
-    combined = [(tv * ti - 1) / (tv + ti + 2) for tv, ti in zip(by_voltage, by_current)]
-    return frequencies, by_voltage, combined
+    by_voltage = [-a / b for a, b in zip(driving, loaded)]
+    return frequencies, by_voltage, loop.return_ratio(driving, loaded, through)
 
 
 def test_double_injection_on_a_known_loop(inputs):
@@ -257,20 +280,23 @@ def test_double_injection_on_a_known_loop(inputs):
     assert max(abs(found / hand - 1) for found, hand in zip(by_voltage, expected)) > 0.5
 
 
-def test_phase_margin_against_double_injection(inputs, printed):
-    cells = inputs["folder"] / "cells_broken.spice"
-    cells.write_text(loop.broken(schematic()))
-    folder = inputs["folder"] / "double_injection"
-    with simulation(inputs, folder.name, cells, ["IINJ 0 VPD DC 0 AC 0"]) as spice:
+def test_phase_margin_against_a_break_at_the_amplifier_output(inputs, printed):
+    # The same loop broken at X, between the amplifier and the output PMOS, where both sides are
+    # high-impedance nodes. Double injection reads the return ratio at any break.
+    cells = inputs["folder"] / "cells_broken_at_x.spice"
+    cells.write_text(loop.broken(schematic(), net="X", beside="VPD", injected="X_LOOP"))
+    folder = inputs["folder"] / "break_at_x"
+    with simulation(inputs, folder.name, cells) as spice:
         spice.ask(column.stimulus("verify", VDD) + [f"alter @ven[pulse] = [ {VDD} {VDD} 0 1n 1n 1 2 ]"])
-        frequencies, _, combined = double_injection(spice, folder, "vpd", f"{column.INSTANCE}.vpd_loop",
-                                                     f"v.{column.INSTANCE}.vloop", "iinj")
+        frequencies, _, combined = double_injection(spice, folder, f"{column.INSTANCE}.x",
+                                                     f"{column.INSTANCE}.x_loop", f"v.{column.INSTANCE}.vloop",
+                                                     f"i.{column.INSTANCE}.iinj")
     margin, crossover = loop.phase_margin(frequencies, combined)
 
     found = figures(printed["loop"])["verify_phase_margin_deg"]
     crossovers = {mode: float(megahertz) * 1e6 for mode, megahertz, _ in CROSSOVER.findall(printed["loop"])}
-    assert abs(margin - found) <= 5
-    assert crossover == pytest.approx(crossovers["verify"], rel=0.2)
+    assert abs(margin - found) <= 2
+    assert crossover == pytest.approx(crossovers["verify"], rel=0.05)
 
 
 # Settling
