@@ -35,10 +35,12 @@ test: $(VENV_STAMP)
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
 	exit $$status
 
-# Short studies outside CI; each prints its figures
+# Studies outside CI; each prints its figures
 studies: build
 	python3 studies/vpgm_backfeed.py
 	python3 studies/primitives.py
+	python3 studies/sense_step.py
+	python3 studies/corner_mc.py
 
 latchup: build/gds/otp_array.gds
 	$(KLAYOUT_ENV) klayout -zz -r checks/latchup.py -rd gds=build/gds/otp_array.gds

@@ -90,3 +90,86 @@ def test_summary_keeps_the_largest_magnitude_in_any_order(values):
 def test_summary_refuses_too_few_or_garbled_values(values):
     with pytest.raises(SystemExit):
         primitives.summary(values)
+
+
+# Trip under mismatch at the extreme corners
+
+import corner_mc  # noqa: E402
+
+VERIFY = corner_mc.WINDOW["verify"]
+
+
+def test_corner_summary_against_a_hand_calculation():
+    row = corner_mc.summary([30.0, 40.0, 50.0], VERIFY, count=3)
+    assert (row["least"], row["greatest"], row["mean"]) == (30.0, 50.0, pytest.approx(40.0))
+    assert row["sigma"] == pytest.approx(10.0)
+    # 30 lies on the window's edge but 3 kOhm inside the margin's
+    assert (row["outside_window"], row["outside_margin"]) == (0, 1)
+    assert row["sigmas_low"] == pytest.approx(1.0)
+    assert row["sigmas_high"] == pytest.approx(2.1)
+
+
+@pytest.mark.parametrize("values", [[41.0, 36.0, 52.0], [52.0, 41.0, 36.0], [36.0, 52.0, 41.0]])
+def test_corner_summary_least_and_greatest_in_any_order(values):
+    row = corner_mc.summary(values, VERIFY, count=3)
+    assert (row["least"], row["greatest"]) == (36.0, 52.0)
+
+
+@pytest.mark.parametrize("value, outside", [(33.0, 0), (32.99, 1), (54.9, 0), (54.91, 1), (29.99, 1), (61.01, 1)])
+def test_corner_summary_margin_edges(value, outside):
+    row = corner_mc.summary([value, 43.0], VERIFY, count=2)
+    assert row["outside_margin"] == outside
+    assert row["outside_window"] == int(not 30.0 <= value <= 61.0)
+
+
+@pytest.mark.parametrize("low, high, held", [(3.0, 4.0, True), (2.99, 4.0, False), (4.0, 2.99, False)])
+def test_corner_holds_at_three_sigma(low, high, held):
+    row = {"outside_margin": 0, "sigmas_low": low, "sigmas_high": high}
+    assert corner_mc.holds(row) is held
+
+
+def test_corner_holds_fails_on_one_sample_past_the_margin():
+    assert not corner_mc.holds({"outside_margin": 1, "sigmas_low": 9.0, "sigmas_high": 9.0})
+
+
+@pytest.mark.parametrize("values, count", [([40.0, 41.0], 3), ([40.0], 1), ([], 0), ([40.0, float("nan")], 2),
+                                           ([40.0, float("inf")], 2)])
+def test_corner_summary_refuses_too_few_or_garbled_values(values, count):
+    with pytest.raises(SystemExit):
+        corner_mc.summary(values, VERIFY, count=count)
+
+
+FIGURES = "trip: verify read at 61 kOhm gave 0, expected 0\nnormal_kohm = 6.7\nverify_kohm = 43.1\nread_errors = 0\n"
+
+
+def sample_logs(folder, texts):
+    for seed, text in enumerate(texts, 1):
+        run = folder / f"ss_cold_sample_{seed}"
+        run.mkdir()
+        if text is not None:
+            (run / "command.log").write_text(text)
+
+
+def test_corner_samples_reads_each_log(tmp_path):
+    sample_logs(tmp_path, [FIGURES, FIGURES.replace("43.1", "44.5")])
+    runs = corner_mc.samples(tmp_path, "ss_cold", count=2)
+    assert [found["verify_kohm"] for found in runs] == [43.1, 44.5]
+
+
+@pytest.mark.parametrize("second", [
+    None,
+    "trip.py: verify read at 43016 Ohm left Q at 0.471 V when sense ended, neither 0 nor 1\n",
+    FIGURES.replace("verify_kohm = 43.1", "verify_kohm = 43.1.2"),
+    FIGURES + "verify_kohm = 44.0\n",
+    FIGURES.replace("read_errors = 0\n", ""),
+])
+def test_corner_samples_fail_on_a_run_with_no_value_or_a_garbled_log(tmp_path, second):
+    sample_logs(tmp_path, [FIGURES, second])
+    with pytest.raises(SystemExit):
+        corner_mc.samples(tmp_path, "ss_cold", count=2)
+
+
+def test_corner_samples_fail_on_a_missing_sample(tmp_path):
+    sample_logs(tmp_path, [FIGURES])
+    with pytest.raises(SystemExit):
+        corner_mc.samples(tmp_path, "ss_cold", count=2)

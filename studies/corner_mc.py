@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""The trip bench under mismatch at tt and the four extreme corners, 40 fixed-seed samples each."""
+
+import math
+import re
+import statistics
+import subprocess
+import sys
+
+import spice
+
+CONFIG = "signoff/otp64.toml"
+RUNS = spice.ROOT / "build" / "signoff" / "otp64.sim.trip" / "spec" / "trip"
+TABLE = spice.ROOT / "build" / "studies" / "corner_mc.rst"
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+SAMPLES = 40
+
+# kOhm; every sample must keep MARGIN inside its window, and the mean three sigma
+WINDOW = {"normal": (1.0, 30.0), "verify": (30.0, 61.0)}
+MARGIN = 0.10
+SIGMAS = 3.0
+
+FIGURES = ("normal_kohm", "verify_kohm", "read_errors")
+
+
+def summary(values, window, count=SAMPLES, margin=MARGIN):
+    """Least, greatest, mean, sigma, samples outside the window and the margin, and sigmas from the mean to each edge."""
+    if len(values) != count:
+        sys.exit(f"corner_mc: {len(values)} values where {count} samples were run")
+    if count < 2:
+        sys.exit("corner_mc: a sigma needs at least two samples")
+    if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        sys.exit(f"corner_mc: values that are not finite numbers: {values}")
+    low, high = window
+    inner = (low * (1 + margin), high * (1 - margin))
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    return {
+        "least": min(values),
+        "greatest": max(values),
+        "mean": mean,
+        "sigma": sigma,
+        "outside_window": sum(not low <= value <= high for value in values),
+        "outside_margin": sum(not inner[0] <= value <= inner[1] for value in values),
+        "sigmas_low": (mean - low) / sigma if sigma > 0 else math.inf,
+        "sigmas_high": (high - mean) / sigma if sigma > 0 else math.inf,
+    }
+
+
+def holds(row, sigmas=SIGMAS):
+    return row["outside_margin"] == 0 and min(row["sigmas_low"], row["sigmas_high"]) >= sigmas
+
+
+def figures(text, where):
+    """The bench's printed figures, each exactly once."""
+    found = {}
+    for name in FIGURES:
+        values = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(values) != 1:
+            sys.exit(f"corner_mc: {where} printed {name} {len(values)} times")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            sys.exit(f"corner_mc: {where} printed {name} = {values[0]}")
+    return found
+
+
+def samples(folder, corner, count=SAMPLES):
+    """The figures of samples 1 to count of one corner, from each run's command.log."""
+    runs = []
+    for seed in range(1, count + 1):
+        log = folder / f"{corner}_sample_{seed}" / "command.log"
+        if not log.is_file():
+            sys.exit(f"corner_mc: {log} does not exist, so sample {seed} gave no value")
+        runs.append(figures(log.read_text(), f"{corner} sample {seed}"))
+    return runs
+
+
+def run(corner, count=SAMPLES):
+    command = ["signoff", "sim", CONFIG, "trip", "--corner", corner, "--samples", str(count)]
+    result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
+    if "runs failed" in result.stdout or "gave no value" in result.stdout:
+        sys.exit(f"corner_mc: {' '.join(command)} had failed runs:\n{result.stdout}")
+    return samples(RUNS, corner, count)
+
+
+def table(rows):
+    lines = [".. list-table:: Trip under mismatch (40 samples at each corner)", "   :header-rows: 1", "",
+             "   * - Corner", "     - Mode", "     - Least (kOhm)", "     - Greatest (kOhm)", "     - Mean (kOhm)",
+             "     - Sigma (kOhm)", "     - Outside margin", "     - Sigmas to edges", "     - Read errors"]
+    for (corner, mode), (row, errors) in rows.items():
+        cells = [corner, mode, f"{row['least']:.2f}", f"{row['greatest']:.2f}", f"{row['mean']:.2f}",
+                 f"{row['sigma']:.2f}", str(row["outside_margin"]),
+                 f"{row['sigmas_low']:.1f} and {row['sigmas_high']:.1f}", str(errors)]
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    rows, failed = {}, []
+    for corner in sys.argv[1:] or CORNERS:
+        runs = run(corner)
+        errors = int(sum(found["read_errors"] for found in runs))
+        for mode, window in WINDOW.items():
+            row = summary([found[f"{mode}_kohm"] for found in runs], window)
+            rows[(corner, mode)] = (row, errors)
+            if not holds(row) or errors:
+                failed.append(f"{corner} {mode}")
+    text = table(rows)
+    TABLE.parent.mkdir(parents=True, exist_ok=True)
+    TABLE.write_text(text)
+    print(text)
+    if failed:
+        sys.exit(f"corner_mc: the trip leaves its margin or its three sigma at {', '.join(failed)}")
+
+
+if __name__ == "__main__":
+    main()
