@@ -109,8 +109,10 @@ XMD1 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMD2 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMD3 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
-* dominant pole at X
-XCC VDDLV X VDDLV VDDLV sg13_lv_pmos w=20u l=5u ng=1
+* Dominant pole at X. The rppd in series puts a zero near the crossover of the fastest
+* corner, which lifts the phase margin at ff and -40 C without slowing the hot corners.
+XCC VDDLV XC VDDLV VDDLV sg13_lv_pmos w=14u l=5u ng=1
+XRZ X XC VSS rppd w=1u l=7.9u
 
 * off: X high, VPD low
 XMXU X REFEN VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
