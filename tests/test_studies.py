@@ -173,3 +173,79 @@ def test_corner_samples_fail_on_a_missing_sample(tmp_path):
     sample_logs(tmp_path, [FIGURES])
     with pytest.raises(SystemExit):
         corner_mc.samples(tmp_path, "ss_cold", count=2)
+
+
+# Mismatch by device group
+
+import mismatch_groups  # noqa: E402
+
+GROUPED = """* two cells
+.subckt cell A B VSS
+XRL A S VSS rsil w=0.5u l=1.5u
+XMP B G S B sg13_hv_pmos w=4u l=0.5u ng=2
+.ends cell
+.subckt top A B VSS
+X0 A B VSS cell
+XMPD B VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+XMRPD0 B VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1 mm_ok=1
+.ends top
+"""
+
+
+def test_kept_turns_mismatch_off_outside_the_group():
+    text, matched = mismatch_groups.kept(GROUPED, r"^top/XMR?PD\d?$")
+    lines = text.splitlines()
+    assert matched == 2
+    assert "XRL A S VSS rsil w=0.5u l=1.5u mm_ok=0" in lines
+    assert "XMP B G S B sg13_hv_pmos w=4u l=0.5u ng=2 mm_ok=0" in lines
+    assert "XMPD B VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1" in lines
+    # our own subcircuit takes no parameter
+    assert "X0 A B VSS cell" in lines
+
+
+def test_kept_names_a_device_by_its_own_subcircuit():
+    text, matched = mismatch_groups.kept(GROUPED, r"^cell/XMP$")
+    assert matched == 1
+    assert "XMP B G S B sg13_hv_pmos w=4u l=0.5u ng=2" in text.splitlines()
+    assert "XMPD B VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1 mm_ok=0" in text.splitlines()
+
+
+def test_kept_matches_nothing_for_an_unknown_group():
+    assert mismatch_groups.kept(GROUPED, r"^top/XNONE$")[1] == 0
+
+
+def test_kept_refuses_a_continuation_line():
+    with pytest.raises(SystemExit):
+        mismatch_groups.kept(GROUPED.replace("ng=2\n", "\n+ ng=2\n"), r"^cell/XMP$")
+
+
+def kit_devices(text):
+    """{instance: line} of the kit devices in text."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            model = [word for word in words[1:] if "=" not in word][-1]
+            if model.startswith(mismatch_groups.KIT_DEVICES):
+                found.setdefault(words[0], []).append(line)
+    return found
+
+
+def column_netlists():
+    return "".join((mismatch_groups.spice.ROOT / name).read_text() for name in mismatch_groups.NETLISTS)
+
+
+@pytest.mark.parametrize("group, names", [
+    ("pull-downs", {"XMPD", "XMRPD0", "XMRPD1", "XMRPD2", "XMRPD3"}),
+    ("resistors", {*(f"XRR{unit}" for unit in range(8)), "XRSH", "XRB", "XMSW", "XRL"}),
+])
+def test_groups_on_the_column(group, names):
+    text, matched = mismatch_groups.kept(column_netlists(), mismatch_groups.GROUPS[group])
+    unchanged = {name for name, lines in kit_devices(text).items() if not any("mm_ok" in line for line in lines)}
+    assert unchanged == names
+
+
+def test_groups_share_no_device_and_leave_none_out():
+    column = column_netlists()
+    total = sum(mismatch_groups.kept(column, group)[1] for group in mismatch_groups.GROUPS.values())
+    assert total == sum(len(lines) for lines in kit_devices(column).values())
