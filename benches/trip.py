@@ -21,7 +21,7 @@ STEPS = 40
 # the start of evaluate; the search reads only need the bit line's level at the end of evaluate.
 # Gear integration, because the trapezoidal rule rings on the latch's edges at these steps and a
 # read near the trip then flipped Q after sense.
-PEAK_STEP = 0.05
+PEAK_STEP = 0.1
 SEARCH_STEP = 0.2
 INTEGRATION = "option method=gear"
 

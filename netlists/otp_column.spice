@@ -19,38 +19,40 @@ XMPD BLI VPD VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
 * Sense. The preamp is an inverter on BLI whose input is shorted to its output during
 * precharge, so BL and BLI start each evaluate at its own threshold and the read settles
-* toward the static trip instead of falling from VDDLV. It is off during sense, when the
-* latch on SA and SB regenerates.
+* toward the static trip instead of falling from VDDLV. When sense starts the preamp turns
+* off and the latch on SA and SB regenerates, and both stay so until the next precharge.
 XMSP SP BLI VDDLV VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
-XMSC1 SA SEN SP VDDLV sg13_lv_pmos w=2u l=0.13u ng=1
-XMSC2 SA SEN_B SN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSC1 SA AMPB SP VDDLV sg13_lv_pmos w=2u l=0.13u ng=1
+XMSC2 SA AMP SN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMSN SN BLI VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMZN SA PRE BLI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMZP SA PRE_B BLI VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
 XMRP PRE PRE_B VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMRN PRE PRE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* latch on SA during sense; SB's inverter has the preamp's input devices
+* latch on SA; SB's inverter has the preamp's input devices
 XMLP SB SA VDDLV VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
 XMLN SB SA VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMKP KP SB VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
-XMKC1 SA SEN_B KP VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
-XMKC2 SA SEN KN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMKC1 SA AMP KP VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
+XMKC2 SA AMPB KN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMKN KN SB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* SB to SO during sense, Q, and the hold latch while SEN is low
-XMTP TP SB VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMTC1 SO SEN_B TP VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMTC2 SO SEN TN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMTN TN SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* AMP is high from the start of precharge until SEN rises (NOR latch set by PRE, reset by SEN)
+XMAP1 AP1 PRE VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
+XMAP2 AMPB AMP AP1 VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
+XMAN1 AMPB PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMAN2 AMPB AMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMBP1 BP1 SEN VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
+XMBP2 AMP AMPB BP1 VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
+XMBN1 AMP SEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMBN2 AMP AMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* Q from SB, 1 for an intact link
+XMTP SO SB VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMTN SO SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMQP Q SO VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMQN Q SO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMHC1 HP SEN VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
-XMHP SO Q HP VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
-XMHN SO Q HN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMHC2 HN SEN_B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMBP SEN_B SEN VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMBN SEN_B SEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Reference: one rppd unit in normal read, eight in verify read. Four replica paths share
 * the string, so each unit stands for four times its resistance in a column's link.

@@ -18,8 +18,8 @@ GROUPS = {
     "pull-downs": r"^otp_column/XMR?PD\d?$",
     "cell and replica PMOS, pass devices": r"^otp_(bitcell|replica)/XMP$|^otp_column/XMR?PASS\d?$",
     "amplifier, its bias and output": r"^otp_column/(XMA\d|XMT|XMBE|XMB|XMO|XMD\d|XCC|XRZ|XMXU)$",
-    "sense stage and VM copy": r"^otp_column/(XMS[PN]|XMSC\d|XMZ[NP]|XMR[PN]|XML[PN]|XMK\w+|XMT[PNC]\w*|XMQ[PN]|XMH\w+"
-                               r"|XMB[PN]|XMV\w+|XME[PN])$",
+    "sense stage and VM copy": r"^otp_column/(XMS[PN]|XMSC\d|XMZ[NP]|XMR[PN]|XML[PN]|XMK\w+|XMA[PN]\d|XMB[PN]\d|XMT[PN]|XMQ[PN]"
+                               r"|XMV\w+|XME[PN])$",
     "resistors": r"^otp_column/(XRR\d|XRSH|XRB|XMSW)$|^otp_(bitcell|replica)/XRL$",
 }
 
