@@ -46,6 +46,14 @@ def environment():
     return (*paths, vdd)
 
 
+def check(devices):
+    """Refuse a column whose cells are miswired, or in which a gate holds its own MOS off."""
+    netlist.cells_wired(devices, ROWS)
+    if held := netlist.held_off(devices):
+        names = ", ".join(".".join(device.path) for device in held)
+        raise netlist.NetlistError(f"gates on their own source or bulk hold {names} off")
+
+
 def nets(ports):
     """The bench net for each port of the column."""
     joined = {}

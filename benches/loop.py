@@ -170,6 +170,7 @@ def main():
     try:
         text = cells.read_text()
         ports, devices = netlist.flatten(text, column.CELL)
+        column.check(devices)
         folder.mkdir(parents=True, exist_ok=True)
         opened = folder / "cells_broken.spice"
         opened.write_text(broken(text))

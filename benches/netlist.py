@@ -136,3 +136,41 @@ def gates(devices, net):
     """The MOS devices whose gate is on net."""
     return [device for device in devices if device.model.startswith("sg13_") and len(device.nets) == 4
             and device.nets[1] == net]
+
+
+def cells_wired(devices, rows, source_line="SL", bit_line="BL"):
+    """Fail unless each row's cell runs SL, a link, an hv PMOS gated by RWLB[row] in the well WWLB[row], and BL."""
+    for row in range(rows):
+        word, well = f"RWLB[{row}]", f"WWLB[{row}]"
+        found = [device for device in devices if device.model == "sg13_hv_pmos" and len(device.nets) == 4
+                 and device.nets[1] == word]
+        if len(found) != 1:
+            raise NetlistError(f"row {row}: {len(found)} hv PMOS gated by {word}, not one")
+        pmos = found[0]
+        drain, _, source, bulk = pmos.nets
+        if bulk != well:
+            raise NetlistError(f"row {row}: the cell PMOS sits in {bulk}, not {well}")
+        if bit_line not in (drain, source):
+            raise NetlistError(f"row {row}: the cell PMOS joins {drain} and {source}, neither of them {bit_line}")
+        inner = source if drain == bit_line else drain
+        links = [device for device in devices if device.model == "rsil" and len(device.nets) == 3
+                 and sorted(device.nets[:2]) == sorted([source_line, inner])]
+        if len(links) != 1:
+            raise NetlistError(f"row {row}: {len(links)} links join {source_line} to the cell PMOS, not one")
+        others = [device for device in devices if inner in device.nets and device not in (pmos, links[0])]
+        if others or inner in (source_line, bit_line):
+            raise NetlistError(f"row {row}: the node between link and PMOS reaches more than the cell")
+
+
+def held_off(devices):
+    """MOS devices whose gate sits on their own source or bulk, which holds them off; dummies (drain, gate and source on one net) pass."""
+    found = []
+    for device in devices:
+        if not device.model.startswith("sg13_") or len(device.nets) != 4:
+            continue
+        drain, gate, source, bulk = device.nets
+        if drain == gate == source:
+            continue
+        if gate in (source, bulk):
+            found.append(device)
+    return found

@@ -131,6 +131,7 @@ def main():
     cells, header, folder, vdd = column.environment()
     try:
         ports, devices = netlist.flatten(cells.read_text(), column.CELL)
+        column.check(devices)
         device = netlist.link(devices, "SL", f"RWLB[{column.ROW}]")
         deck = column.deck("trip bench of otp_column", header, cells, ports, devices)
     except netlist.NetlistError as error:

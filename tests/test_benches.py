@@ -837,3 +837,96 @@ def test_trip_figures_are_the_worst_mode(signoff, monkeypatch, capsys, currents)
     # the reads that give the peak take the finer step
     assert {ohms for ohms, step in steps.items() if step == trip.PEAK_STEP} == {trip.DRAWN, 1e3}
     assert all(step == trip.SEARCH_STEP for ohms, step in steps.items() if ohms not in (trip.DRAWN, 1e3))
+
+
+# Cell wiring and gates that hold their MOS off
+
+FAULTS = ROOT / "tests" / "faults"
+
+
+def patched(tmp_path, name):
+    """The column's schematic with a fault patch applied to a copy."""
+    copy = tmp_path / "copy"
+    (copy / "netlists").mkdir(parents=True)
+    for cell in ("otp_bitcell", "otp_replica", "otp_column"):
+        shutil.copy(ROOT / "netlists" / f"{cell}.spice", copy / "netlists")
+    result = subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / f"{name}.patch")], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return "".join((copy / "netlists" / f"{cell}.spice").read_text()
+                   for cell in ("otp_bitcell", "otp_replica", "otp_column"))
+
+
+def column_devices(text):
+    return netlist.flatten(text, column.CELL)[1]
+
+
+def test_column_check_passes_the_schematic():
+    column.check(column_devices(schematic()))
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("row5_sl_rwlb", "row 5: 0 hv PMOS gated by RWLB[5]"),
+    ("row0_sl_bl", "row 0: the cell PMOS joins SL and X0.S, neither of them BL"),
+    ("hold_clock", "hold XMKC1 off"),
+])
+def test_column_check_catches_the_fault(tmp_path, name, reason):
+    with pytest.raises(netlist.NetlistError, match=re.escape(reason)):
+        column.check(column_devices(patched(tmp_path, name)))
+
+
+@pytest.mark.parametrize("name", ["row5_sl_rwlb", "hold_clock"])
+def test_trip_bench_refuses_a_faulty_column(spiceinit, tmp_path, inputs, name):
+    cells = write(tmp_path / "faulty.spice", patched(tmp_path, name))
+    result = bench("trip", SIGNOFF_NETLIST=cells, SIGNOFF_HEADER=inputs["header"], SIGNOFF_DIR=inputs["dir"],
+                   SIGNOFF_VDD="1.2")
+    assert result.returncode != 0
+    assert not FIGURE.search(result.stdout)
+    assert not (inputs["dir"] / "trip.sp").exists()
+
+
+CELL_ROWS = ["X0 SL BL RWLB[0] WWLB[0] VSS otp_bitcell", "X1 SL BL RWLB[1] WWLB[1] VSS otp_bitcell"]
+
+
+def two_rows(*rows, extra=()):
+    body = "\n".join([*rows, *extra])
+    return (ROOT / "netlists" / "otp_bitcell.spice").read_text() + \
+        f".subckt otp_column SL BL RWLB[0] RWLB[1] WWLB[0] WWLB[1] VSS\n{body}\n.ends otp_column\n"
+
+
+def test_cells_wired_passes_two_rows_and_a_swapped_pmos():
+    netlist.cells_wired(column_devices(two_rows(*CELL_ROWS)), 2)
+    swapped = two_rows(*CELL_ROWS).replace("XMP BL RWLB S WWLB", "XMP S RWLB BL WWLB")
+    netlist.cells_wired(column_devices(swapped), 2)
+
+
+@pytest.mark.parametrize("rows, extra, reason", [
+    (CELL_ROWS[:1], (), "row 1: 0 hv PMOS"),
+    ([CELL_ROWS[0], "X1 SL BL RWLB[1] WWLB[0] VSS otp_bitcell"], (), "sits in WWLB[0], not WWLB[1]"),
+    ([CELL_ROWS[0], "X1 SL BL RWLB[0] WWLB[1] VSS otp_bitcell"], (), "row 0: 2 hv PMOS"),
+    (CELL_ROWS, ("XEXTRA X1.S VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1",), "reaches more than the cell"),
+    ([CELL_ROWS[0], "X1 SL SL RWLB[1] WWLB[1] VSS otp_bitcell"], (), "row 1"),
+    ([CELL_ROWS[0], "X1 VSS BL RWLB[1] WWLB[1] VSS otp_bitcell"], (), "row 1: 0 links"),
+])
+def test_cells_wired_fails(rows, extra, reason):
+    with pytest.raises(netlist.NetlistError, match=re.escape(reason)):
+        netlist.cells_wired(column_devices(two_rows(*rows, extra=extra)), 2)
+
+
+def mos(name, nets, model="sg13_lv_nmos"):
+    return netlist.Device([name], model, nets, {})
+
+
+@pytest.mark.parametrize("device, off", [
+    (mos("on_source", ["D", "S", "S", "VSS"]), True),
+    (mos("on_bulk", ["D", "VSS", "S", "VSS"]), True),
+    (mos("pmos_on_well", ["D", "VDDLV", "S", "VDDLV"], "sg13_lv_pmos"), True),
+    (mos("hv_on_source", ["D", "S", "S", "VPGM"], "sg13_hv_pmos"), True),
+    (mos("dummy", ["S", "S", "S", "VSS"]), False),
+    (mos("diode", ["D", "D", "S", "VSS"]), False),
+    (mos("switch", ["D", "G", "S", "VSS"]), False),
+    (mos("cap", ["VDDLV", "XC", "VDDLV", "VDDLV"], "sg13_lv_pmos"), False),
+    (netlist.Device(["link"], "rsil", ["A", "A", "VSS"], {}), False),
+])
+def test_held_off(device, off):
+    assert netlist.held_off([mos("switch", ["D", "G", "S", "VSS"]), device]) == ([device] if off else [])

@@ -64,7 +64,7 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 | loop_settle | loop.settle_ns, VPD within 1 mV after the reference is enabled | at most 100 ns |
 | powerup_disturb_supply | powerup.hv_backfeed_ua, the current from VDDLV into VDDHV held at 0 V | at most 1 uA |
 
-`signoff/pending` holds the rows that are not met yet, one per line with its reason. It starts as the locked list, and a row is removed as soon as nothing under it fails, because signoff fails on a pending row that covers nothing. We may drop or narrow rows, but the only rows we may add are those whose reason starts with `tool:`. `signoff lock` checks both files against the locked copies. The trip rows are narrowed to the row itself (for example `otp64:spec:normal_read_blown`), so that the item `normal_read_blown/schematic` is not covered and gates. Our own rows read_errors, loop_phase_margin and loop_settle fail in the same way while otp_column has no layout, and the lock takes no new pending row for them, so each stands on the list with a `tool:` reason that says so. Their `/schematic` items gate too.
+`signoff/pending` holds the rows that are not met yet, one per line with its reason. It starts as the locked list, and a row is removed as soon as nothing under it fails, because signoff fails on a pending row that covers nothing. We may drop or narrow rows, but the only rows we may add are those whose reason starts with `tool:`. `signoff lock` checks both files against the locked copies. The trip rows are narrowed to the row itself (for example `otp64:spec:normal_read_blown`), so that the item `normal_read_blown/schematic` is not covered and gates. Our own rows read_errors, loop_phase_margin and loop_settle fail in the same way while otp_column has no layout, and stand on the list narrowed to the row itself with the same reason (the locked list holds `otp64:spec:read_errors*` and `otp64:spec:loop_*`). Their `/schematic` items gate too.
 
 ## Repository
 
