@@ -19,8 +19,7 @@ STEPS = 40
 
 # Largest time step (ns) of a read. The reads that give the peak link current resolve its spike at
 # the start of evaluate; the search reads only need the bit line's level at the end of evaluate.
-# Gear integration, because the trapezoidal rule rings on the latch's edges at these steps and a
-# read near the trip then flipped Q after sense.
+# Gear integration, because the trapezoidal rule rings on the sense latch's edges at these steps.
 PEAK_STEP = 0.1
 SEARCH_STEP = 0.2
 INTEGRATION = "option method=gear"

@@ -424,14 +424,14 @@ built.
 Read path
 ---------
 
-Each column has a BL precharge PMOS, a pull-down NMOS and a clocked-inverter
-sense amplifier with a hold latch, all sg13_lv devices behind the hv NMOS pass
-device. One reference generator serves all eight columns. Its replica path
-holds the same pass device and the same pull-down. ``netlists/otp_column.spice``
-is one column (the eight cells of the array's column, on one SL and one BL)
-with its periphery and the reference generator, and the replica is its own
-cell, ``otp_replica``, so that the array's count of bit cells leaves it out.
-The column is a schematic for now, and signoff judges its rows on it.
+Each column has a pull-down NMOS and a sense stage, all sg13_lv devices behind
+the hv NMOS pass device. One reference generator serves all eight columns. Its
+replica paths hold the same pass device and the same pull-down.
+``netlists/otp_column.spice`` is one column (the eight cells of the array's
+column, on one SL and one BL) with its periphery and the reference generator,
+and the replica is its own cell, ``otp_replica``, so that the array's count of
+bit cells leaves it out. The column is a schematic for now, and signoff judges
+its rows on it.
 
 A plain divider does not work here. The thick-oxide gate is weak at 1.2 V, and
 at the trip the PMOS source has already dropped by the voltage across the link,
@@ -441,54 +441,106 @@ PMOS and link, with its gate at 0 and its well at VPGM. A reference rppd runs
 from VPGM to the replica's link, the replica bit line passes through its own
 pass device to the replica pull-down, and an amplifier sets the common
 pull-down gate voltage VPD so that the replica bit line RBLI sits at VM, the
-threshold of the sense inverter. VM comes from a self-biased copy of the sense
-inverter (input tied to output, clock devices on). A column whose link equals
+threshold of the sense stage's preamp. VM comes from a self-biased copy of the
+preamp (input tied to output, clock devices on). A column whose link equals
 the reference then sits at VM too, so the trip follows the reference resistor
 and not the PMOS.
 
-The reference is a string of eight equal rppd units (1 um by 19.8 um,
-5.16 kOhm each at tt). In normal read an hv PMOS switch (10 um, gate on VERIFY,
-well on VPGM) shorts seven of them, and in verify read all eight are in series,
-41.3 kOhm at tt. The switch sees VPGM, which is VDDHV in program mode, so it is
-a thick-oxide device. Its on-resistance adds about 2 kOhm in normal read, which
-the wide normal window takes easily, and nothing in verify read, where the
-window is narrow.
+The reference is a string of eight equal rppd units, 4 um by 20.4 um, which
+come to 1.34 kOhm each at tt by hand from the kit's sheet resistance. Four
+replica paths (cell, pass device and pull-down) share the string in parallel,
+so each path sees four times its resistance. In verify read all eight units are
+in series and stand for 42.9 kOhm of link at tt. In normal read an hv PMOS
+switch (40 um, gate on VERIFY, well on VPGM) shorts seven of them. The switch
+sees VPGM, which is VDDHV in program mode, so it is a thick-oxide device. Its
+on-resistance adds to the normal reference and varies with the corner, which
+the wide normal window takes easily.
 
 .. list-table:: Trip targets
    :header-rows: 1
    :widths: 30 35 35
 
    * - Mode
-     - Reference rppd
+     - Reference, as a link
      - Trip window
    * - normal read
-     - one unit and the switch, about 7 kOhm
+     - one unit and the switch, four times over, about 7 kOhm
      - 1 to 30 kOhm
    * - verify read
-     - eight units, 41.3 kOhm at tt
+     - eight units, four times over, 42.9 kOhm at tt
      - 30 to 61 kOhm
 
 The amplifier has an NMOS input pair (VM is near 0.5 V at ss and -40 C, too
-low for a PMOS pair) with a PMOS mirror load. Its output X drives a PMOS whose
-drain current flows into four pull-down units in diode, so that VPD is a
-low-impedance node that drives the nine pull-down gates of the block. The
-dominant pole is placed at X with a 10 um by 5 um PMOS gate capacitor. The
+low for a PMOS pair) with a PMOS mirror load. Its output X drives a 16 um PMOS
+into four diode-connected NMOS, so that VPD is a low-impedance node that drives
+the 12 pull-down gates of the block (eight columns and four replica paths). The
+dominant pole is placed at X with a 14 um by 5 um PMOS gate capacitor, and a
+2.1 kOhm rppd in series with it puts a zero near the crossover of the fastest
+corner (ff and -40 C), where the phase margin would otherwise be lowest. The
 replica bit line is a high-impedance node with a large gain from VPD (finding
-N5), so a 20 kOhm rppd joins RBLI to VM. Once the loop has settled RBLI
-sits at VM and this resistor carries no current, but it holds the pole of RBLI
-well above the crossover. The amplifier, its bias (an rppd into a diode NMOS)
-and the VM copy are powered only while REFEN is high. The loop gain at DC is
-only about 25 in verify read, so RBLI settles about 2 mV below VM at tt, and
-the static verify trip lies 2.3 % below the string and the replica's link
-(``tests/test_figures.py``). With REFEN low X is
-pulled to VDDLV and VPD to 0, so every pull-down is off.
+N5), so a 10 kOhm rppd joins RBLI to VM and holds its pole well above the
+crossover. The amplifier, its bias (an rppd into a diode NMOS) and the VM copy
+are powered only while REFEN is high. With REFEN low X is pulled to VDDLV and
+VPD to 0, so every pull-down is off.
 
-The sense inverter has its clock devices next to its output SO and its input
-devices at the rails. With the clock devices at the rails, SO's swing at the
-start of sense coupled onto BLI through the input devices and raised the verify
-trip at the ss corners.
-The hold latch keeps SO while SEN is low, and Q is SO inverted, so Q is 1 for
-an intact link.
+The rppd on RBLI is why there are four replica paths. The loop holds RBLI at VM
+only to within the amplifier's offset, and the rppd then carries that offset
+over its resistance. This current is taken from the replica's own and moves
+every column's trip. With one path and 20 kOhm it was the largest single cause
+of the spread at ss and -40 C (see "Mismatch at the extreme corners"). Four
+paths carry four times the current into the same node, so the offset's share
+is a quarter as large at the same resistance and half as large at 10 kOhm, and
+they also average the mismatch of four replica PMOS and four replica
+pull-downs. The pull-downs are 2 um by 4 um, long enough that their current
+mismatch is about half that of the 2 um by 2 um devices they replace, and short
+enough that VPD, with 12 such gates, keeps its pole above the crossover.
+
+The sense stage decides in two steps. The preamp is an inverter on BLI, with
+its clock devices next to its output SA. During precharge (PRE_B low) a
+transmission gate shorts its input to its output, so BLI, and BL through the
+pass device, settle at the preamp's own threshold with the pull-down already
+on. Once RWLb has fallen and PRE_B rises, BLI moves from there by the
+difference between the cell's current and the pull-down's, and the preamp
+amplifies that move at SA. When SEN rises the preamp turns off and an inverter
+from SB back to SA closes a latch with SB's inverter, which has the preamp's
+input devices, so that its threshold lies near the preamp's. The latch drives
+SA and SB to the rails within a fraction of a nanosecond, and Q is SB through
+two inverters, 1 for an intact link.
+
+A small NOR latch (AMP) keeps the preamp off and the sense latch closed from
+SEN rising until the next precharge, so Q holds through the latch phase while
+BL goes on moving. A first version turned the preamp back on when SEN fell and
+kept Q in a separate hold latch behind a clocked inverter. SA and SB then
+followed the bit line again during the latch phase, and in reads near the trip
+the trip bench saw Q flip after sense at its 0.2 ns step, which a finer step
+did not show but a real disturbance could.
+
+The read decision is therefore taken when SEN rises, from the level that BLI
+has reached by the end of evaluate, and the sense phase adds no evaluate time.
+Because BLI starts each evaluate near the balance point, a link near the trip
+moves it only a little, and the trip lies close to the static balance, where a
+link equal to the reference holds BLI at VM. The read path as first built
+precharged BL to VDDLV, so a link near the trip discharged BL only slowly
+toward VM, and the trip depended on the evaluate length and grew with every
+current error at the slow corners.
+
+The trip still depends a little on the phase length. While the preamp is
+shorted it supplies the pull-down's current, so BLI starts each evaluate
+somewhat below the preamp's threshold and moves toward its static level, the
+more so the longer the evaluate. At tt the trip bench with the evaluate set to
+100 ns in normal read and 400 ns in verify read gave static trips of 7.36 kOhm
+and 42.4 kOhm, against 6.93 kOhm and 42.2 kOhm with the shortest evaluates of
+5 ns and 25 ns (``signoff sim signoff/otp64.toml trip --corner tt --samples 0``
+on a scratch copy of d787a8b with EVALUATE changed in ``benches/column.py``,
+2026-12-22). The DC balance in ``tests/test_figures.py`` gives 7.35 kOhm in
+normal read.
+
+One cost of the precharge to the threshold is the peak read current. When
+RWLb falls, BL sits near VM and not at VDDLV, so an intact cell conducts its
+saturation current for a short time, until BL has risen. The
+trip bench reads this as trip.peak_link_current_ua, 87.6 uA at ff and -40 C
+against the limit of 100 uA. The settled current through an intact link is the
+pull-down's, since BL then sits near VDDLV.
 
 .. list-table:: Ports of otp_column
    :header-rows: 1
@@ -523,11 +575,13 @@ an intact link.
    * - PRE_B
      - in
      - VDDLV
-     - precharge of BLI (and BL through the pass device), active low
+     - precharge, active low: shorts the preamp's input to its output, which
+       sets BLI, and BL through the pass device, to the preamp's threshold
    * - SEN
      - in
      - VDDLV
-     - sense phase, Q holds while SEN is low
+     - sense phase: the latch decides when SEN rises, and Q holds from then
+       until PRE_B falls
    * - REFEN
      - in
      - VDDLV
@@ -550,23 +604,21 @@ an intact link.
      - lv supply and ground
 
 A read goes through four phases of the sequencer. The row is selected only
-after precharge: RWLb falls at the start of evaluate, when BL is already at
-VDDLV, and rises before the next precharge. With RWLb low and BL still at 0,
-an intact cell at ff would carry more than the read current limit. Two details
-of the edges matter, and both were found in sizing runs on an earlier version
-of the column at ff and -40 C. RWLb must take at least 1 ns to fall, because a
-faster edge pushes the gate's displacement current through the link (a 0.1 ns
-edge gave a spike of 104 uA). And the precharge must let go of BL only after
-RWLb has fallen. Released together with the RWLb edge, BL was pulled about
-0.6 V down by the pull-down before the cell conducted, and the cell then
-recharged it with 84 uA.
+after precharge: RWLb falls at the start of evaluate and rises before the next
+precharge. With RWLb low and BL still at 0, an intact cell at ff would carry
+more than the read current limit. Two details of the edges matter, and both
+were found in sizing runs on an earlier version of the column at ff and
+-40 C. RWLb must take at least 1 ns to fall, because a faster edge pushes the
+gate's displacement current through the link (a 0.1 ns edge gave a spike of
+104 uA). And the precharge must let go of BL only after RWLb has fallen, so
+that BL does not start its evaluate from wherever the pull-down has taken it
+before the cell conducts.
 
 Near the trip the bit line moves only by the small difference between the
 pull-down current and the cell current, and in verify read the replica current
-is only about 6 uA. A verify read therefore needs a longer evaluate than a
-normal read. The sequencer built later must meet these numbers at every
-corner, and the trip bench uses them as they stand here, which is the hard case
-for a blown link.
+is only a few microamperes. A verify read therefore keeps a longer evaluate
+than a normal read. The sequencer built later must meet these numbers at every
+corner, and the trip bench uses them as they stand here.
 
 .. list-table:: Read sequence (shortest at any corner)
    :header-rows: 1
@@ -577,7 +629,7 @@ for a blown link.
      - Signals
    * - precharge
      - 1 phase, 5 ns
-     - PRE_B low, RWLb high, SEN low
+     - PRE_B low, BLI and BL at the preamp's threshold, RWLb high, SEN low
    * - evaluate, normal read
      - 1 phase, 5 ns
      - RWLb falls over 1 ns at the start, then PRE_B rises
@@ -586,10 +638,10 @@ for a blown link.
      - as in normal read
    * - sense
      - 1 phase, 5 ns
-     - SEN high, the clocked inverter drives SO
+     - SEN high, the preamp off, the latch regenerates and drives Q
    * - latch
      - 1 phase
-     - SEN low, Q held, the row's latches take Q
+     - SEN low, Q held by the sense latch, the row's latches take Q
 
 The shortest phase at any corner is 5 ns, against about 7 ns at tt. A verify
 load then takes 64 phases plus the reference's settling, which the load time
@@ -615,12 +667,37 @@ so it shows only that the resistance is linear in the length. The hand value
 from the kit's sheet resistance is compared in the bench's tests instead
 (2227 um for 30 kOhm at tt against 2186 um by hand).
 
+Before it simulates, the bench refuses a column in which any row's cell is not
+wired as the bit cell (SL to the link, the link to the source of an hv PMOS
+gated by that row's RWLb, in that row's well, with its drain on BL), or in
+which a MOS has its gate on its own source or bulk, which holds it off (a
+dummy, with drain, gate and source on one net, passes). The loop bench does
+the same. The trip bench selects row 7 only, and in a read every other row's
+lines sit at VPGM, so a miswired cell in rows 0 to 6 could never show in a
+read. A random fault draw on the column's schematic (seed 446476152, eight
+single changes, both benches at all seven corners) left three changes that
+passed every row: row 5's cell with SL and RWLB swapped, row 0's cell with SL
+and BL swapped, and the hold latch's clock PMOS gated by VDDLV. They stand as
+``tests/faults/row5_sl_rwlb.patch``, ``row0_sl_bl.patch`` and
+``hold_clock.patch``, the last carried over to the clock PMOS of the sense
+latch, because the hold latch is gone. ``tests/test_benches.py`` applies each
+to a copy of the schematic and expects these checks, and the trip bench, to
+refuse it.
+
 Each read starts from BL at 0. The bench first reads fixed points on both sides
 of each window and counts wrong bits as trip.read_errors. Then it bisects in
 log(R) from the window edges to 1 %. A trip outside the window is searched for
 outward, by doubling or halving, and printed as it is. If a read is still 1
 with the link at 1 TOhm, which stands for an open link, the trip is printed as
-inf and fails its row.
+inf and fails its row. A read fails the whole run when Q lies more than 10 % of
+VDDLV away from a rail as the sense phase ends, because the latch bank takes Q
+as it stands, or when Q moves by more than that before the read ends.
+
+The reads with the link as drawn and at 1 kOhm give the peak current and take
+a largest time step of 0.1 ns, and the search reads 0.2 ns, both with Gear
+integration. The trapezoidal rule rang on the latch's edges at these steps.
+``tests/test_figures.py`` repeats the reads 1 % on each side of both trips, and
+the peak reads, at a tenth of these steps at tt.
 
 .. list-table:: Fixed reads
    :header-rows: 1
@@ -637,30 +714,34 @@ inf and fails its row.
      - 61 kOhm, 1 MOhm
 
 trip.peak_link_current_ua is the largest current drawn from SL over the whole
-sequence in the reads with the link as drawn and at 1 kOhm. At tt it comes at
-the start of sense, when SEN rises and BLI dips, and lies 1.17 times above the
-replica's settled current. SL feeds all eight
-links of the column, so the figure also holds the off current of the seven
-unselected cells, which is negligible.
+sequence in the reads with the link as drawn and at 1 kOhm. It comes just after
+RWLb falls, and at tt it lies 1.13 times above the current of the selected
+intact cell with the precharge still on (``tests/test_figures.py``). SL feeds
+all eight links of the column, so the figure also holds the off current of the
+seven unselected cells, which is negligible.
 
 The loop bench
 ~~~~~~~~~~~~~~
 
-``benches/loop.py`` breaks the loop at the gate of the replica pull-down, the
-one device gated by VPD with a drain on RBLI. There VPD's low impedance drives
-a single small gate, so a voltage injection alone reads the loop gain, and every
-loop through the amplifier passes the break (the path through the 20 kOhm rppd
-to VM enters the amplifier at its other input, so a break at the amplifier's
-input would miss it). The bench loads VPD with seven copies of the column
-pull-down for the other columns. It reports the least phase margin over the
-falling unity crossings in each mode, and the time from REFEN rising until VPD
-stays within 1 mV of its operating point, starting with the reference off.
+``benches/loop.py`` breaks the loop at the gates of the four replica
+pull-downs, the devices gated by VPD with a drain on RBLI, and loads VPD with
+seven copies of the column pull-down for the other columns. Every loop through
+the amplifier passes this break (the path through the 10 kOhm rppd to VM enters
+the amplifier at its other input, so a break at the amplifier's input would
+miss it). The bench reads the return ratio by double injection, a voltage
+source in series at the break and a current source into VPD, each in its own
+AC sweep, which is exact at any break. A voltage injection alone read the phase
+margin about 6 degrees high at tt once four gates hung on the break. It reports
+the least phase margin over the falling unity crossings in each mode, and the
+time from REFEN rising until VPD stays within 1 mV of its operating point,
+starting with the reference off. ``tests/test_figures.py`` breaks the same
+loop at X instead and compares the margin and the crossover.
 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from ``signoff run signoff/otp64.toml`` at commit 75f4120
-(2026-12-21), on the schematic of otp_column.
+These figures come from ``signoff sim signoff/otp64.toml trip`` and the same
+with ``loop`` at commit d787a8b (2026-12-22), on the schematic of otp_column.
 
 .. list-table:: Trip bench and loop bench over the corners
    :header-rows: 1
@@ -674,73 +755,316 @@ These figures come from ``signoff run signoff/otp64.toml`` at commit 75f4120
      - Phase margin (deg)
      - VPD settling (ns)
    * - tt
-     - 8.13
-     - 42.4
-     - 23.1
-     - 0
-     - 65.2
-     - 34.9
-   * - ss_cold
-     - 12.6
-     - 50.1
-     - 11.0
-     - 0
-     - 67.6
-     - 43.9
-   * - ss_hot
-     - 11.5
-     - 49.0
-     - 14.0
-     - 0
-     - 75.6
-     - 51.6
-   * - ff_cold
-     - 6.19
-     - 37.1
-     - 38.3
-     - 0
-     - 54.7
-     - 29.1
-   * - ff_hot
-     - 6.84
-     - 37.8
-     - 36.6
-     - 0
-     - 70.6
-     - 36.1
-   * - sf
-     - 7.71
+     - 6.93
      - 42.2
-     - 25.2
+     - 49.1
      - 0
-     - 65.7
-     - 34.9
-   * - fs
-     - 8.58
+     - 61.0
+     - 43.9
+   * - ss_cold
+     - 6.89
+     - 44.8
+     - 22.0
+     - 0
+     - 60.5
+     - 54.9
+   * - ss_hot
+     - 7.51
+     - 46.6
+     - 29.2
+     - 0
+     - 67.4
+     - 61.5
+   * - ff_cold
+     - 5.95
+     - 38.0
+     - 87.6
+     - 0
+     - 55.8
+     - 31.7
+   * - ff_hot
+     - 6.49
+     - 39.0
+     - 79.5
+     - 0
+     - 62.2
+     - 63.5
+   * - sf
+     - 6.84
+     - 42.4
+     - 54.7
+     - 0
+     - 61.8
      - 42.9
-     - 21.0
+   * - fs
+     - 7.07
+     - 42.2
+     - 43.8
      - 0
-     - 64.8
-     - 35.1
+     - 60.2
+     - 44.6
 
 Under mismatch (40 fixed-seed samples at tt, same run) the normal trip lies
-between 7.26 and 8.93 kOhm (sigma 0.45 kOhm) and the verify trip between 38.2
-and 47.9 kOhm (sigma 2.5 kOhm). Every sample keeps 10 % of margin on both sides
+between 6.49 and 7.46 kOhm (sigma 0.22 kOhm) and the verify trip between 40.1
+and 45.1 kOhm (sigma 1.16 kOhm). Every value keeps 10 % of margin on both sides
 of each window, that is 1.1 to 27 kOhm in normal read and 33 to 54.9 kOhm in
-verify read. Over the corners the verify trip keeps it too, with the least
-margin at ss_cold (50.1 kOhm against 54.9 kOhm). The largest read current is
-38.3 uA at ff_cold, against the limit of 100 uA and the budget of 80 uA for the
-settled current at ff.
+verify read. The phase margin and the settling time are the lesser and the
+later of the two modes. At ff and 125 C and at ss and 125 C the settling
+(63.5 ns and 61.5 ns) is longer than the 60 ns that a wait of 12 shortest
+phases allows, which matters once loop_settle is tightened to that wait
+(finding D5).
 
-The cell PMOS width was chosen from the same 40 samples. The replica cancels
-the mean of the cell PMOS but not its mismatch against the replica's, so a
-narrower PMOS spreads the trip more. We ran the mismatch rows at three widths,
-with the replica's PMOS always equal to the cell's. Each row below is
-``signoff sim signoff/otp64.toml trip --corner tt`` on a scratch copy with the
-width changed in both netlists (2026-12-21, code of 75f4120 with the bench fix
-of the next commit for the 8 um run), except 4 um, which is the run above.
+Mismatch at the extreme corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Trip under mismatch against cell PMOS width (40 samples, tt)
+signoff draws the 40 mismatch samples at tt only, so the same 40 fixed-seed
+samples are also run at the four extreme corners outside CI. On the first read
+path (code of 3ffe8ad, ``signoff sim signoff/otp64.toml trip --corner CORNER
+--samples 40``) they did not hold. At ss and -40 C the verify trip spread from
+41.0 to 63.2 kOhm over 39 samples (sigma 5.5 kOhm), samples 5 and 29 tripped
+above 61 kOhm, and sample 24 stopped because a verify read at 43.0 kOhm left Q
+at 0.47 V. At ss and 125 C two samples lay above the 54.9 kOhm margin. The
+fast corners and tt held.
+
+To find the cause we ran the 40 samples at ss and -40 C with mismatch left on
+in one group of devices and turned off in all others (``mm_ok=0`` on the
+instance, which the kit's models read), with ``python3
+studies/mismatch_groups.py ss_cold`` in a worktree of 3ffe8ad with the study
+copied in. A further run on a
+scratch copy of 3ffe8ad with the evaluate set to 100 ns and 400 ns in
+``benches/column.py`` gives the trip without the dynamic error of the short
+evaluate.
+
+.. list-table:: Verify trip at ss and -40 C with mismatch in one group, 40 samples (first read path, 3ffe8ad)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Mismatch on in
+     - Verify trip (kOhm)
+     - Mean (kOhm)
+     - Sigma (kOhm)
+   * - every device, 39 samples (sample 24 stopped)
+     - 41.0 to 63.2
+     -
+     - 5.5
+   * - every device, evaluate of 400 ns
+     - 36.1 to 52.4
+     - 43.9
+     - 4.17
+   * - pull-downs
+     - 43.6 to 55.7
+     - 49.5
+     - 3.09
+   * - cell and replica PMOS, pass devices
+     - 48.5 to 53.3
+     - 50.3
+     - 1.17
+   * - amplifier, its bias and output
+     - 44.8 to 58.5
+     - 51.4
+     - 3.37
+   * - sense stage and VM copy
+     - 50.1 to 50.7
+     - 50.3
+     - 0.16
+   * - resistors
+     - 50.1 to 50.4
+     - 50.4
+     - 0.09
+
+The first row is the run at 3ffe8ad quoted above. The precharge PMOS of the
+first read path is in no group, so its mismatch was off in every run but the
+first two. The study took 80 core-minutes (4806 s user).
+
+Three causes stood out. The column pull-down against the replica's (2 um by
+2 um, in weak inversion at ss and -40 C) and the amplifier's offset were each
+worth about 3 kOhm of sigma. The offset acts through the 20 kOhm rppd on RBLI,
+which carries it as a current that is taken from the replica's 3.4 uA (about
+4 % for 3 mV). The cell PMOS against the replica's came next, and the sense
+stage and the resistors were small. The short evaluate then added its own
+error on top. With BL precharged to VDDLV and the cell and pull-down currents
+close together, BL fell toward VM only slowly. Without mismatch the verify
+trip at ss and -40 C was 50.1 kOhm, while a DC sweep of the link on the same
+schematic held BLI at VM at 43.4 kOhm, and the difference moved with each
+current error. A
+read near that trip also left BL near VM when sense began, and the clocked
+inverter, which was still evaluating, could leave Q between the rails.
+
+The read path changed in four ways, all described above. The bit line is
+precharged to the preamp's threshold, so the trip follows the static balance,
+and a latch decides when SEN rises. The pull-downs are 2 um by 4 um. Four
+replica paths share the reference string and the 10 kOhm rppd on RBLI, so the
+offset's current is half as large a share. The reference units are 3 % longer,
+which centres the verify trips between ff and -40 C and ss and 125 C. The same
+study on the new read path (``python3 studies/mismatch_groups.py ss_cold`` at
+commit d787a8b) gives the groups' share now.
+
+.. list-table:: Verify trip at ss and -40 C with mismatch in one group, 40 samples (d787a8b)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Mismatch on in
+     - Verify trip (kOhm)
+     - Mean (kOhm)
+     - Sigma (kOhm)
+   * - every device (``studies/corner_mc.py``)
+     - 41.0 to 50.4
+     - 44.9
+     - 2.18
+   * - pull-downs
+     - 42.7 to 46.9
+     - 44.8
+     - 1.06
+   * - cell and replica PMOS, pass devices
+     - 43.4 to 46.9
+     - 44.9
+     - 0.81
+   * - amplifier, its bias and output
+     - 42.4 to 47.9
+     - 45.3
+     - 1.35
+   * - sense stage and VM copy
+     - 44.6 to 45.1
+     - 44.9
+     - 0.13
+   * - resistors
+     - 44.8 to 45.1
+     - 44.9
+     - 0.04
+
+The amplifier's offset is still the largest share, followed by the
+pull-downs and the cell PMOS. The normal trip's sigma is at most 0.27 kOhm in
+any group. The study took 137 core-minutes (8191 s user, 1122 s on eight
+cores, with other runs sharing the machine).
+
+``python3 studies/corner_mc.py`` (run by ``make studies``) runs the 40 samples
+at tt and the four extreme corners through ``signoff sim signoff/otp64.toml
+trip --corner CORNER --samples 40`` and fails unless every sample of every trip
+keeps 10 % of margin inside its window, the mean keeps three sigma to both
+edges of the window, and no fixed read is wrong. At commit d787a8b
+(2026-12-22) every corner holds.
+
+.. list-table:: Trip under mismatch, 40 samples at each corner (d787a8b)
+   :header-rows: 1
+   :widths: 12 10 13 13 12 12 14 14
+
+   * - Corner
+     - Mode
+     - Least (kOhm)
+     - Greatest (kOhm)
+     - Mean (kOhm)
+     - Sigma (kOhm)
+     - Samples outside margin
+     - Sigmas to the edges
+   * - tt
+     - normal
+     - 6.49
+     - 7.46
+     - 6.96
+     - 0.22
+     - 0
+     - 26.7 and 103
+   * - tt
+     - verify
+     - 40.1
+     - 45.1
+     - 42.3
+     - 1.16
+     - 0
+     - 10.6 and 16.1
+   * - ss_cold
+     - normal
+     - 6.07
+     - 7.92
+     - 6.91
+     - 0.46
+     - 0
+     - 13.0 and 50.7
+   * - ss_cold
+     - verify
+     - 41.0
+     - 50.4
+     - 44.9
+     - 2.18
+     - 0
+     - 6.8 and 7.4
+   * - ss_hot
+     - normal
+     - 6.80
+     - 8.24
+     - 7.49
+     - 0.33
+     - 0
+     - 19.9 and 68.9
+   * - ss_hot
+     - verify
+     - 44.1
+     - 50.4
+     - 46.7
+     - 1.50
+     - 0
+     - 11.2 and 9.5
+   * - ff_cold
+     - normal
+     - 5.64
+     - 6.28
+     - 5.94
+     - 0.15
+     - 0
+     - 33.6 and 164
+   * - ff_cold
+     - verify
+     - 36.3
+     - 39.9
+     - 38.0
+     - 0.88
+     - 0
+     - 9.1 and 26.2
+   * - ff_hot
+     - normal
+     - 6.15
+     - 6.84
+     - 6.50
+     - 0.16
+     - 0
+     - 34.6 and 148
+   * - ff_hot
+     - verify
+     - 37.8
+     - 40.8
+     - 39.2
+     - 0.72
+     - 0
+     - 12.7 and 30.4
+
+The windows with margin are 1.1 to 27 kOhm in normal read and 33 to 54.9 kOhm
+in verify read. The least verify margins are 3.3 kOhm at ff and -40 C (36.3
+kOhm) and 4.5 kOhm at ss and -40 C and at ss and 125 C (50.4 kOhm). No fixed
+read was wrong and no read left Q between the rails. The study took 70
+core-minutes (4177 s user, 565 s on eight cores).
+
+The sense stage must decide for every link more than 0.1 % from the trip.
+``python3 studies/sense_step.py ss_cold`` (also run by ``make studies``) finds
+both trips at ss and -40 C to 0.01 % with the trip bench's own reads, then
+steps the link from 1 % below to 1 % above each trip in steps of 0.05 % and
+reads Q when the sense phase ends. At commit d787a8b the trips were 6.898 kOhm
+(normal read) and 44.834 kOhm (verify read), and at each of the 41 steps of
+each mode Q lay at a rail (1.080 V or 0.000 V as printed), turning between
++0.00 % and +0.05 % in normal read and between -0.05 % and +0.00 % in verify
+read. The study fails if Q is wrong or more than 10 % from a rail at any step
+more than 0.1 % from the trip. It took 2.8 core-minutes.
+
+
+The cell PMOS width was chosen from 40 samples at tt on the first read path
+(code of 75f4120), before the changes above. The replica cancels the mean of
+the cell PMOS but not its mismatch against the replica's, so a narrower PMOS
+spreads the trip more. We ran the mismatch rows at three widths, with the
+replica's PMOS always equal to the cell's. Each row below is ``signoff sim
+signoff/otp64.toml trip --corner tt`` on a scratch copy with the width changed
+in both netlists (2026-12-21, code of 75f4120 with the bench fix of the next
+commit for the 8 um run), except 4 um.
+
+.. list-table:: Trip under mismatch against cell PMOS width (40 samples, tt, first read path)
    :header-rows: 1
    :widths: 22 26 26 26
 
@@ -761,19 +1085,24 @@ of the next commit for the 8 um run), except 4 um, which is the run above.
      - 40.1 to 48.2
      - 2.17
 
-All three keep every sample inside 33 to 54.9 kOhm in verify read and 1.1 to
-27 kOhm in normal read. The cell keeps W = 4 um, the smallest width that the
-opafusekit architecture gives the bit cell (4 to 12 um). The mismatch runs would allow 2 um,
-but the source junction would then carry the program current at twice the
-density, and the tile would not shrink, because its size is set by the 5 um SL
-and WWLb lines. The 2 um and 8 um cells were not drawn.
+All three kept every sample at tt inside 33 to 54.9 kOhm in verify read and 1.1
+to 27 kOhm in normal read. The cell keeps W = 4 um, the smallest width that the
+opafusekit architecture gives the bit cell (4 to 12 um). The mismatch runs would
+allow 2 um, but the source junction would then carry the program current at
+twice the density, and the tile would not shrink, because its size is set by
+the 5 um SL and WWLb lines. The 2 um and 8 um cells were not drawn.
 
-The 47 runs of the trip bench (seven corners and 40 samples) took 9.4
-core-minutes on the schematic, and the seven runs of the loop bench 1.3
-core-minutes (``/usr/bin/time signoff sim signoff/otp64.toml trip``, and the
-same with ``loop``, at 750c430 and 60a9813). The budgets are 30 and 5
-core-minutes on the extracted column, which will be larger than the
-schematic.
+The 47 runs of the trip bench (seven corners and 40 samples) took 13.5
+core-minutes on the schematic (803 s user and 9 s system, 109 s on eight
+cores, ``/usr/bin/time signoff sim signoff/otp64.toml trip`` at d787a8b), and
+the seven runs of the loop bench 3.7 core-minutes (218 s user, the same
+command with ``loop``). The budgets are 30 and 5 core-minutes on the extracted
+column, which will be larger than the schematic, so the loop bench will need
+a shorter sweep there. The first read path took 9.4 and 1.3 core-minutes. The
+sense stage's fast edges, the four replica paths and the longer pull-downs add
+devices and time steps to the trip bench, and the search reads' step of 0.2 ns
+takes most of that back. The loop bench runs two AC sweeps a mode for the
+double injection.
 
 Supplies and mode changes
 -------------------------

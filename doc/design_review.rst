@@ -393,3 +393,69 @@ which is built on schematic.
        Over the seven corners and both modes the phase margin was at least
        54.7 degrees and VPD settled within 51.6 ns (rows loop_phase_margin
        and loop_settle, run at 75f4120).
+
+The read path under mismatch at the extreme corners (M1)
+--------------------------------------------------------
+
+After the read path was built on schematic, its 40 samples were also run at
+the extreme corners, outside CI, because signoff draws samples at tt only. The
+opafusekit architecture now carries both rules that this case broke, in "Read
+path", and the pending row ``otp64-study:corner_mc`` stood for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - At ss and -40 C the verify trip spread to 41.0 to 63.2 kOhm over 39 of
+       the 40 samples (sigma 5.5 kOhm), two samples tripped above 61 kOhm,
+       and in sample 24 a verify read at 43.0 kOhm left Q at 0.47 V
+       (``signoff sim signoff/otp64.toml trip --corner ss_cold`` at 3ffe8ad).
+     - The causes were the column against the replica pull-down, the
+       amplifier's offset driven through the 20 kOhm rppd on RBLI into the
+       replica's current, and the slow fall of a bit line precharged to
+       VDDLV. The bit line is now precharged to the preamp's own threshold,
+       a latch decides when SEN rises, the pull-downs are 2 um by 4 um, and
+       four replica paths share the reference string.
+     - ``studies/corner_mc.py`` (every sample at tt and the four extreme
+       corners inside the windows with 10 % margin, mean and three sigma
+       inside the windows), ``studies/sense_step.py`` (Q at a rail 0.05 %
+       from the trip at ss and -40 C), ``studies/mismatch_groups.py`` (the
+       causes before and after), and the trip bench, which fails a read that
+       leaves Q between the rails when sense ends. The runs and their commits
+       are in the design notes, "Mismatch at the extreme corners".
+
+Survivors of a random fault draw (M2)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M2
+     - high
+     - A random fault draw on the column's schematic (seed 446476152) made
+       eight single changes and ran the trip and loop benches at all seven
+       corners. Three passed every row: row 5's cell with SL and RWLB
+       swapped, row 0's cell with SL and BL swapped, and the hold latch's
+       clock PMOS gated by VDDLV. The trip bench selects row 7 only, and LVS
+       does not see a fault drawn into both layout and schematic.
+     - Both benches check, before they simulate, that every row's cell is
+       wired as the bit cell and that no MOS has its gate on its own source
+       or bulk outside the dummies.
+     - ``tests/faults/row5_sl_rwlb.patch``, ``row0_sl_bl.patch`` and
+       ``hold_clock.patch`` (the clock PMOS of the sense latch, which
+       replaced the hold latch), each applied to a copy and refused by the
+       checks and by the trip bench in ``tests/test_benches.py``. The rows
+       ``otp64-draw:*`` are not on the pending list.

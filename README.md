@@ -2,7 +2,7 @@
 
 opafusekit is a small layout kit for IHP SG13G2 and the first block built with it. The kit is a set of laygo2 generators for five analog primitives (device array with dummies, mirror, diff pair, guard ring and strap), built on our own SG13G2 templates and grids over the PDK's SG13_dev PCells.
 
-The block, `otp64`, is a 64-bit eFuse OTP trim store for a duty-cycled biopotential front-end. When the chip wakes it asserts EN, and the block reads all 64 fuses into a latch bank, raises DONE and powers its read path down. Only the latches leak until the next wake. Each bit is a thick-oxide PMOS (sg13_hv_pmos) in its row's N-well with an rsil poly link from the source line to the PMOS source, and the source-to-well junction is the program selector. The cell follows the PMOS-diode eFuse cell of the paper "Design of a PMOS-diode type eFuse OTP memory IP" (Sections 1 and 2). The bit lines are read by a precharge, a pull-down and a clocked inverter, and the pull-down is biased from a replica cell, so that the read trip follows a reference resistor rather than the thick-oxide PMOS.
+The block, `otp64`, is a 64-bit eFuse OTP trim store for a duty-cycled biopotential front-end. When the chip wakes it asserts EN, and the block reads all 64 fuses into a latch bank, raises DONE and powers its read path down. Only the latches leak until the next wake. Each bit is a thick-oxide PMOS (sg13_hv_pmos) in its row's N-well with an rsil poly link from the source line to the PMOS source, and the source-to-well junction is the program selector. The cell follows the PMOS-diode eFuse cell of the paper "Design of a PMOS-diode type eFuse OTP memory IP" (Sections 1 and 2). Each bit line is read by a pull-down and a sense stage: a preamp whose input is shorted to its output during precharge, so that the bit line starts each evaluate at the preamp's threshold, and a latch that decides when the sense phase starts. The pull-down is biased from four replica cells, so that the read trip follows a reference resistor rather than the thick-oxide PMOS.
 
 ## Getting started
 
@@ -35,7 +35,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `build` | the venv, and `build/gds/CELL.gds` for every cell in `CELLS` |
 | `signoff` | `signoff run signoff/otp64.toml` on what is already built |
 | `test` | the venv, then `pytest -q tests` |
-| `studies` | `build`, then the short studies outside CI (the VDDHV-side switch with VDDHV at 0 V, and the mirror ratio and diff pair offset of the extracted primitives) |
+| `studies` | `build`, then the studies outside CI: the VDDHV-side switch with VDDHV at 0 V, the mirror ratio and diff pair offset of the extracted primitives, the sense stage's decision with the link stepped through the trip at ss and -40 C (`studies/sense_step.py`), and the trip bench's 40 samples at tt and the four extreme corners (`studies/corner_mc.py`, about 55 core-minutes). `python3 studies/mismatch_groups.py` runs the 40 samples at ss and -40 C with mismatch in one group of devices at a time. |
 | `latchup` | draws `build/gds/otp_array.gds` and runs `checks/latchup.py` on it, which fails unless every `otp_bitcell` instance (at least 64) lies inside a closed ptap ring with contacts and Metal1, tied to VSS. |
 | `clean` | removes everything under `build/` except the venv |
 | `distclean` | removes `build/` |
@@ -75,7 +75,7 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 | opafusekit/otp/ | bit cell, column, reference, drivers, decode, sequencer, latch bank and top |
 | opafusekit/export.py | laygo2 design to KLayout layout |
 | netlists/ | SPICE schematics, one subcircuit per file, written by hand except otp_array.spice, which otp_array.py writes |
-| benches/ | the benches (trip and loop so far, later load, program and powerup) and their shared netlist reader, ngspice session and trip search |
+| benches/ | the benches (trip and loop so far, later load, program and powerup) and their shared netlist reader, ngspice session and trip search, and the checks that both benches make on the column before they simulate (every row's cell wired as the bit cell, no MOS held off by its own gate) |
 | studies/ | short studies outside CI, each recorded in doc/ with the run that made it |
 | checks/ | our own checks: the hv gate length of the netlists (finding R8), and the latch-up check that looks for a closed ptap ring on VSS around the bit cells |
 | signoff/ | otp64.toml, the locked limits copy and pending |
