@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The sense stage's decision: the link stepped through the trip in steps of 0.05 percent, Q read when sense ends."""
 
-import math
 import subprocess
 import sys
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(spice.ROOT / "benches"))
 
 import column  # noqa: E402
 import netlist  # noqa: E402
+import search  # noqa: E402
 import trip  # noqa: E402
 from session import Session, SimulationError  # noqa: E402
 
@@ -25,21 +25,6 @@ STEPS = 20
 CLEAR = 0.001
 RESOLUTION = 0.0001
 BISECTIONS = 30
-
-
-def bisect(sensed, low, high, threshold, resolution=RESOLUTION, steps=BISECTIONS):
-    """The trip between low (Q high) and high (Q low), from sensed(R) in volts, to resolution."""
-    if not (sensed(low) > threshold and sensed(high) < threshold):
-        sys.exit(f"sense_step: Q does not fall between {low:g} and {high:g} Ohm")
-    for _ in range(steps):
-        if high / low <= 1 + resolution:
-            return math.sqrt(low * high)
-        middle = math.sqrt(low * high)
-        if sensed(middle) > threshold:
-            low = middle
-        else:
-            high = middle
-    sys.exit(f"sense_step: no trip to {resolution} within {steps} reads")
 
 
 def undecided(steps, vdd, clear=CLEAR, decided=trip.DECIDED):
@@ -85,13 +70,14 @@ def main():
                     def sensed(ohms, mode=mode):
                         return trip.sense(session, link, mode, ohms, vdd)["q_sense"]
                     low, high = trip.WINDOW[mode]
-                    found = bisect(sensed, low, 2 * high, vdd / 2)
+                    found, _ = search.trip(lambda ohms: int(sensed(ohms) > vdd / 2), low, high, RESOLUTION,
+                                           BISECTIONS)
                     steps = [(step * STEP, sensed(found * (1 + step * STEP))) for step in range(-STEPS, STEPS + 1)]
                     lines.append(f"{corner} {mode} read, trip {found / 1e3:.4f} kOhm")
                     lines += [f"  {100 * offset:+.2f} %  Q = {q:.4f} V" for offset, q in steps]
                     if wrong := undecided(steps, vdd):
                         failed.append(f"{corner} {mode}: " + ", ".join(f"{100 * o:+.2f} % at {q:.3f} V" for o, q in wrong))
-        except (SimulationError, netlist.NetlistError) as error:
+        except (SimulationError, netlist.NetlistError, search.SearchError) as error:
             sys.exit(f"sense_step: {error}")
     text = "\n".join(lines) + "\n"
     (WORK / "steps.txt").write_text(text)

@@ -249,3 +249,24 @@ def test_groups_share_no_device_and_leave_none_out():
     column = column_netlists()
     total = sum(mismatch_groups.kept(column, group)[1] for group in mismatch_groups.GROUPS.values())
     assert total == sum(len(lines) for lines in kit_devices(column).values())
+
+
+# The sense stage stepped through the trip
+
+import sense_step  # noqa: E402
+
+
+@pytest.mark.parametrize("offset, q, wrong", [
+    (-0.0015, 1.08 * 0.91, False), (-0.0015, 1.08 * 0.89, True),
+    (0.0015, 1.08 * 0.09, False), (0.0015, 1.08 * 0.11, True),
+    (-0.0015, 0.0, True), (0.0015, 1.08, True),
+    # at 0.1 % and closer the read may go either way
+    (0.001, 0.54, False), (-0.0005, 0.0, False),
+])
+def test_undecided_edges(offset, q, wrong):
+    assert sense_step.undecided([(offset, q)], 1.08) == ([(offset, q)] if wrong else [])
+
+
+def test_undecided_keeps_every_bad_step_in_order():
+    steps = [(-0.002, 0.5), (-0.0015, 1.08), (0.002, 0.7), (0.0025, 0.0)]
+    assert sense_step.undecided(steps, 1.08) == [(-0.002, 0.5), (0.002, 0.7)]
