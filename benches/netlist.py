@@ -156,7 +156,7 @@ def cells_wired(devices, rows, source_line="SL", bit_line="BL"):
         links = [device for device in devices if device.model == "rsil" and len(device.nets) == 3
                  and sorted(device.nets[:2]) == sorted([source_line, inner])]
         if len(links) != 1:
-            raise NetlistError(f"row {row}: {len(links)} links join {source_line} to the cell PMOS, not one")
+            raise NetlistError(f"row {row}: {len(links)} links join {source_line} to the cell PMOS's source, not one")
         others = [device for device in devices if inner in device.nets and device not in (pmos, links[0])]
         if others or inner in (source_line, bit_line):
             raise NetlistError(f"row {row}: the node between link and PMOS reaches more than the cell")

@@ -906,7 +906,9 @@ def test_cells_wired_passes_two_rows_and_a_swapped_pmos():
     ([CELL_ROWS[0], "X1 SL BL RWLB[0] WWLB[1] VSS otp_bitcell"], (), "row 0: 2 hv PMOS"),
     (CELL_ROWS, ("XEXTRA X1.S VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1",), "reaches more than the cell"),
     ([CELL_ROWS[0], "X1 SL SL RWLB[1] WWLB[1] VSS otp_bitcell"], (), "row 1"),
-    ([CELL_ROWS[0], "X1 VSS BL RWLB[1] WWLB[1] VSS otp_bitcell"], (), "row 1: 0 links"),
+    ([CELL_ROWS[0], "X1 VSS BL RWLB[1] WWLB[1] VSS otp_bitcell"], (), "row 1: 0 links join SL"),
+    (CELL_ROWS[:1], ("XRL1 SL BL VSS rsil w=0.5u l=1.5u", "XMP1 BL RWLB[1] S1 WWLB[1] sg13_hv_pmos w=4u l=0.5u ng=2"),
+     "row 1: 0 links join SL"),
 ])
 def test_cells_wired_fails(rows, extra, reason):
     with pytest.raises(netlist.NetlistError, match=re.escape(reason)):
