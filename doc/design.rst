@@ -1047,12 +1047,12 @@ The sense stage must decide for every link more than 0.1 % from the trip.
 ``python3 studies/sense_step.py ss_cold`` (also run by ``make studies``) finds
 both trips at ss and -40 C to 0.01 % with the trip bench's own reads, then
 steps the link from 1 % below to 1 % above each trip in steps of 0.05 % and
-reads Q when the sense phase ends. At commit d787a8b the trips were 6.898 kOhm
-(normal read) and 44.834 kOhm (verify read), and at each of the 41 steps of
-each mode Q lay at a rail (1.080 V or 0.000 V as printed), turning between
-+0.00 % and +0.05 % in normal read and between -0.05 % and +0.00 % in verify
-read. The study fails if Q is wrong or more than 10 % from a rail at any step
-more than 0.1 % from the trip. It took 2.8 core-minutes.
+reads Q when the sense phase ends. At commit 22bbf77 (2026-12-22) the trips
+were 6.898 kOhm (normal read) and 44.833 kOhm (verify read), and at each of the
+41 steps of each mode Q lay at a rail (1.080 V or 0.000 V as printed), turning
+between -0.05 % and +0.00 % in normal read and between +0.00 % and +0.05 % in
+verify read. The study fails if Q is wrong or more than 10 % from a rail at any
+step more than 0.1 % from the trip. It took 3.1 core-minutes.
 
 
 The cell PMOS width was chosen from 40 samples at tt on the first read path
