@@ -77,12 +77,13 @@ def samples(folder, corner, count=SAMPLES):
     return runs
 
 
-def run(corner, count=SAMPLES):
+def run(corner, count=SAMPLES, root=spice.ROOT):
+    """The trip bench's samples at one corner, run by signoff in the project at root."""
     command = ["signoff", "sim", CONFIG, "trip", "--corner", corner, "--samples", str(count)]
-    result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     if "runs failed" in result.stdout or "gave no value" in result.stdout:
-        sys.exit(f"corner_mc: {' '.join(command)} had failed runs:\n{result.stdout}")
-    return samples(RUNS, corner, count)
+        sys.exit(f"corner_mc: {' '.join(command)} in {root} had failed runs:\n{result.stdout}")
+    return samples(root / RUNS.relative_to(spice.ROOT), corner, count)
 
 
 def table(rows):

@@ -76,19 +76,13 @@ def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "ss_cold"
     rows = []
     for name, group in GROUPS.items():
-        folder = project(WORK / re.sub(r"\W+", "_", name).strip("_"), group)
-        command = ["signoff", "sim", corner_mc.CONFIG, "trip", "--corner", corner, "--samples", str(corner_mc.SAMPLES)]
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        if "runs failed" in result.stdout:
-            sys.exit(f"mismatch_groups: {name}: {result.stdout}")
-        runs = corner_mc.samples(folder / corner_mc.RUNS.relative_to(spice.ROOT), corner)
+        runs = corner_mc.run(corner, root=project(WORK / re.sub(r"\W+", "_", name).strip("_"), group))
         for mode, window in corner_mc.WINDOW.items():
             row = corner_mc.summary([found[f"{mode}_kohm"] for found in runs], window)
             rows.append(f"{corner} {name}, {mode}: {row['least']:.2f} to {row['greatest']:.2f} kOhm, "
                         f"mean {row['mean']:.2f}, sigma {row['sigma']:.2f}")
-        print(rows[-1], flush=True)
+            print(rows[-1], flush=True)
     (WORK / f"{corner}.txt").write_text("\n".join(rows) + "\n")
-    print("\n".join(rows))
 
 
 if __name__ == "__main__":

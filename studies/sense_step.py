@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The sense stage's decision: the link stepped through the trip in steps of 0.05 percent, Q read when sense ends."""
 
+import re
 import subprocess
 import sys
 
@@ -18,7 +19,6 @@ CONFIG = "signoff/otp64.toml"
 RUNS = spice.ROOT / "build" / "signoff" / "otp64.sim.trip" / "spec" / "trip"
 WORK = spice.ROOT / "build" / "studies" / "sense_step"
 
-VDD = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot": 1.32}
 STEP = 0.0005
 STEPS = 20
 # Q must be decided for every link more than CLEAR from the trip
@@ -39,6 +39,17 @@ def undecided(steps, vdd, clear=CLEAR, decided=trip.DECIDED):
     return wrong
 
 
+def supply(header):
+    """VDDLV as signoff's header for the run sets it."""
+    found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", header, re.M | re.I)
+    if len(found) != 1:
+        sys.exit(f"sense_step: the header sets vdd {len(found)} times")
+    try:
+        return netlist.number(found[0])
+    except netlist.NetlistError:
+        sys.exit(f"sense_step: the header sets vdd = {found[0]}")
+
+
 def inputs(corner):
     """Header and netlist of signoff's own run at this corner."""
     command = ["signoff", "sim", CONFIG, "trip", "--corner", corner, "--samples", "0"]
@@ -56,12 +67,12 @@ def main():
     failed, lines = [], []
     for corner in corners:
         header, cells = inputs(corner)
-        vdd = VDD[corner]
+        vdd = supply(header.read_text())
         work = spice.prepare(WORK / corner)
-        ports, devices = netlist.flatten(cells.read_text(), column.CELL)
-        device = netlist.link(devices, "SL", f"RWLB[{column.ROW}]")
-        deck = column.deck(f"sense step of otp_column at {corner}", header, cells, ports, devices)
         try:
+            ports, devices = netlist.flatten(cells.read_text(), column.CELL)
+            device = netlist.link(devices, "SL", f"RWLB[{column.ROW}]")
+            deck = column.deck(f"sense step of otp_column at {corner}", header, cells, ports, devices)
             with Session(work, deck, "sense_step") as session:
                 session.ask([trip.INTEGRATION])
                 link = trip.Link(session, device, ports)

@@ -270,3 +270,51 @@ def test_undecided_edges(offset, q, wrong):
 def test_undecided_keeps_every_bad_step_in_order():
     steps = [(-0.002, 0.5), (-0.0015, 1.08), (0.002, 0.7), (0.0025, 0.0)]
     assert sense_step.undecided(steps, 1.08) == [(-0.002, 0.5), (0.002, 0.7)]
+
+
+@pytest.mark.parametrize("header, vdd", [
+    ("* ss_cold\n.temp -40\n.param vdd=1.08\n.param vddhv=2.97\n", 1.08),
+    ("* ff_cold\n.PARAM VDD = 1.32\n", 1.32),
+])
+def test_supply_from_the_header(header, vdd):
+    assert sense_step.supply(header) == pytest.approx(vdd)
+
+
+@pytest.mark.parametrize("header", [
+    "* no supply\n.param vddhv=2.97\n",
+    ".param vdd=1.08\n.param vdd=1.2\n",
+    ".param vdd=1.08V\n",
+    ".param vdd={x}\n",
+])
+def test_supply_fails_on_a_missing_doubled_or_garbled_vdd(header):
+    with pytest.raises(SystemExit):
+        sense_step.supply(header)
+
+
+def stand_in_signoff(tmp_path, monkeypatch, printed):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "signoff"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{printed}\nEND\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+
+
+def test_corner_run_reads_the_samples_of_its_project(tmp_path, monkeypatch):
+    stand_in_signoff(tmp_path, monkeypatch, "trip ss_cold mismatch: normal_kohm=6..7")
+    folder = tmp_path / "project" / corner_mc.RUNS.relative_to(corner_mc.spice.ROOT)
+    folder.mkdir(parents=True)
+    sample_logs(folder, [FIGURES, FIGURES])
+    runs = corner_mc.run("ss_cold", count=2, root=tmp_path / "project")
+    assert [found["verify_kohm"] for found in runs] == [43.1, 43.1]
+
+
+@pytest.mark.parametrize("printed", ["trip ss_cold mismatch: 1 of 2 runs failed: the command exited with 1",
+                                     "row verify_read_blown_mc, not measured: 1 of 2 runs gave no value"])
+def test_corner_run_fails_when_signoff_reports_failed_runs(tmp_path, monkeypatch, printed):
+    stand_in_signoff(tmp_path, monkeypatch, printed)
+    folder = tmp_path / "project" / corner_mc.RUNS.relative_to(corner_mc.spice.ROOT)
+    folder.mkdir(parents=True)
+    sample_logs(folder, [FIGURES, FIGURES])
+    with pytest.raises(SystemExit):
+        corner_mc.run("ss_cold", count=2, root=tmp_path / "project")
