@@ -25,7 +25,8 @@ HOLD = 2.0
 # BL released before the cell conducts is pulled far below VM by the pull-down.
 ROW_EDGE = 1.0
 
-# The other seven columns of the block load VPD with their pull-down gates.
+# The other seven columns of the block load VPD with their pull-down gates. The pull-down is found
+# by its drain or source on BLI, which the extracted column names after the schematic, in lower case.
 OTHER_COLUMNS = 7
 
 
@@ -95,8 +96,10 @@ def stimulus(mode, vdd):
 
 
 def loads(devices):
-    """Copies of the column pull-down (the device on BLI gated by VPD) for the other columns."""
-    pulldowns = [device for device in netlist.gates(devices, "VPD") if "BLI" in (device.nets[0], device.nets[2])]
+    """Copies of the column pull-down (the device on BLI gated by VPD) for the other columns, a line for each finger
+    with its own parameters."""
+    pulldowns = [device for device in netlist.gates(devices, "VPD")
+                 if any(netlist.same(net, "BLI") for net in (device.nets[0], device.nets[2]))]
     if not pulldowns:
         raise netlist.NetlistError(f"{CELL} has no device gated by VPD on BLI")
     lines = []

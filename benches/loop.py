@@ -11,21 +11,31 @@ import netlist
 from session import Session, SimulationError
 
 # The loop is broken at the gates of the replica pull-downs. Every loop through the amplifier's
-# two inputs passes there.
+# two inputs passes there. In the extracted column signoff names RBLI after the schematic, in lower case.
 BREAK = "VPD"
 BESIDE = "RBLI"
 INJECTED = "VPD_LOOP"
 
 SWEEP = "ac dec 40 1k 10g"
 ENABLE = 1.0
-SETTLE_STOP = 500.0
-SETTLE_STEP = "0.05n"
+SETTLE_STOP = 300.0
+SETTLE_STEP = 0.2
 SETTLE_BAND = 1e-3
 
 
 def broken(text, cell=column.CELL, net=BREAK, beside=BESIDE, injected=INJECTED):
     """The netlist with the MOS gates on net whose drain or source is on beside moved to injected, a voltage source
     that joins them and a current source into net, both at AC 0."""
+    def replica(drain, gate, source):
+        return netlist.same(gate, net) and (netlist.same(drain, beside) or netlist.same(source, beside))
+
+    # Only the column's own cards are edited, so a pull-down inside a subcircuit would stay on net.
+    _, devices = netlist.flatten(text, cell)
+    if nested := [device for device in devices if len(device.path) > 1 and netlist.is_mos(device)
+                  and replica(*device.nets[:3])]:
+        raise netlist.NetlistError(f"{'.'.join(nested[0].path)} has its gate on {net} inside a subcircuit, "
+                                   "where the break cannot reach it")
+
     lines, inside, moved = [], False, 0
     for card in netlist.cards(text):
         words = card.split()
@@ -38,8 +48,7 @@ def broken(text, cell=column.CELL, net=BREAK, beside=BESIDE, injected=INJECTED):
             inside = False
         elif inside and keyword.startswith("x"):
             positional = [word for word in words[1:] if "=" not in word]
-            if (len(positional) == 5 and positional[-1].lower().startswith("sg13_") and positional[1] == net
-                    and beside in (positional[0], positional[2])):
+            if len(positional) == 5 and positional[-1].lower().startswith("sg13_") and replica(*positional[:3]):
                 words[2] = injected
                 moved += 1
         lines.append(" ".join(words))
@@ -132,7 +141,7 @@ def settling(times, values, final, start, band=SETTLE_BAND):
     return max(later[0] - start, 0.0)
 
 
-def measure(session, folder, mode, vdd, nodes):
+def measure(session, folder, mode, vdd, nodes, step=SETTLE_STEP):
     session.ask(column.stimulus(mode, vdd) + [f"alter @ven[pulse] = [ {vdd} {vdd} 0 1n 1n 1 2 ]"])
 
     voltage, current = folder / f"loop_{mode}_voltage.txt", folder / f"loop_{mode}_current.txt"
@@ -156,7 +165,7 @@ def measure(session, folder, mode, vdd, nodes):
     final = session.ask(["op", "let vpd_final = v(vpd)", "echo VALUE vpd_final $&vpd_final"], ["vpd_final"])["vpd_final"]
     waveform = folder / f"settle_{mode}.txt"
     session.ask([f"alter @ven[pulse] = [ 0 {vdd} {ENABLE}n 0.1n 0.1n 1 2 ]",
-                 f"tran {SETTLE_STEP} {SETTLE_STOP}n", f"wrdata {waveform} v(vpd)"])
+                 f"tran {step:g}n {SETTLE_STOP:g}n 0 {step:g}n", f"wrdata {waveform} v(vpd)"])
     rows = read_columns(waveform, 2)
     settle = settling([row[0] * 1e9 for row in rows], [row[1] for row in rows], final, ENABLE)
     if settle is None:

@@ -46,6 +46,43 @@ def values(text, names):
     return found
 
 
+def node_voltages(text):
+    """{node: V} from the lines 'node = number' of 'print allv'; a device's inner node (a # or the n. of a kit
+    subcircuit) is left out, and any other line that is not a value fails."""
+    found = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("ngspice "):
+            continue
+        match = re.fullmatch(rf"\s*(\S+) = ({NUMBER})\s*", line)
+        if not match:
+            raise SimulationError(f"an unreadable node voltage: {line.strip()}")
+        name, value = match[1], float(match[2])
+        if "#" in name or name.startswith("n."):
+            continue
+        if name in found or not math.isfinite(value):
+            raise SimulationError(f"node voltage {line.strip()} is repeated or not finite")
+        found[name] = value
+    if not found:
+        raise SimulationError("the operating point gave no node voltages")
+    return found
+
+
+def with_nodeset(deck_text, voltages):
+    """The deck with a .nodeset of these voltages before its .end.
+
+    The column's reference loop and latches send every operating point into gmin stepping,
+    which costs as much as a read. Seeded from the run's first operating point, the later
+    ones converge in a few Newton steps to that same point.
+    """
+    lines = deck_text.rstrip("\n").split("\n")
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SimulationError("the deck does not end in .end")
+    if not voltages:
+        raise SimulationError("no node voltages to set")
+    cards = [".nodeset"] + [f"+ v({node})={value:.9g}" for node, value in voltages.items()]
+    return "\n".join(lines[:-1] + cards + [lines[-1]]) + "\n"
+
+
 class Session:
     """ngspice -p on one deck; each ask() sends commands and reads up to a marker."""
 
@@ -70,6 +107,10 @@ class Session:
 
     def ask(self, commands, names=()):
         """Run commands; each name in names must come back from an 'echo VALUE name ...' line."""
+        return values(self.answer(commands), names)
+
+    def answer(self, commands):
+        """Run commands and return what ngspice printed, which must hold no fault."""
         mark = f"END_OF_STEP_{next(self.marks)}"
         text = "\n".join([*commands, f"echo {mark}"]) + "\n"
         self.log.write(f"### sent\n{text}### answer\n")
@@ -91,7 +132,12 @@ class Session:
         answer = "".join(answer)
         if found := faults(answer):
             raise SimulationError(f"ngspice printed: {found[0]}; see {self.log.name}")
-        return values(answer, names)
+        return answer
+
+    def operating_point(self):
+        """{node: V} of the circuit's own nodes at the operating point."""
+        self.answer(["op"])
+        return node_voltages(self.answer(["print allv"]))
 
     def close(self):
         try:

@@ -6,7 +6,7 @@ import sys
 import column
 import netlist
 import search
-from session import Session, SimulationError
+from session import Session, SimulationError, with_nodeset
 
 # Fixed reads (Ohm) and what they must return, which are also the first brackets.
 FIXED = {
@@ -54,7 +54,7 @@ class Link:
         if "l" not in device.params:
             raise netlist.NetlistError(f"the link {self.name} has no l")
         self.drawn = netlist.number(device.params["l"]) * 1e6
-        lower = device.nets[1] if device.nets[0] == "SL" else device.nets[0]
+        lower = device.nets[1] if netlist.same(device.nets[0], "SL") else device.nets[0]
         self.nodes = [netlist.node(column.INSTANCE, net, ports) for net in ("SL", lower)]
         self.offset = self.slope = None
 
@@ -138,6 +138,8 @@ def main():
 
     errors, peak, trips = 0, 0.0, {}
     try:
+        with Session(folder, deck, "settle") as first:
+            deck = with_nodeset(deck, first.operating_point())
         with Session(folder, deck, "trip") as session:
             session.ask([INTEGRATION])
             link = Link(session, device, ports)

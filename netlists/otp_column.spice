@@ -28,7 +28,7 @@ XMSN SN BLI VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMZN SA PRE BLI VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMZP SA PRE_B BLI VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
 XMRP PRE PRE_B VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMRN PRE PRE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRN PRE PRE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * latch on SA; SB's inverter has the preamp's input devices
 XMLP SB SA VDDLV VDDLV sg13_lv_pmos w=2u l=0.5u ng=1
@@ -41,18 +41,18 @@ XMKN KN SB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * AMP is high from the start of precharge until SEN rises (NOR latch set by PRE, reset by SEN)
 XMAP1 AP1 PRE VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
 XMAP2 AMPB AMP AP1 VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
-XMAN1 AMPB PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMAN2 AMPB AMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMAN1 AMPB PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMAN2 AMPB AMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMBP1 BP1 SEN VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
 XMBP2 AMP AMPB BP1 VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
-XMBN1 AMP SEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMBN2 AMP AMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMBN1 AMP SEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMBN2 AMP AMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Q from SB, 1 for an intact link
 XMTP SO SB VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMTN SO SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMTN SO SB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMQP Q SO VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMQN Q SO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMQN Q SO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Reference: one rppd unit in normal read, eight in verify read. Four replica paths share
 * the string, so each unit stands for four times its resistance in a column's link.
@@ -92,7 +92,7 @@ XMVC1 VM REFEN_B VP VDDLV sg13_lv_pmos w=2u l=0.13u ng=1
 XMVC2 VM REFEN VN VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMVN VN VM VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMEP REFEN_B REFEN VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMEN REFEN_B REFEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMEN REFEN_B REFEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * amplifier: NMOS pair with a PMOS mirror load
 XMA1 D1 VM TAIL VSS sg13_lv_nmos w=4u l=1u ng=1
@@ -101,11 +101,15 @@ XMA3 D1 D1 VDDLV VDDLV sg13_lv_pmos w=2u l=1u ng=1
 XMA4 X D1 VDDLV VDDLV sg13_lv_pmos w=2u l=1u ng=1
 XMT TAIL NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMBE BT REFEN_B VDDLV VDDLV sg13_lv_pmos w=1u l=0.13u ng=1
-XRB BT NB VSS rppd w=0.5u l=100u
+XRB0 BT RB1 VSS rppd w=0.5u l=20u
+XRB1 RB1 RB2 VSS rppd w=0.5u l=20u
+XRB2 RB2 RB3 VSS rppd w=0.5u l=20u
+XRB3 RB3 RB4 VSS rppd w=0.5u l=20u
+XRB4 RB4 NB VSS rppd w=0.5u l=20u
 XMB NB NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
 * output: the current from X into four diodes, so VPD is a low-impedance node
-XMO VPD X VDDLV VDDLV sg13_lv_pmos w=16u l=0.5u ng=1
+XMO VPD X VDDLV VDDLV sg13_lv_pmos w=16u l=0.5u ng=4
 XMD0 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMD1 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMD2 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
@@ -113,8 +117,8 @@ XMD3 VPD VPD VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
 * Dominant pole at X. The rppd in series puts a zero near the crossover of the fastest
 * corner, which lifts the phase margin at ff and -40 C without slowing the hot corners.
-XCC VDDLV XC VDDLV VDDLV sg13_lv_pmos w=14u l=5u ng=1
-XRZ X XC VSS rppd w=1u l=7.9u
+XCC VDDLV XC VDDLV VDDLV sg13_lv_pmos w=18u l=5u ng=4
+XRZ X XC VSS rppd w=1u l=10u
 
 * off: X high, VPD low
 XMXU X REFEN VDDLV VDDLV sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -2,6 +2,7 @@
 
 from .otp import array as otp_array_generator
 from .otp import bitcell
+from .otp import column
 from .primitives import array, diffpair, guardring, mirror, strap
 
 
@@ -46,6 +47,10 @@ def otp_array():
     return otp_array_generator.generate("otp_array")
 
 
+def otp_column():
+    return column.generate("otp_column")
+
+
 CELLS = {
     "prim_array": prim_array,
     "prim_array_hvp": prim_array_hvp,
@@ -57,4 +62,5 @@ CELLS = {
     "prim_strap": prim_strap,
     "otp_bitcell": otp_bitcell,
     "otp_array": otp_array,
+    "otp_column": otp_column,
 }

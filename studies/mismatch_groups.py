@@ -20,7 +20,7 @@ GROUPS = {
     "amplifier, its bias and output": r"^otp_column/(XMA\d|XMT|XMBE|XMB|XMO|XMD\d|XCC|XRZ|XMXU)$",
     "sense stage and VM copy": r"^otp_column/(XMS[PN]|XMSC\d|XMZ[NP]|XMR[PN]|XML[PN]|XMK\w+|XMA[PN]\d|XMB[PN]\d|XMT[PN]|XMQ[PN]"
                                r"|XMV\w+|XME[PN])$",
-    "resistors": r"^otp_column/(XRR\d|XRSH|XRB|XMSW)$|^otp_(bitcell|replica)/XRL$",
+    "resistors": r"^otp_column/(XRR\d|XRSH|XRB\d|XMSW)$|^otp_(bitcell|replica)/XRL$",
 }
 
 

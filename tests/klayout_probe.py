@@ -301,6 +301,16 @@ def probe_hierarchy():
             found["places"].append([disp.x, disp.y])
         iterator.next()
 
+    # the column keeps its eight tiles and four replicas as sub-cells
+    layout, top = export(CELLS["otp_column"](), cellname="otp_column")
+    found["column"] = {}
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        name = iterator.inst_cell().name
+        if name in ("otp_bitcell", "otp_replica"):
+            found["column"][name] = found["column"].get(name, 0) + 1
+        iterator.next()
+
     # two different designs under one cell name must not both become otp_bitcell
     design = otp_array.generate("clash", rows=1, columns=1)
     other = bitcell.template(w=6.0)

@@ -19,7 +19,7 @@ import loop  # noqa: E402
 import netlist  # noqa: E402
 import search  # noqa: E402
 import trip  # noqa: E402
-from session import Session, SimulationError, faults, values  # noqa: E402
+from session import Session, SimulationError, faults, node_voltages, values, with_nodeset  # noqa: E402
 
 FIGURE = re.compile(r"^\w+ = \S+$", re.M)
 
@@ -745,10 +745,10 @@ def test_link_in_a_flat_netlist_fails(name):
     "* no ends\n.subckt otp_column SL\nXRL SL S VSS rsil w=0.5u l=1.5u\n",
     "* stray ends\n.ends\n.subckt otp_column SL\n.ends\n",
     "+ SL\n.subckt otp_column SL\n.ends\n",
-    "* a bare resistor\n.subckt otp_column SL\nR1 SL S 1k\n.ends\n",
+    "* an inductor\n.subckt otp_column SL\nL1 SL S 1n\n.ends\n",
     "* ports\n.subckt cell A B\nXRL A B 0 rsil\n.ends\n.subckt otp_column SL\nX1 SL cell\n.ends\n",
     "* self\n.subckt otp_column SL\nX1 SL otp_column\n.ends\n",
-], ids=["no column", "nested", "no ends", "stray ends", "continuation first", "not an instance",
+], ids=["no column", "nested", "no ends", "stray ends", "continuation first", "inductor",
         "port count", "recursion"])
 def test_flatten_fails(text):
     with pytest.raises(netlist.NetlistError):
@@ -764,6 +764,9 @@ class Quiet:
     def ask(self, commands, names=()):
         self.sent += commands
         return {}
+
+    def operating_point(self):
+        return {"vpd": 0.5}
 
     def __enter__(self):
         return self
@@ -932,3 +935,290 @@ def mos(name, nets, model="sg13_lv_nmos"):
 ])
 def test_held_off(device, off):
     assert netlist.held_off([mos("switch", ["D", "G", "S", "VSS"]), device]) == ([device] if off else [])
+
+
+@pytest.mark.parametrize("nets", [["VPD", "VPD", "VSS", "VSS"], ["VSS", "VPD", "VPD", "VSS"]])
+def test_held_off_takes_a_diode_in_either_order(nets):
+    assert netlist.held_off([mos("diode", nets)]) == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_held_off_names_every_finger(order):
+    fingers = [mos("finger0", ["D", "S", "S", "VSS"]), mos("finger1", ["S", "S", "D", "VSS"])]
+    fingers = fingers[order:] + fingers[:order]
+    assert netlist.held_off(fingers) == fingers
+
+
+# Extracted columns
+
+EXTRACTED = CASES / "extracted_column.spice"
+
+
+def swapped(text):
+    """Every MOS card with its drain and source exchanged, which Magic may write either way."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].startswith("X") and words[5].startswith("sg13_"):
+            words[1], words[3] = words[3], words[1]
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
+
+
+ORDERS = {"as written": lambda text: text, "swapped": swapped}
+
+
+@pytest.fixture(params=list(ORDERS))
+def order(request):
+    return ORDERS[request.param]
+
+
+def edited(old, new):
+    text = EXTRACTED.read_text()
+    assert old in text
+    return text.replace(old, new)
+
+
+def test_extracted_column_passes_the_check(order):
+    column.check(column_devices(order(EXTRACTED.read_text())))
+
+
+def test_extracted_fingers_merge(order):
+    merged = netlist.parallel(column_devices(order(EXTRACTED.read_text())))
+    cell = [device for device in merged if device.nets[1] == "RWLB[7]"]
+    assert len(cell) == 1
+    assert [finger.path for finger in cell[0].fingers] == [["X0"], ["X1"]]
+    assert (cell[0].params["w"], cell[0].params["ng"]) == ("4u", "2")
+    replica = [device for device in merged if "rbli" in device.nets]
+    assert len(replica) == 1
+    assert (replica[0].params["w"], replica[0].params["l"]) == ("8u", "4u")
+
+
+def test_extracted_wiring_is_read():
+    ports, devices = netlist.flatten(EXTRACTED.read_text(), column.CELL)
+    wires = [device for device in devices if device.model in ("r", "c")]
+    assert len(wires) == 13
+    assert wires[-1] == netlist.Device(["Rfloat0"], "r", ["net_2_2_0_7", "0"], {"value": "1e15"})
+    assert netlist.node(column.INSTANCE, "0", ports) == "0"
+
+
+def test_ground_inside_a_subcircuit():
+    text = ".subckt cell A\nRfloat0 A 0 1e15\nC1 A gnd 1f\n.ends\n.subckt otp_column A\nX1 A cell\n.ends\n"
+    devices = netlist.flatten(text, column.CELL)[1]
+    assert [device.nets for device in devices] == [["A", "0"], ["A", "0"]]
+
+
+def test_link_in_the_extracted_column(order):
+    ports, devices = netlist.flatten(order(EXTRACTED.read_text()), column.CELL)
+    device = netlist.link(devices, "SL", "RWLB[7]")
+    assert device.path == ["X2"]
+    session = Resistor(18.0, 13.46)
+    link = trip.Link(session, device, ports)
+    assert link.name == "n.xdut.x2.nr1"
+    assert link.nodes == ["SL", "xdut.x7_s"]
+    assert link.drawn == pytest.approx(1.5)
+    link.map()
+    assert "alter @n.xdut.x2.nr1[l] = 200e-6" in session.sent
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("X35 ", "X36 x7_s VPD VSS VSS sg13_lv_nmos w=1u l=0.13u\nX35 ", "row 7: the node between link and PMOS reaches more "
+     "than the cell, X36"),
+    ("X35 ", "X36 x7_s bl VSS rsil l=1.5u w=0.5u\nX35 ", "row 7: the node between link and PMOS reaches"),
+    ("Rfloat0 ", "Rw0 x7_s bl 12.5\nRfloat0 ", "row 7: the node between link and PMOS reaches"),
+    ("Rfloat0 ", "Rfloat1 x7_s 0 0.99e12\nRfloat0 ", "row 7: the node between link and PMOS reaches"),
+    ("X14 x3_s SL VSS rsil l=1.5u w=0.5u\n", "", "row 3: 0 links join SL"),
+    ("X14 x3_s SL VSS rsil", "X14 x3_s VSS VSS rsil", "row 3: 0 links join SL"),
+    ("X14 x3_s SL VSS rsil l=1.5u w=0.5u\n", "X14 x3_s SL VSS rsil l=1.5u w=0.5u\nX36 SL x3_s VSS rsil l=2u w=0.5u\n",
+     "row 3: 2 links join SL"),
+    ("WWLB[3] sg13_hv_pmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.5u",
+     "WWLB[3] sg13_hv_pmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.6u", "row 3: 2 hv PMOS"),
+    ("X13 bl RWLB[3] x3_s WWLB[3]", "X13 bl RWLB[3] x3_s WWLB[4]", "row 3: 2 hv PMOS"),
+    ("X13 bl RWLB[3] x3_s", "X13 bl RWLB[3] x4_s", "row 3: 2 hv PMOS"),
+    ("X13 bl RWLB[3] x3_s", "X13 bl RWLB[4] x3_s", "row 3: the node between link and PMOS reaches"),
+    ("X28 rbli VPD VSS VSS", "X28 rbli VSS VSS VSS", "hold X28 off"),
+], ids=["second MOS", "second rsil", "wire resistor", "resistor to ground", "no rsil", "rsil off SL", "two rsil",
+        "finger of another length", "finger in another well", "finger on another source", "finger in another row",
+        "gate on bulk"])
+def test_extracted_column_fails(order, old, new, reason):
+    with pytest.raises(netlist.NetlistError, match=re.escape(reason)):
+        column.check(column_devices(order(edited(old, new))))
+
+
+@pytest.mark.parametrize("new", [
+    "Rfloat1 x7_s 0 1e12",
+    "Cw12 x7_s RWLB[6] 1e-15",
+    "X36 x7_s RWLB[7] bl WWLB[7] sg13_hv_pmos w=2u l=0.5u pre_layout=0",
+    "X36 RWLB[7] RWLB[7] RWLB[7] WWLB[7] sg13_hv_pmos w=2u l=0.5u pre_layout=0",
+], ids=["resistor to ground", "capacitor", "third finger", "dummy"])
+def test_extracted_column_passes_at_the_limit(order, new):
+    column.check(column_devices(order(edited("Rfloat0 ", f"{new}\nRfloat0 "))))
+
+
+@pytest.mark.parametrize("card", [
+    "Q1 VSS bl VSS npn13G2",
+    "D1 VSS bl dantenna",
+    "M1 bl VPD VSS VSS nmos",
+    "Cw12 bl",
+    "Cw12 bl VSS",
+    "Cw12 bl VSS 1.7x",
+    "Rfloat1 net_2_2_0_7 0 1e15 2",
+    "Rw0 bl VSS rmodel",
+], ids=["bipolar", "diode", "bare MOS", "one node", "no value", "garbled value", "two values", "model"])
+def test_extracted_column_fails_on_a_card(card):
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(edited("Rfloat0 ", f"{card}\nRfloat0 "), column.CELL)
+
+
+def test_first_definition_is_read():
+    # ngspice warns about a redefined .subckt and keeps the first, so the check must read that one too
+    text = EXTRACTED.read_text() + schematic()
+    ports, devices = netlist.flatten(text, column.CELL)
+    assert netlist.link(devices, "SL", "RWLB[7]").path == ["X2"]
+    column.check(devices)
+
+
+def test_column_with_an_extracted_bitcell():
+    # ngspice keeps the first definition, so signoff puts an extracted cell ahead of the schematics
+    text = (CASES / "extracted_bitcell.spice").read_text() + schematic()
+    ports, devices = netlist.flatten(text, column.CELL)
+    column.check(devices)
+    device = netlist.link(devices, "SL", "RWLB[7]")
+    assert device.path == ["X7", "X2"]
+    link = trip.Link(Resistor(18.0, 13.46), device, ports)
+    assert link.name == "n.xdut.x7.x2.nr1"
+    assert link.nodes == ["SL", "xdut.x7.s"]
+
+
+def test_loads_copy_each_extracted_finger(order):
+    ports, devices = netlist.flatten(order(EXTRACTED.read_text()), column.CELL)
+    lines = column.loads(devices)
+    assert len(lines) == column.OTHER_COLUMNS
+    assert lines[0] == ("XLOAD1_0 VDDLV VPD VSS VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=4u "
+                        "pre_layout=0")
+
+
+def test_loads_split_into_fingers():
+    text = edited("X25 VSS VPD bli VSS sg13_lv_nmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=4u pre_layout=0",
+                  "X25 VSS VPD bli VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=4u pre_layout=0\n"
+                  "X36 bli VPD VSS VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=4u pre_layout=0")
+    lines = column.loads(column_devices(text))
+    assert len(lines) == 2 * column.OTHER_COLUMNS
+    assert lines[1] == "XLOAD1_1 VDDLV VPD VSS VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=4u pre_layout=0"
+
+
+LOADS = """* extracted pull-down copies
+.lib {models}/cornerMOSlv.lib mos_tt
+.temp 27
+VDD VDDLV 0 1.2
+VGND VSS 0 0
+VG VPD 0 0.6
+{loads}
+.end
+"""
+
+
+def test_ngspice_takes_the_extracted_loads(spiceinit, tmp_path):
+    lines = column.loads(column_devices(EXTRACTED.read_text()))
+    deck = LOADS.format(models=kit() / "models", loads="\n".join(lines))
+    with Session(tmp_path / "run", deck, "loads") as session:
+        found = session.ask(["op", "let drawn = -i(vdd)", "echo VALUE drawn $&drawn"], ["drawn"])
+    # seven NMOS of 2/4 um at VGS = 0.6 V, about 13 uA each at tt
+    assert 30e-6 < found["drawn"] < 300e-6
+
+
+def test_broken_moves_the_extracted_replica_pulldowns(order):
+    text = order(EXTRACTED.read_text())
+    before = netlist.subcircuits(text)["otp_column"][1]
+    after = netlist.subcircuits(loop.broken(text))["otp_column"][1]
+    changed = [card.split()[0] for card in after if card not in before]
+    assert changed == ["X26", "X27", "X28", "X29", "VLOOP", "IINJ"]
+    assert all(card.split()[2] == "VPD_LOOP" for card in after if card.split()[0] in changed[:4])
+
+
+def test_broken_fails_on_a_pulldown_inside_a_subcircuit():
+    text = edited("X29 VSS VPD rbli VSS sg13_lv_nmos", "X29 VSS VPD rbli VSS pulldown")
+    text += ".subckt pulldown D G S B\nX0 D G S B sg13_lv_nmos w=2u l=4u\n.ends pulldown\n"
+    with pytest.raises(netlist.NetlistError, match="X29.X0 has its gate on VPD inside a subcircuit"):
+        loop.broken(text)
+
+
+def test_benches_read_the_extracted_column(signoff, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(EXTRACTED))
+    monkeypatch.setattr(trip, "Session", Quiet)
+    monkeypatch.setattr(trip, "Link", Gauge)
+    trips = {"normal": 8.4e3, "verify": 47.1e3}
+    monkeypatch.setattr(trip, "read", lambda session, link, mode, ohms, vdd, step=0:
+                        (int(ohms == trip.DRAWN or ohms < trips[mode]), 50e-6))
+    trip.main()
+    monkeypatch.setattr(loop, "Session", Quiet)
+    monkeypatch.setattr(loop, "measure", lambda session, folder, mode, vdd, nodes: (60.0, 30.0))
+    loop.main()
+    found = figures(capsys.readouterr().out)
+    assert found["read_errors"] == "0"
+    assert found["phase_margin_deg"] == "60.00"
+    assert "X26 rbli VPD_LOOP VSS VSS" in (signoff["dir"] / "cells_broken.spice").read_text()
+
+
+LINK = """* Magic's rsil in a flat cell
+.lib {models}/cornerRES.lib res_typ
+.temp 27
+.subckt cell SL VSS
+X2 s SL VSS rsil l=1.5u w=0.5u
+Rw0 s VSS 1
+Cw0 SL s 1.5773e-16
+Cw1 net_2_2_0_7 s 2.31e-17
+Rfloat0 net_2_2_0_7 0 1e15
+.ends cell
+VSL SL 0 1.2
+VGND VSS 0 0
+VROW row 0 PULSE(1.2 0 1n 0.1n 0.1n 1 2)
+RROW row 0 1k
+{instance} SL VSS cell
+.end
+"""
+
+
+def test_link_length_in_a_flat_cell(spiceinit, tmp_path):
+    deck = LINK.format(models=kit() / "models", instance=column.INSTANCE)
+    ports, devices = netlist.flatten(deck, "cell")
+    with Session(tmp_path / "run", deck, "link") as session:
+        link = trip.Link(session, devices[0], ports)
+        link.map()
+        deviation = link.check()
+    assert link.name == "n.xdut.x2.nr1"
+    assert link.nodes == ["SL", "xdut.s"]
+    assert abs(deviation) < trip.CHECK_TOLERANCE
+    assert link.length(30e3) == pytest.approx(30e3 * (0.5 + 0.01) / 7, rel=0.03)
+
+
+# Operating point and nodeset
+
+def test_node_voltages_keep_the_circuit_nodes():
+    text = ("ngspice 12 -> print allv\nn.xdut.x0.nsg13_lv_pmos#gp = 1.200000e+00\nxdut.bli = 5.1e-01\n"
+            "vpd = 4.000000e-01\n\n")
+    assert node_voltages(text) == {"xdut.bli": 0.51, "vpd": 0.4}
+
+
+@pytest.mark.parametrize("text", [
+    "xdut.bli = 5.1e-01\nDoing analysis at TEMP = 27\n",
+    "xdut.bli = 5.1e-01\nxdut.bli = 5.2e-01\n",
+    "xdut.bli = nan\n",
+    "xdut.bli = 5.1x\n",
+    "n.xdut.x0.nsg13_lv_pmos#gp = 1.2\n",
+    "",
+], ids=["stray line", "twice", "nan", "garbled", "inner nodes only", "empty"])
+def test_node_voltages_fail(text):
+    with pytest.raises(SimulationError):
+        node_voltages(text)
+
+
+def test_nodeset_goes_before_the_end():
+    deck = with_nodeset("* title\nV1 a 0 1\n.end\n", {"a": 1.0, "xdut.b": 0.25})
+    assert deck.splitlines()[-4:] == [".nodeset", "+ v(a)=1", "+ v(xdut.b)=0.25", ".end"]
+
+
+@pytest.mark.parametrize("deck, voltages", [("* title\nV1 a 0 1\n", {"a": 1.0}), ("* title\n.end\n", {})])
+def test_nodeset_fails(deck, voltages):
+    with pytest.raises(SimulationError):
+        with_nodeset(deck, voltages)

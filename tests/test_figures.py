@@ -17,7 +17,7 @@ import column  # noqa: E402
 import loop  # noqa: E402
 import netlist  # noqa: E402
 import trip  # noqa: E402
-from session import Session  # noqa: E402
+from session import Session, with_nodeset  # noqa: E402
 
 VDD = 1.2
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
@@ -313,3 +313,40 @@ def test_settling_against_a_single_pole(printed):
     hand = math.log(final / BAND) / (2 * math.pi * crossover) * 1e9
     found = figures(printed["loop"])["verify_settle_ns"]
     assert 1 / 1.7 <= found / hand <= 1.7
+
+
+def test_settling_at_a_tenth_of_the_time_step(inputs, printed):
+    found = figures(printed["loop"])["verify_settle_ns"]
+    ports, devices = netlist.flatten(schematic(), column.CELL)
+    cells = inputs["folder"] / "cells_broken_tenth.spice"
+    cells.write_text(loop.broken(schematic()))
+    folder = inputs["folder"] / "settle_tenth"
+    nodes = {"driven": netlist.node(column.INSTANCE, loop.BREAK, ports),
+             "injected": netlist.node(column.INSTANCE, loop.INJECTED, ports),
+             "voltage": f"v.{column.INSTANCE}.vloop", "current": f"i.{column.INSTANCE}.iinj"}
+    with simulation(inputs, folder.name, cells) as spice:
+        _, settle = loop.measure(spice, folder, "verify", VDD, nodes, loop.SETTLE_STEP / 10)
+    assert abs(settle - found) <= 1.0
+
+
+# Operating point seeded by a nodeset
+
+def test_operating_point_with_the_nodeset_equals_the_one_without(inputs):
+    ports, devices = netlist.flatten(schematic(), column.CELL)
+    deck = column.deck("nodeset check of otp_column", inputs["header"], inputs["cells"], ports, devices)
+    for mode in ("normal", "verify"):
+        with Session(inputs["folder"] / f"plain_{mode}", deck, "plain") as plain:
+            plain.ask(column.stimulus(mode, VDD))
+            first = plain.operating_point()
+        with Session(inputs["folder"] / f"seeded_{mode}", with_nodeset(deck, first), "seeded") as seeded:
+            seeded.ask(column.stimulus(mode, VDD))
+            second = seeded.operating_point()
+        assert sorted(first) == sorted(second)
+        # The reference's nodes agree to a microvolt. A node between two devices that are off
+        # (KN in the latch's stack) only has to land inside the solver's tolerance.
+        for node in ("vpd", f"{column.INSTANCE}.rbli", f"{column.INSTANCE}.vm", f"{column.INSTANCE}.x"):
+            assert abs(first[node] - second[node]) < 1e-6, f"{mode}: {node} moved"
+        worst = max(abs(first[node] - second[node]) for node in first)
+        assert worst < 1e-3, f"{mode}: a node moved {worst:g} V"
+        log = (inputs["folder"] / f"seeded_{mode}" / "seeded.log").read_text()
+        assert "gmin stepping" not in log

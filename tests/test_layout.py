@@ -12,6 +12,7 @@ sys.path.insert(0, ROOT)
 from opafusekit import tech  # noqa: E402
 from opafusekit.otp import array as otp_array  # noqa: E402
 from opafusekit.otp import bitcell  # noqa: E402
+from opafusekit.otp import column  # noqa: E402
 from opafusekit.primitives import array, diffpair, guardring, mirror, strap  # noqa: E402
 from opafusekit.tech.templates import check_mos, check_tap, via_geometry  # noqa: E402
 
@@ -136,12 +137,13 @@ def test_every_port_is_a_label_on_metal_in_the_top_cell(tmp_path):
     expected = {"prim_array": array.PORTS, "prim_array_hvp": array.PORTS, "prim_array_hvn": array.PORTS,
                 "prim_mirror": mirror.PORTS, "prim_mirror_lvp": mirror.PORTS,
                 "prim_diffpair": diffpair.TAIL_PORTS, "prim_guardring": guardring.PORTS,
-                "prim_strap": strap.PORTS, "otp_bitcell": bitcell.PORTS, "otp_array": otp_array.PORTS}
+                "prim_strap": strap.PORTS, "otp_bitcell": bitcell.PORTS, "otp_array": otp_array.PORTS,
+                "otp_column": column.PORTS}
     assert sorted(found) == sorted(expected)
     for cell, ports in expected.items():
         pins = found[cell]["pins"]
         labels = found[cell]["labels"]
-        assert sorted(name for name, _ in pins) == sorted(ports), cell
+        assert sorted(set(name for name, _ in pins)) == sorted(ports), cell
         for name, layer in pins:
             assert [name, layer, True] in labels, f"{cell}: port {name} has no label on drawn {layer}"
         assert all(on_metal for _, _, on_metal in labels), cell
@@ -183,6 +185,7 @@ def test_array_keeps_64_bit_cells_by_name(tmp_path):
     assert places == sorted([column * width, row * height] for row in range(8) for column in range(8))
     assert found["tile_labels"] == 0
     assert "clashes" in found["clash"]
+    assert found["column"] == {"otp_bitcell": 8, "otp_replica": 4}
 
 
 @pytest.mark.parametrize("rows, columns", [(0, 8), (8, 0), (1.5, 8), (True, 8), ("8", 8)])

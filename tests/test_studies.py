@@ -237,7 +237,8 @@ def column_netlists():
 
 @pytest.mark.parametrize("group, names", [
     ("pull-downs", {"XMPD", "XMRPD0", "XMRPD1", "XMRPD2", "XMRPD3"}),
-    ("resistors", {*(f"XRR{unit}" for unit in range(8)), "XRSH", "XRB", "XMSW", "XRL"}),
+    ("resistors", {*(f"XRR{unit}" for unit in range(8)), "XRSH", *(f"XRB{unit}" for unit in range(5)), "XMSW",
+                   "XRL"}),
 ])
 def test_groups_on_the_column(group, names):
     text, matched = mismatch_groups.kept(column_netlists(), mismatch_groups.GROUPS[group])
@@ -318,3 +319,240 @@ def test_corner_run_fails_when_signoff_reports_failed_runs(tmp_path, monkeypatch
     sample_logs(folder, [FIGURES, FIGURES])
     with pytest.raises(SystemExit):
         corner_mc.run("ss_cold", count=2, root=tmp_path / "project")
+
+
+# Trip at the crossings of the resistor and transistor corners
+
+import math  # noqa: E402
+import subprocess  # noqa: E402
+
+import crossings  # noqa: E402
+
+TYPICAL_FIGURES = {"normal_kohm": 6.4, "verify_kohm": 38.0, "peak_link_current_ua": 49.1, "read_errors": 0.0}
+
+TRIP_LOG = """trip: normal read trips at 6.403 kOhm after 12 reads
+map_error_pct = 0.0000
+normal_kohm = 6.4026
+verify_kohm = 37.9714
+read_errors = 0
+peak_link_current_ua = 49.143
+"""
+
+
+def locked_rows():
+    return crossings.scratch()["spec"]
+
+
+def failure_code(call, *args):
+    with pytest.raises(SystemExit) as raised:
+        call(*args)
+    return raised.value.code
+
+
+def test_crossing_rows_carry_the_locked_limits():
+    limits = {(row["figure"], row.get("min"), row.get("max")) for row in locked_rows()}
+    assert limits == {("trip.normal_kohm", 1, None), ("trip.normal_kohm", None, 30),
+                      ("trip.verify_kohm", 30, None), ("trip.verify_kohm", None, 61),
+                      ("trip.peak_link_current_ua", None, 100), ("trip.read_errors", None, 0)}
+
+
+@pytest.mark.parametrize("figure, value, held", [
+    ("normal_kohm", 29.99, True), ("normal_kohm", 30.01, False), ("normal_kohm", 1.0, True),
+    ("normal_kohm", 0.99, False), ("normal_kohm", math.inf, False),
+    ("verify_kohm", 60.99, True), ("verify_kohm", 61.01, False), ("verify_kohm", 30.01, True),
+    ("verify_kohm", 29.99, False), ("verify_kohm", math.inf, False),
+    ("peak_link_current_ua", 100.0, True), ("peak_link_current_ua", 100.01, False),
+    ("read_errors", 1.0, False),
+])
+def test_crossing_limit_edges(figure, value, held):
+    missed = crossings.misses(TYPICAL_FIGURES | {figure: value}, locked_rows())
+    assert [crossings.figure_of(row) for row in missed] == ([] if held else [figure])
+
+
+def test_crossing_figures_read_from_a_log():
+    assert crossings.figures(TRIP_LOG, "tt_bcs") == {"normal_kohm": 6.4026, "verify_kohm": 37.9714,
+                                                     "peak_link_current_ua": 49.143, "read_errors": 0.0}
+
+
+def test_crossing_figures_take_an_open_link_trip_as_inf():
+    found = crossings.figures(TRIP_LOG.replace("verify_kohm = 37.9714", "verify_kohm = inf"), "ss_hot_bcs")
+    assert found["verify_kohm"] == math.inf
+    assert [row["name"] for row in crossings.misses(found, locked_rows())] == ["verify_read_blown"]
+
+
+@pytest.mark.parametrize("text", [
+    TRIP_LOG.replace("read_errors = 0\n", ""),
+    TRIP_LOG.replace("normal_kohm = 6.4026", "normal_kohm = 6.40.26"),
+    TRIP_LOG.replace("normal_kohm = 6.4026", "normal_kohm = nan"),
+    TRIP_LOG.replace("normal_kohm = 6.4026", "normal_kohm = -inf"),
+    TRIP_LOG.replace("peak_link_current_ua = 49.143", "peak_link_current_ua = inf"),
+    TRIP_LOG.replace("verify_kohm = 37.9714", "verify_kohm = 1e999"),
+    TRIP_LOG + "verify_kohm = 38.0\n",
+    "trip.py: verify read at 43016 Ohm left Q at 0.471 V when sense ended, neither 0 nor 1\n",
+])
+def test_crossing_figures_fail_on_a_missing_garbled_or_doubled_figure(text):
+    assert failure_code(crossings.figures, text, "tt_bcs") == 2
+
+
+OTP64 = """include = "signoff/small.limits.toml"
+
+[library]
+cells = ["otp_bitcell", "otp_column"]
+layout = "build/gds/{{cell}}.gds"
+schematic = "netlists/{{cell}}.spice"
+
+[[cell]]
+name = "otp_column"
+layout = "{layout}"
+schematic = ["netlists/otp_column.spice", "netlists/otp_replica.spice"]
+
+[[bench]]
+name = "trip"
+command = "build/venv/bin/python benches/trip.py"
+cell = "otp_column"
+
+[[bench]]
+name = "loop"
+command = "build/venv/bin/python benches/loop.py"
+cell = "otp_column"
+
+[[spec]]
+name = "read_errors"
+figure = "trip.read_errors"
+max = 0
+"""
+
+SMALL_LIMITS = """kind = "analog"
+
+[[spec]]
+name = "normal_read_blown"
+figure = "trip.normal_kohm"
+max = 30
+
+[[spec]]
+name = "verify_read_blown"
+figure = "trip.verify_kohm"
+max = 61
+
+[[spec]]
+name = "verify_read_blown_mc"
+figure = "trip.verify_kohm"
+max = 61
+samples = 40
+
+[[spec]]
+name = "read_current"
+figure = "trip.peak_link_current_ua"
+max = 100
+
+[[spec]]
+name = "loop_settle"
+figure = "loop.settle_ns"
+max = 100
+"""
+
+
+def small_project(tmp_path, layout, limits=SMALL_LIMITS):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "otp64.toml").write_text(OTP64.format(layout=layout))
+    (tmp_path / "signoff" / "small.limits.toml").write_text(limits)
+    return crossings.scratch(crossings.CONFIG, tmp_path)
+
+
+@pytest.mark.parametrize("layout", ["", "build/gds/otp_column.gds"])
+def test_crossing_configuration_follows_the_column_views(tmp_path, layout):
+    settings = small_project(tmp_path, layout)
+    column = [cell for cell in settings["cell"] if cell["name"] == "otp_column"]
+    assert column == [{"name": "otp_column", "layout": layout,
+                       "schematic": ["netlists/otp_column.spice", "netlists/otp_replica.spice"]}]
+    assert settings["library"]["layout"] == "build/gds/{cell}.gds"
+    assert [bench["name"] for bench in settings["bench"]] == ["trip"]
+    assert [row["name"] for row in settings["spec"]] == ["read_errors", "normal_read_blown", "verify_read_blown",
+                                                         "read_current"]
+    assert [corner["name"] for corner in settings["corner"]] == ["tt", "ss_hot_bcs", "ff_cold_wcs", "tt_wcs", "tt_bcs"]
+    assert f'layout = "{layout}"' in crossings.toml_text(settings)
+
+
+def test_crossing_configuration_needs_a_limit_on_each_figure(tmp_path):
+    limits = SMALL_LIMITS.replace('figure = "trip.peak_link_current_ua"', 'figure = "loop.peak_ua"')
+    assert failure_code(small_project, tmp_path, "", limits) == 2
+
+
+def test_crossing_configuration_of_the_project_passes_signoff_validate(tmp_path):
+    scratch = tmp_path / "crossings.toml"
+    scratch.write_text(crossings.toml_text(crossings.scratch()))
+    result = subprocess.run(["signoff", "validate", str(scratch)], cwd=crossings.spice.ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+HEADER = """* tt_bcs
+.lib /pdk/models/cornerMOSlv.lib mos_tt
+.lib /pdk/models/cornerMOShv.lib mos_tt
+.lib /pdk/models/cornerRES.lib res_bcs
+.lib /pdk/models/cornerCAP.lib cap_bcs
+.option seed=1
+.temp 27
+.param vdd=1.2
+.param vddhv=3.3
+"""
+
+VALUES = """row,where,value,unit,netlist
+read_errors,tt_bcs,0.0,reads,schematic
+normal_read_blown,tt_bcs,6.4026,kOhm,schematic
+verify_read_blown,tt_bcs,37.9714,kOhm,schematic
+read_current,tt_bcs,49.143,uA,schematic
+"""
+
+TT_BCS = crossings.CROSSINGS[3]
+
+
+def crossing_run(tmp_path, monkeypatch, printed, header=HEADER, values=VALUES):
+    stand_in_signoff(tmp_path, monkeypatch, printed)
+    root = tmp_path / "project"
+    folder = root / crossings.RUNS / "trip" / "tt_bcs"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(TRIP_LOG)
+    (folder / "header.spice").write_text(header)
+    (root / crossings.RUNS / "values.csv").write_text(values)
+    rows = small_project(tmp_path / "project", "")["spec"]
+    return crossings.run(TT_BCS, rows, root=root)
+
+
+SUMMARY = ("trip tt_bcs: map_error_pct=0, normal_kohm=6.4026, verify_kohm=37.971, read_errors=0, "
+           "peak_link_current_ua=49.143")
+
+
+def test_crossing_run_reads_its_figures(tmp_path, monkeypatch):
+    found, netlists = crossing_run(tmp_path, monkeypatch, SUMMARY)
+    assert found["verify_kohm"] == 37.9714
+    assert netlists == {"schematic"}
+
+
+@pytest.mark.parametrize("printed, header, values", [
+    ("trip tt_bcs: the command of bench trip exited with 1; see build/signoff/crossings.sim.trip/spec/trip/tt_bcs",
+     HEADER, VALUES),
+    ("SIGNOFF ERROR: there is no corner tt_bcs", HEADER, VALUES),
+    (SUMMARY, HEADER.replace("res_bcs", "res_wcs"), VALUES),
+    (SUMMARY, HEADER.replace(".temp 27", ".temp 125"), VALUES),
+    (SUMMARY, HEADER.replace(".param vddhv=3.3\n", ""), VALUES),
+    (SUMMARY, HEADER, VALUES.replace("37.9714", "39.0")),
+    (SUMMARY, HEADER, VALUES.replace("read_current,tt_bcs,49.143,uA,schematic\n", "")),
+])
+def test_crossing_run_fails_on_a_failed_run_or_a_wrong_corner(tmp_path, monkeypatch, printed, header, values):
+    assert failure_code(crossing_run, tmp_path, monkeypatch, printed, header, values) == 2
+
+
+@pytest.mark.parametrize("verify, status", [(60.99, 0), (61.01, 1), (math.inf, 1)])
+def test_crossing_study_exit_status(tmp_path, monkeypatch, capsys, verify, status):
+    monkeypatch.setattr(crossings.spice, "ROOT", tmp_path)
+
+    def run(crossing, rows):
+        found = TYPICAL_FIGURES | ({"verify_kohm": verify} if crossing["name"] == "tt_wcs" else {})
+        return found, {"schematic"}
+
+    monkeypatch.setattr(crossings, "run", run)
+    assert crossings.main([]) == status
+    printed = capsys.readouterr().out
+    assert ("Misses at tt_wcs: verify_read_blown" in printed) == bool(status)
+    assert "schematic of otp_column" in (tmp_path / crossings.TABLE).read_text()

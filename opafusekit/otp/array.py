@@ -34,9 +34,9 @@ def line(pin, offset):
     return x0 + offset[0], y0 + offset[1], x1 + offset[0], y1 + offset[1]
 
 
-def generate(name="otp_array", rows=ROWS, columns=COLUMNS, ring_spacing=RING_SPACING, **cell):
+def generate(name="otp_array", rows=ROWS, columns=COLUMNS, ring_spacing=RING_SPACING, tile="otp_bitcell", **cell):
     check(rows, columns)
-    tile = bitcell.template(**cell)
+    tile = bitcell.template(name=tile, **cell)
     size = tile.design.size
     pins = tile.design.pins
     design = laygo2.object.database.Design(name=name, libname="opafusekit")

@@ -24,10 +24,17 @@ def generate(name="prim_mirror", device="sg13_lv_nmos", w=2.0, l=1.0, ng=2, rati
     gate_y = (found.gate_bar[1] + found.gate_bar[3]) // 2
     track_y = (found.drain_tracks["IN"][1] + found.drain_tracks["IN"][3]) // 2
 
-    # diode straps on every input drain
+    # diode straps on every input drain; with one finger an outer drain lies beyond the gate bar,
+    # which then runs on to it
     for x in found.drain_vias["IN"]:
         draw.rect(design, "Metal2", x - WIDTH["Metal2"] // 2, track_y, x + WIDTH["Metal2"] // 2, gate_y)
         draw.via(design, "Metal1", "Metal2", x, gate_y)
+    half = array.VIA_PAD // 2
+    reach = (min(found.gate_bar[0], min(found.drain_vias["IN"]) - half), found.gate_bar[1],
+             max(found.gate_bar[2], max(found.drain_vias["IN"]) + half), found.gate_bar[3])
+    if reach != found.gate_bar:
+        found.gate_bar = reach
+        draw.rect(design, "Metal1", *reach)
 
     bulk = array.taps(design, found, "pmos" in device)
     array.wells(design, device, found.outline)
