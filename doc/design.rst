@@ -430,8 +430,8 @@ replica paths hold the same pass device and the same pull-down.
 ``netlists/otp_column.spice`` is one column (the eight cells of the array's
 column, on one SL and one BL) with its periphery and the reference generator,
 and the replica is its own cell, ``otp_replica``, so that the array's count of
-bit cells leaves it out. The column is a schematic for now, and signoff judges
-its rows on it.
+bit cells leaves it out. signoff judges the column's rows on its extracted
+layout (see "The column as drawn").
 
 A plain divider does not work here. The thick-oxide gate is weak at 1.2 V, and
 at the trip the PMOS source has already dropped by the voltage across the link,
@@ -474,9 +474,10 @@ The amplifier has an NMOS input pair (VM is near 0.5 V at ss and -40 C, too
 low for a PMOS pair) with a PMOS mirror load. Its output X drives a 16 um PMOS
 into four diode-connected NMOS, so that VPD is a low-impedance node that drives
 the 12 pull-down gates of the block (eight columns and four replica paths). The
-dominant pole is placed at X with a 14 um by 5 um PMOS gate capacitor, and a
-2.1 kOhm rppd in series with it puts a zero near the crossover of the fastest
-corner (ff and -40 C), where the phase margin would otherwise be lowest. The
+dominant pole is placed at X with an 18 um by 5 um PMOS gate capacitor, and an
+rppd of 1 um by 10 um (2.65 kOhm at tt by hand) in series with it puts a zero
+near the crossover of the fastest corner (ff and -40 C), where the phase margin
+would otherwise be lowest. The
 replica bit line is a high-impedance node with a large gain from VPD (finding
 N5), so a 10 kOhm rppd joins RBLI to VM and holds its pole well above the
 crossover. The amplifier, its bias (an rppd into a diode NMOS) and the VM copy
@@ -647,6 +648,65 @@ The shortest phase at any corner is 5 ns, against about 7 ns at tt. A verify
 load then takes 64 phases plus the reference's settling, which the load time
 row must cover at the slowest corner.
 
+The column as drawn
+~~~~~~~~~~~~~~~~~~~
+
+``opafusekit/otp/column.py`` draws otp_column from the primitives, the bit-cell
+tile and routing alone. The eight cells are the array's own tiles, drawn by
+the array generator as one column of eight (sub-cell otp_column_tiles) in its
+ptap ring, so BL has the same tiles, wiring and pitch as a column of
+otp_array. Beside them stand the four replica cells, the same tile under the
+name otp_replica in a stack of four with its own ring (otp_replica_stack), and
+the eight reference units side by side, joined head to head in a serpentine
+from RS to VPGM. The replicas' gates (RWLb) are strapped to their ring and
+their wells (WWLb) to a Metal4 strap on VPGM.
+
+Below them the periphery sits in one ptap ring on VSS. It has two tiers of
+parts on either side of a routing channel. The upper tier holds the sense
+PMOS, the two pass devices directly under BL and RBL, the reference's PMOS and
+the verify switch. The lower tier holds the sense NMOS, the column pull-down
+under the pass device, the replica pull-downs and the diodes next to it, the
+amplifier and the reference's other NMOS and resistors. Each MOS is a row of
+the device array primitive with one dummy at each end, except the verify
+switch and the compensation capacitor, which are a switch and a capacitor and
+have none. The amplifier's input pair and tail are the diff pair primitive
+(two units of 2 um a side, ABBA), its load is the mirror primitive (two units
+of 1 um a side), and the four replica pull-downs and the four diodes are each
+one row. A well tie follows every third PMOS row and a substrate tie every
+third NMOS row, because LU.a and LU.b allow 20 um to the nearest tie. The
+reference's parts sit together next to the replica pass devices, so that RBLI,
+X and VM stay short, and the sense devices on BLI sit next to the column's
+pass device.
+
+The wiring is a channel of Metal4 tracks between the tiers
+(``opafusekit/tech/channel.py``). Every terminal of a part (a row's source
+bar, gate bar or drain track, a resistor head, a primitive's port) gets a
+column of its own, at least one track pitch (0.5 um) from every other column,
+and a Metal3 drop with its vias to its net's track. Nets whose columns do not
+overlap share a track. Because no two columns come closer than a pitch, no
+drop or via pad can touch another, and the layout is correct by construction
+once each terminal's Metal2 pad keeps its space to the drain track of its own
+row. That holds from fingers of 0.5 um. The lines from the tiles, replicas and
+string (BL, RBL, RA, VPGM and VSS of the two upper rings) come down in columns
+of their own. BL and RBL reach their pass devices' sources on Metal3 over the
+drain track. The pass devices have their sources on BL and RBL, and the
+transmission gate its source on SA, so that their dummies sit there and not
+on BLI and RBLI.
+
+Drawing the column changed the schematic in a few places, so that both say the
+same. The logic NMOS of 0.3 um became 0.5 um, the bias resistor of 100 um
+became five units of 20 um in series, the output PMOS and the compensation
+capacitor are drawn in four fingers, and after extraction the compensation
+capacitor grew from 14 um to 18 um and its series rppd from 7.9 um to 10 um
+(see "Results after extraction").
+
+In ``signoff run signoff/otp64.toml`` at 741e534 (2026-12-22) otp_column was
+clean in DRC and LVS, 258 um by 85 um (22008 um2), with 798 fF of extracted
+wiring capacitance. Most of the width is the periphery's single line of rows.
+The column periphery is not yet on the array's pitch of 5.62 um, so the block
+will either fan its bit lines out to eight such peripheries or draw a narrower
+one, and the bit line's wiring will change with that choice.
+
 The trip bench
 ~~~~~~~~~~~~~~
 
@@ -654,12 +714,21 @@ The trip bench
 that it drives command by command (``ngspice -p``), so that the mismatch
 sample stays fixed over the whole search. The reference is enabled in the
 operating point of every transient, so it is settled at the start of each
-read. The selected cell is in row 7, the row farthest from the periphery, and
+read. Every one of these operating points needs gmin stepping, because of the
+reference's high-gain loop and the latches, and on the extracted column that
+cost as much as the read itself. The bench therefore finds the operating point
+once in a first ngspice process and starts the search's process with a
+``.nodeset`` of every node at that point, so that each later operating point
+converges in a few Newton steps. ``tests/test_figures.py`` checks on the
+schematic at tt that VPD, RBLI, VM and X land within 1 uV of the point found
+without the nodeset, and every other node within 1 mV (only KN, between two
+devices that are off, moved by more than a microvolt, 0.1 mV). The selected cell is in row 7, the row farthest from the periphery, and
 the other seven links are intact.
 
 The bench finds the selected link as the rsil between SL and the source of the
 hv PMOS gated by RWLB[7], by its nets, and sets its resistance by altering
-that instance's length (``alter @n.xdut.x7.xrl.nr1[l]`` on the schematic). The
+that instance's length (``alter @n.xdut.x7.xrl.nr1[l]`` on the schematic, and
+``alter @n.xdut.x<N>.nr1[l]`` on the flat extracted column). The
 mapping from resistance to length is made in each run by two DC measurements of
 the link itself (at 200 um and 4000 um, with the cell selected) and checked at
 30 kOhm by a third. The third point uses the same measurement as the first two,
@@ -734,7 +803,9 @@ AC sweep, which is exact at any break. A voltage injection alone read the phase
 margin about 6 degrees high at tt once four gates hung on the break. It reports
 the least phase margin over the falling unity crossings in each mode, and the
 time from REFEN rising until VPD stays within 1 mV of its operating point,
-starting with the reference off. ``tests/test_figures.py`` breaks the same
+starting with the reference off. The settling run is 300 ns long with a
+largest step of 0.2 ns. ``tests/test_figures.py`` repeats it at a tenth of
+that step at tt and expects the same time within 1 ns. ``tests/test_figures.py`` breaks the same
 loop at X instead and compares the margin and the crossover.
 
 Results on the schematic
@@ -1097,12 +1168,340 @@ core-minutes on the schematic (803 s user and 9 s system, 109 s on eight
 cores, ``/usr/bin/time signoff sim signoff/otp64.toml trip`` at d787a8b), and
 the seven runs of the loop bench 3.7 core-minutes (218 s user, the same
 command with ``loop``). The budgets are 30 and 5 core-minutes on the extracted
-column, which will be larger than the schematic, so the loop bench will need
-a shorter sweep there. The first read path took 9.4 and 1.3 core-minutes. The
+column, where the figures are given in "Results after extraction". The first read path took 9.4 and 1.3 core-minutes. The
 sense stage's fast edges, the four replica paths and the longer pull-downs add
 devices and time steps to the trip bench, and the search reads' step of 0.2 ns
 takes most of that back. The loop bench runs two AC sweeps a mode for the
 double injection.
+
+Results after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``signoff run signoff/otp64.toml`` at commit 741e534
+(2026-12-22), on otp_column as extracted by signoff (capacitance only).
+
+.. list-table:: Trip bench and loop bench over the corners, extracted column
+   :header-rows: 1
+   :widths: 12 14 14 14 12 14 14
+
+   * - Corner
+     - Normal trip (kOhm)
+     - Verify trip (kOhm)
+     - Peak link current (uA)
+     - Read errors
+     - Phase margin (deg)
+     - VPD settling (ns)
+   * - tt
+     - 6.07
+     - 42.2
+     - 45.7
+     - 0
+     - 62.7
+     - 58.3
+   * - ss_cold
+     - 3.62
+     - 43.9
+     - 19.9
+     - 0
+     - 62.5
+     - 76.9
+   * - ss_hot
+     - 4.97
+     - 45.3
+     - 26.8
+     - 0
+     - 68.9
+     - 81.1
+   * - ff_cold
+     - 5.68
+     - 38.0
+     - 83.1
+     - 0
+     - 56.5
+     - 43.2
+   * - ff_hot
+     - 5.83
+     - 39.0
+     - 75.8
+     - 0
+     - 64.1
+     - 84.2
+   * - sf
+     - 5.91
+     - 42.2
+     - 51.1
+     - 0
+     - 63.3
+     - 57.7
+   * - fs
+     - 6.23
+     - 42.2
+     - 40.7
+     - 0
+     - 62.0
+     - 58.9
+
+Under mismatch (40 samples at tt, same run) the normal trip lies between 5.68
+and 6.36 kOhm (sigma 0.17 kOhm) and the verify trip between 39.9 and 44.8 kOhm
+(sigma 1.11 kOhm), inside the 10 % margins of both windows. In the same run
+signoff planted undersized_pulldown, drew the patched generator, extracted it
+and ran normal_read_blown, which failed at every corner with normal trips of
+54.3 to 98.5 kOhm.
+
+.. list-table:: Worst value of each row on the schematic and after extraction
+   :header-rows: 1
+   :widths: 30 14 20 20
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+   * - normal_read_blown (kOhm)
+     - at most 30
+     - 7.41 (ss_hot)
+     - 6.23 (fs)
+   * - normal_read_intact (kOhm)
+     - at least 1
+     - 5.95 (ff_cold)
+     - 3.62 (ss_cold)
+   * - verify_read_blown (kOhm)
+     - at most 61
+     - 46.4 (ss_hot)
+     - 45.3 (ss_hot)
+   * - verify_read_intact (kOhm)
+     - at least 30
+     - 38.0 (ff_cold)
+     - 38.0 (ff_cold)
+   * - read_current (uA)
+     - at most 100
+     - 87.6 (ff_cold)
+     - 83.1 (ff_cold)
+   * - normal_read_blown_mc (kOhm)
+     - at most 30
+     - 7.41
+     - 6.36
+   * - normal_read_intact_mc (kOhm)
+     - at least 1
+     - 6.45
+     - 5.68
+   * - verify_read_blown_mc (kOhm)
+     - at most 61
+     - 45.1
+     - 44.8
+   * - verify_read_intact_mc (kOhm)
+     - at least 30
+     - 40.1
+     - 39.9
+   * - read_errors
+     - 0
+     - 0
+     - 0
+   * - loop_phase_margin (deg)
+     - at least 45
+     - 64.7 (ff_cold)
+     - 56.5 (ff_cold)
+   * - loop_settle (ns)
+     - at most 100
+     - 84.0 (ff_hot)
+     - 84.2 (ff_hot)
+
+The schematic column comes from ``signoff sim signoff/otp64.toml trip
+--schematic`` and the same with ``loop``, and the extracted column from the
+whole run, both at 741e534 (2026-12-22). Both views carry the compensation of
+18 um and 10 um, so the schematic figures here differ from the earlier table,
+which was run before the column was drawn. The verify trip hardly moves,
+because the replica paths carry the same pass devices, pull-downs and wiring
+style as the column. The normal trip falls by up to 3.3 kOhm, and the phase
+margin by 8 degrees.
+
+The normal trip fell most at ss and -40 C, from 6.9 kOhm on the schematic to
+3.6 kOhm. The extracted BLI and BL carry 29 fF and 13 fF of wiring, and the
+dummies of the rows on BLI add their junctions. BLI starts each evaluate
+somewhat below the preamp's threshold (see the read path above), and with the
+added capacitance it climbs back more slowly, so in a 5 ns evaluate at the
+slowest corner only a link well below the reference brings it over the
+threshold in time. We did not separate these causes by simulation. The
+window's lower margin (1.1 kOhm) is still more than three times away.
+
+The first drawing of the column did not hold the loop rows. Its tiers
+alternated the sense and reference parts, so RBLI, VPD, X and VM ran across
+most of the channel and carried 106 fF, 133 fF, 49 fF and 57 fF of wiring. The
+phase margin fell to 39.4 degrees at ff and -40 C, and VPD settled in 98.7 ns
+at ss and 125 C (``signoff sim signoff/otp64.toml loop`` on that uncommitted
+version, 2026-12-22). With the reference's parts placed together next to the
+replica pass devices those nets came to 56 fF, 100 fF, 43 fF and 23 fF, and the
+margin at ff and -40 C to 42.2 degrees. We then swept the compensation on the
+extracted netlist itself, with the capacitor's finger width and the series
+rppd's length edited in scratch copies of ``build/extracted/otp_column.spice``
+and ``benches/loop.py`` run on each, at the corners that bound the margin and
+the settling.
+
+.. list-table:: Compensation on the extracted column (phase margin in deg, settling in ns)
+   :header-rows: 1
+   :widths: 18 12 12 12 12 12 12 10
+
+   * - Capacitor, rppd
+     - ff_cold margin
+     - ff_cold settling
+     - ss_hot margin
+     - ss_hot settling
+     - tt margin
+     - tt settling
+     -
+   * - 14 um, 7.9 um
+     - 42.2
+     - 50.8
+     - 60.0
+     - 92.9
+     - 50.3
+     - 68.3
+     -
+   * - 14 um, 12 um
+     - 45.2
+     - 40.5
+     - 63.3
+     - 89.1
+     - 55.5
+     - 53.6
+     -
+   * - 14 um, 16 um
+     - 38.0
+     - 42.6
+     - 66.3
+     - 82.0
+     - 59.5
+     - 48.8
+     -
+   * - 18 um, 7.9 um
+     - 53.2
+     - 44.1
+     - 67.0
+     - 81.4
+     - 59.5
+     - 61.8
+     -
+   * - 18 um, 10 um
+     - 56.4
+     - 43.0
+     - 68.8
+     - 80.7
+     - 62.6
+     - 58.1
+     - chosen
+   * - 18 um, 12 um
+     - 53.4
+     - 42.3
+     - 70.6
+     - 80.5
+     - 65.3
+     - 54.9
+     -
+   * - 18 um, 16 um
+     - 42.8
+     - 47.7
+     - 73.9
+     - 83.8
+     - 69.8
+     - 55.7
+     -
+   * - 22 um, 12 um
+     - 59.2
+     - 53.6
+     - 75.9
+     - 97.9
+     - 72.9
+     - 64.8
+     -
+
+A larger capacitor lowers the crossover below the poles that the wiring added
+at RBLI and VPD, and the rppd's zero helps only while it sits near the
+crossover of the fast corner. Too long an rppd moves the zero below the
+crossover at ff and -40 C, and the margin falls again. 22 um gives the most
+margin but settles in 97.9 ns at ss and 125 C, against the row's 100 ns. The
+chosen 18 um and 10 um give the largest margin at ff and -40 C with settling
+near the least. The settling of 84.2 ns at ff and 125 C and 81.1 ns at ss and
+125 C is still above the 60 ns that the sequencer's wait will ask for
+(finding D5).
+
+.. list-table:: Trip at the resistor and transistor crossings, extracted column
+   :header-rows: 1
+   :widths: 16 10 12 10 10 14 14 14
+
+   * - Crossing
+     - MOS
+     - Resistors and capacitors
+     - Temperature (C)
+     - VDDLV (V)
+     - Normal trip (kOhm)
+     - Verify trip (kOhm)
+     - Peak link current (uA)
+   * - ss_hot_bcs
+     - ss
+     - bcs
+     - 125
+     - 1.08
+     - 4.21
+     - 37.1
+     - 26.8
+   * - ff_cold_wcs
+     - ff
+     - wcs
+     - -40
+     - 1.32
+     - 6.66
+     - 46.4
+     - 82.9
+   * - tt_wcs
+     - tt
+     - wcs
+     - 27
+     - 1.20
+     - 6.53
+     - 46.4
+     - 45.6
+   * - tt_bcs
+     - tt
+     - bcs
+     - 27
+     - 1.20
+     - 5.61
+     - 38.0
+     - 45.7
+
+On the extracted column the 47 runs of the trip bench took 28.9 core-minutes
+(1719 s user and 14 s system, 236 s on eight loaded cores) and the seven runs
+of the loop bench 3.4 core-minutes (202 s user and 2 s system), against
+budgets of 30 and 5 (``/usr/bin/time signoff sim signoff/otp64.toml trip``
+and the same with ``loop``, at 741e534). A single trip run alone on the
+machine took 29 s, which puts the 47 runs near 23 core-minutes when the cores
+are not shared. Before the nodeset a run took 51 s, and before the shorter
+settling run a loop run took 82 s. The same trip command with ``--schematic``
+took 10.6 core-minutes.
+
+The trip bench was also run outside CI where the resistor corner crosses the
+transistor corner, with the capacitor corner following the resistor corner and
+VDDHV at 2.97 V for ss and 3.30 V otherwise (``python3 studies/crossings.py``
+at 741e534, 2026-12-22, 135 s on eight cores). Every crossing holds both windows
+with their 10 % margins, the peak current limit and zero read errors. The
+verify trip follows the resistor corner, 37.1 to 38.0 kOhm with bcs resistors
+and 46.4 kOhm with wcs, as a reference made of rppd should. The study writes
+its own configuration with these corners (``build/studies/crossings/``), so
+the locked corners are untouched.
+
+The bit line's capacitance was taken apart at tt in a read (BL held at 0.6 V
+by an AC source, every cell and the pass device off) by ``python3
+studies/bitline.py`` at 741e534. The extracted column has 13.3 fF of wiring on
+BL, and the AC probe reads 31.3 fF in all, so the devices add 18.0 fF. By hand,
+the junctions on BL at 0.6 V of reverse bias (the eight cells' drains in their
+wells at 1.2 V and the pass device's source with its two dummies, each with
+its drawn area, STI edge and gate edge and the junction coefficients of
+``sg13g2_moshv_parm.lib``) come to 14.3 fF. The rest of the devices' share is
+mostly the gate overlap of the eight cells, which the hand figure leaves out.
+The wire by hand, a Metal2 line 0.2 um wide and about 54 um long under the
+SL's Metal3 and over the well, with Magic's coefficients for SG13G2 (67 and
+18 aF/um2 of area, 37 and 35 aF/um of fringe on each edge), comes to about
+8.7 fF against the 13.3 fF extracted, which also holds the line's coupling to
+the RWLb and WWLb lines that cross it and to the cells' drain metal below.
 
 Supplies and mode changes
 -------------------------
@@ -1333,9 +1732,9 @@ removed. The check must then require the innermost ring to be the array's.
      - the 8 by 8 tiles in their ptap ring
      - drawn
    * - otp_column, otp_replica
-     - one column (8 cells, pass device, precharge, pull-down, sense
-       amplifier) with the reference generator, and the replica cell
-     - schematic, layout a later part
+     - one column (8 cells, pass device, pull-down, sense stage) with the
+       reference generator, and the replica cell
+     - drawn
    * - otp64
      - the whole block
      - later part

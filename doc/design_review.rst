@@ -316,7 +316,7 @@ A third review read the opafusekit architecture, the generators and the
 signoff manual for faults between the array, the read path and the column
 layout, with a few short simulations on the kit's models. Its five findings are
 entered below. N2 belongs to the array, and N1, N3, N4 and N5 to the read path,
-which is built on schematic.
+which was built on schematic first and is now judged on its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -364,10 +364,13 @@ which is built on schematic.
      - The trip bench settles the reference in each read's operating point
        and takes the fixed reads as the first brackets. Its 47 runs on the
        schematic took 9.4 core-minutes (``/usr/bin/time signoff sim
-       signoff/otp64.toml trip`` at 750c430), against 30 core-minutes
-       after extraction. CI on a fresh clone took 225 s on eight cores and
-       591 s under ``taskset -c 0,1`` (at be3c61f and 60a9813, which differ
-       only in bench code that does not simulate).
+       signoff/otp64.toml trip`` at 750c430). On the extracted column every
+       operating point fell back to gmin stepping and a run took 51 s, so
+       the bench now seeds the search's operating points with a nodeset
+       from the run's first one. The 47 runs on the extracted column then
+       took 28.9 core-minutes (1719 s user and 14 s system, 236 s on eight
+       loaded cores, ``/usr/bin/time signoff sim signoff/otp64.toml trip``
+       at 741e534), against the budget of 30.
    * - N4
      - medium
      - A fault patch on the schematic alone, a shared pull-down width, or a
@@ -375,12 +378,14 @@ which is built on schematic.
      - Separate widths for the column and replica pull-downs, a patch in both
        schematic and generator, and a trip searched outward and never
        clamped.
-     - Covered on the schematic. The column and replica pull-downs are
-       separate devices with their own widths, the patch narrows only the
-       column's, and the trip is searched outward and printed as found
-       (``tests/test_benches.py`` holds trips above and below the window). The
-       patch must also narrow the generator's pull-down when the column is
-       drawn.
+     - Covered after extraction. The column and replica pull-downs are
+       separate devices with their own widths, and the patch narrows only the
+       column's, to 0.3 um, in the schematic and in ``opafusekit/otp/column.py``
+       alike, so LVS still matches. The trip is searched outward and printed
+       as found (``tests/test_benches.py`` holds trips above and below the
+       window). In ``signoff run signoff/otp64.toml`` at 741e534 the planted
+       copy failed normal_read_blown at every corner, with normal trips of
+       54.3 to 98.5 kOhm on its extracted column.
    * - N5
      - high
      - A plain diff pair driving nine pull-down gates from a high-impedance
@@ -388,11 +393,13 @@ which is built on schematic.
        ss and -40 C.
      - An NMOS input pair whose output current feeds a diode-connected NMOS
        mirrored to the pull-downs, with the dominant pole placed on purpose.
-     - Covered on the schematic. The loop bench breaks the loop at the
-       replica pull-down's gate and loads VPD with seven more pull-downs.
-       Over the seven corners and both modes the phase margin was at least
-       54.7 degrees and VPD settled within 51.6 ns (rows loop_phase_margin
-       and loop_settle, run at 75f4120).
+     - Covered after extraction. The loop bench breaks the loop at the
+       replica pull-downs' gates and loads VPD with seven more pull-downs.
+       On the extracted column the phase margin was at least 56.5 degrees
+       and VPD settled within 84.2 ns over the seven corners and both modes
+       (rows loop_phase_margin and loop_settle in ``signoff run
+       signoff/otp64.toml`` at 741e534), after the compensation capacitor
+       grew from 14 um to 18 um and its rppd from 7.9 um to 10 um.
 
 The read path under mismatch at the extreme corners (M1)
 --------------------------------------------------------

@@ -35,12 +35,12 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `build` | the venv, and `build/gds/CELL.gds` for every cell in `CELLS` |
 | `signoff` | `signoff run signoff/otp64.toml` on what is already built |
 | `test` | the venv, then `pytest -q tests` |
-| `studies` | `build`, then the studies outside CI: the VDDHV-side switch with VDDHV at 0 V, the mirror ratio and diff pair offset of the extracted primitives, the sense stage's decision with the link stepped through the trip at ss and -40 C (`studies/sense_step.py`), and the trip bench's 40 samples at tt and the four extreme corners (`studies/corner_mc.py`, about 55 core-minutes). `python3 studies/mismatch_groups.py` runs the 40 samples at ss and -40 C with mismatch in one group of devices at a time. |
+| `studies` | `build`, then the studies outside CI: the VDDHV-side switch with VDDHV at 0 V, the mirror ratio and diff pair offset of the extracted primitives, the sense stage's decision with the link stepped through the trip at ss and -40 C (`studies/sense_step.py`), the trip bench's 40 samples at tt and the four extreme corners (`studies/corner_mc.py`, about 100 core-minutes on the extracted column), the trip bench where the resistor corner crosses the transistor corner (`studies/crossings.py`), and the extracted bit line's capacitance against a hand estimate (`studies/bitline.py`). `python3 studies/mismatch_groups.py` runs the 40 samples at ss and -40 C with mismatch in one group of devices at a time. |
 | `latchup` | draws `build/gds/otp_array.gds` and runs `checks/latchup.py` on it, which fails unless every `otp_bitcell` instance (at least 64) lies inside a closed ptap ring with contacts and Metal1, tied to VSS. |
 | `clean` | removes everything under `build/` except the venv |
 | `distclean` | removes `build/` |
 
-`CELLS` names the layouts that the generators can draw so far: one test cell of each primitive (`prim_array`, `prim_mirror`, `prim_diffpair`, `prim_guardring`, `prim_strap`), the variants `prim_array_hvp`, `prim_array_hvn` and `prim_mirror_lvp`, the bit cell `otp_bitcell` and the 8x8 array `otp_array`. Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. `otp_array` holds 64 instances of the sub-cell `otp_bitcell`. The schematics in `netlists/` are written by hand and need no build step, except `otp_array.spice`, which `python3 netlists/otp_array.py` writes.
+`CELLS` names the layouts that the generators can draw so far: one test cell of each primitive (`prim_array`, `prim_mirror`, `prim_diffpair`, `prim_guardring`, `prim_strap`), the variants `prim_array_hvp`, `prim_array_hvn` and `prim_mirror_lvp`, the bit cell `otp_bitcell`, the 8x8 array `otp_array` and the read column `otp_column`. Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. `otp_array` holds 64 instances of the sub-cell `otp_bitcell`, and `otp_column` eight of `otp_bitcell` and four of `otp_replica`, with its periphery wired through a channel of Metal4 tracks (`opafusekit/tech/channel.py`). The schematics in `netlists/` are written by hand and need no build step, except `otp_array.spice`, which `python3 netlists/otp_array.py` writes.
 
 ## Sign-off
 
@@ -52,10 +52,10 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | prim_array_hvp, prim_array_hvn (the device array on sg13_hv_pmos and sg13_hv_nmos), prim_mirror_lvp (a 1:1 mirror on sg13_lv_pmos) | drc, lvs, pex |
 | otp_bitcell | drc, lvs, pex, stretch row cell_area |
 | otp_array | drc, lvs, pex, the latch-up check (`make latchup`, through signoff's faults check) |
-| otp_column | drc, lvs, pex, benches trip and loop; until its layout is drawn (`layout = ""`), signoff runs the benches on its schematic, which also takes `netlists/otp_replica.spice` |
+| otp_column | drc, lvs, pex, benches trip and loop on the extracted layout; its schematic also takes `netlists/otp_replica.spice` |
 | otp64 | drc, lvs, pex, benches load, program and powerup |
 
-Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that signoff runs once per corner and sample on the extracted netlist, or on the schematic of a cell with no layout. It drives one `ngspice -p` process per run and exits non-zero when a simulation fails. The trip and loop benches exist so far. Our own rows go in `signoff/otp64.toml`, never in the locked file:
+Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that signoff runs once per corner and sample on the extracted netlist, or on the schematic of a cell with no layout. The benches read both: an extracted netlist is flat, holds the wiring capacitors, splits each multi-finger device into its fingers and names inner nets in lower case. It drives one `ngspice -p` process per run and exits non-zero when a simulation fails. The trip and loop benches exist so far. Our own rows go in `signoff/otp64.toml`, never in the locked file:
 
 | row | figure | limit |
 |---|---|---|
@@ -64,7 +64,7 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 | loop_settle | loop.settle_ns, VPD within 1 mV after the reference is enabled | at most 100 ns |
 | powerup_disturb_supply | powerup.hv_backfeed_ua, the current from VDDLV into VDDHV held at 0 V | at most 1 uA |
 
-`signoff/pending` holds the rows that are not met yet, one per line with its reason. It starts as the locked list, and a row is removed as soon as nothing under it fails, because signoff fails on a pending row that covers nothing. We may drop or narrow rows, but the only rows we may add are those whose reason starts with `tool:`. `signoff lock` checks both files against the locked copies. The trip rows are narrowed to the row itself (for example `otp64:spec:normal_read_blown`), so that the item `normal_read_blown/schematic` is not covered and gates. Our own rows read_errors, loop_phase_margin and loop_settle fail in the same way while otp_column has no layout, and stand on the list narrowed to the row itself with the same reason (the locked list holds `otp64:spec:read_errors*` and `otp64:spec:loop_*`). Their `/schematic` items gate too.
+`signoff/pending` holds the rows that are not met yet, one per line with its reason. It starts as the locked list, and a row is removed as soon as nothing under it fails, because signoff fails on a pending row that covers nothing. We may drop or narrow rows, but the only rows we may add are those whose reason starts with `tool:`. `signoff lock` checks both files against the locked copies. The trip rows, read_errors and the loop rows are met on the extracted column and are off the list. What stays is the block and its load, program and powerup benches, and the mode-change study.
 
 ## Repository
 
