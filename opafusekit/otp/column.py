@@ -103,7 +103,6 @@ UNIT = {"w": 4.0, "l": 20.4}
 # spacings (nm)
 GAP = 800                      # between parts of one kind
 GROUP_GAP = 2500               # between hv and lv parts, and around the resistors
-RESISTOR_GAP = 1000
 HEAD_REACH = 700               # a narrow head's Metal1 runs out sideways so that both heads get a column
 TAP = {"w": 1.0, "l": 1.0}     # NBL.a wants an ntap1 of 1 um
 TAP_GAP = 1600                 # NBL.b, 1.5 um between the buried layers of two ntaps
@@ -114,7 +113,6 @@ REGION_GAP = 3000              # between the periphery's ring and the tiles' rin
 REPLICA_GAP = 3500             # tiles ring to replica ring, room for the replica's straps
 STRING_GAP = 2000
 STRING_SPACE = 1000
-STRAP_WIDTH = 200
 RIGHT_OF_RING = 500            # the replica's lead length
 TARGET_SLACK = 100
 LONE_CONTACT = 320             # M1.d, 0.09 um2 with the 290 nm pad's height
@@ -221,7 +219,8 @@ def extent(design, offset=(0, 0)):
 
 def subcell(design, inner, x, y, name):
     """Place a finished design as a named sub-cell with its origin at (x, y)."""
-    template = SubcellTemplate(inner, (1, 1))
+    box = extent(inner)
+    template = SubcellTemplate(inner, (box[2] - box[0], box[3] - box[1]))
     instance = template.generate(name=name)
     design.place(inst=instance, grid=placement_grid(), mn=[x // PLACEMENT_PITCH, y // PLACEMENT_PITCH])
     return instance
