@@ -121,3 +121,34 @@ def test_route_refuses_a_terminal_inside_the_channel():
     terminals[1].box = (-HALF, -1290, 3000 + HALF, -1000)
     with pytest.raises(RoutingError, match="below its top"):
         channel.route(design(), terminals, 0)
+
+
+def test_a_wide_track_keeps_m4e_from_its_neighbours():
+    centres, top = channel.levels({"A": 0, "VDD": 1, "B": 2}, {"VDD": 500}, 0)
+    assert centres[0] == channel.MARGIN + HALF
+    assert (centres[1] - 250) - (centres[0] + HALF) == channel.WIDE_SPACE
+    assert (centres[2] - HALF) - (centres[1] + 250) == channel.WIDE_SPACE
+    assert top == centres[2] + HALF + channel.MARGIN
+
+
+@pytest.mark.parametrize("width, gap", [(channel.WIDE, 210), (channel.WIDE + 10, channel.WIDE_SPACE)])
+def test_the_wide_space_starts_just_past_its_width(width, gap):
+    centres, _ = channel.levels({"A": 0, "B": 1}, {"A": width}, 0)
+    assert (centres[1] - HALF) - (centres[0] + width // 2) == gap
+
+
+def test_an_odd_width_is_rounded_up_onto_the_grid():
+    assert channel.track_width("A", {"A": 505}) == 510
+    assert channel.track_width("A", {"A": 100}) == channel.PAD
+    assert channel.track_width("B", {"A": 505}) == channel.PAD
+
+
+def test_height_is_the_routed_channel():
+    terminals = [flexible("VDD", 0, 3000, "above"), flexible("VDD", 0, 3000, "below"),
+                 flexible("A", 0, 3000, "above"), flexible("A", 0, 3000, "below")]
+    for terminal, y in zip(terminals, (9000, -1290, 9000, -1290)):
+        terminal.box = (terminal.box[0], y, terminal.box[2], y + 290)
+    planned = channel.height(terminals, {"VDD": 500})
+    boxes, top = channel.route(design(), terminals, 0, widths={"VDD": 500})
+    assert top == planned
+    assert boxes["VDD"][3] - boxes["VDD"][1] == 500

@@ -7,7 +7,7 @@ import laygo2.object.database
 from laygo2.object.physical import Instance, Pin, Rect, VirtualInstance
 
 from ..export import SubcellTemplate
-from ..primitives import array, diffpair, guardring, mirror
+from ..primitives import array, diffpair, guardring, mirror, strap
 from ..tech import channel, draw
 from ..tech.channel import HALF, PAD_STRETCH, Terminal
 from ..tech.grids import PLACEMENT_PITCH, SPACE, placement_grid
@@ -99,6 +99,11 @@ RESISTORS = [
 ]
 # the reference string, eight units in series from RS to VPGM
 UNIT = {"w": 4.0, "l": 20.4}
+
+# The channel's supply tracks are sized by the strap primitive. In its operating point at ff and
+# -40 C the column alone returns 0.48 mA to VSS in a normal read.
+RAIL_MA = 1
+RAILS = {net: strap.width("Metal4", RAIL_MA) for net in ("VDDLV", "VSS", "VPGM")}
 
 # spacings (nm)
 GAP = 800                      # between parts of one kind
@@ -366,10 +371,7 @@ def generate(name="otp_column", pulldown=PULLDOWN, replica_pulldown=REPLICA_PULL
     reserved = [Terminal(None, "Metal3", (x, 0, x, 0), "above") for x in (bl_x, rbl_x)]
     passing = [Terminal(drop_nets[key], "Metal3", (x, 0, x, 0), "above") for key, x in drops.items()]
     trial = [t for part in trial_upper + trial_lower for t in part.terminals] + passing + reserved
-    channel.columns(trial)
-    found, _ = channel.tracks([t for t in trial if t.net is not None])
-    count = max(found.values()) + 1
-    height = 2 * channel.MARGIN + 2 * HALF + (count - 1) * channel.TRACK_PITCH
+    height = channel.height(trial, RAILS)
 
     lower_parts = build_tier(design, lower, 0, "below")
     upper_parts = build_tier(design, upper, height, "above", targets)
@@ -379,7 +381,7 @@ def generate(name="otp_column", pulldown=PULLDOWN, replica_pulldown=REPLICA_PULL
     passing = [Terminal(drop_nets[key], "Metal3", (x, upper_top, x, upper_top), "above")
                for key, x in drops.items()]
     terminals = [t for part in upper_parts + lower_parts for t in part.terminals] + passing + reserved
-    tracks, top = channel.route(design, terminals, 0)
+    tracks, top = channel.route(design, terminals, 0, widths=RAILS)
     if top > height:
         raise RuntimeError(f"the channel came out {top} nm tall against the {height} nm planned")
 

@@ -20,6 +20,10 @@ PAD_STRETCH = 500
 # M4.d, 0.144 um2, for a track that serves one column
 SHORTEST_TRACK = 500
 
+# M4.e: 0.24 um beside a line wider than 0.39 um
+WIDE = 390
+WIDE_SPACE = 240
+
 # space between the outermost track and a tier
 MARGIN = 600
 
@@ -132,19 +136,52 @@ def tracks(terminals, pitch=TRACK_PITCH):
     return found, spans
 
 
-def route(design, terminals, bottom, pitch=TRACK_PITCH):
-    """Draw the channel with its lowest track MARGIN above bottom; returns {net: track box} and the channel's top."""
+def track_width(net, widths):
+    """A track at least a via pad wide, rounded up so that its edges stay on the drawing grid about its centre."""
+    width = max(widths.get(net, PAD), PAD)
+    return -(-width // (2 * DRAWING_GRID)) * 2 * DRAWING_GRID if width > PAD else width
+
+
+def levels(index, widths, bottom):
+    """y of each track's centre, and the channel's top, with wider tracks kept further apart (M4.b, M4.e)."""
+    count = max(index.values()) + 1 if index else 0
+    width = [PAD] * count
+    for net, track in index.items():
+        width[track] = max(width[track], track_width(net, widths))
+    centres, edge = [], bottom + MARGIN
+    for track in range(count):
+        if track:
+            wide = max(width[track - 1], width[track]) > WIDE
+            edge += WIDE_SPACE if wide else SPACE["Metal4"]
+        centre = edge + width[track] // 2
+        centre += -centre % DRAWING_GRID
+        centres.append(centre)
+        edge = centre + width[track] - width[track] // 2
+    return centres, edge + MARGIN
+
+
+def height(terminals, widths=None, pitch=TRACK_PITCH):
+    """The height the channel will take for these terminals."""
+    columns(terminals, pitch)
+    index, _ = tracks(terminals, pitch)
+    return levels(index, widths or {}, 0)[1]
+
+
+def route(design, terminals, bottom, pitch=TRACK_PITCH, widths=None):
+    """Draw the channel with its lowest track MARGIN above bottom; returns {net: track box} and the channel's top.
+
+    widths gives a net a track wider than a via pad, for a supply.
+    """
+    widths = widths or {}
     columns(terminals, pitch)
     index, spans = tracks(terminals, pitch)
-    count = max(index.values()) + 1 if index else 0
-    first = bottom + MARGIN + HALF
-    first += -first % DRAWING_GRID
-    top = first + (count - 1) * pitch + HALF + MARGIN
+    centres, top = levels(index, widths, bottom)
     boxes = {}
     for net, track in index.items():
-        y = first + track * pitch
+        y = centres[track]
         low, high = spans[net]
-        boxes[net] = (low - HALF, y - HALF, high + HALF, y + HALF)
+        width = track_width(net, widths)
+        boxes[net] = (low - HALF, y - width // 2, high + HALF, y - width // 2 + width)
         draw.rect(design, "Metal4", *boxes[net])
 
     for terminal in terminals:
@@ -171,4 +208,4 @@ def route(design, terminals, bottom, pitch=TRACK_PITCH):
     return boxes, top
 
 
-__all__ = ["Terminal", "RoutingError", "columns", "tracks", "route", "PAD", "MARGIN", "SPACE"]
+__all__ = ["Terminal", "RoutingError", "columns", "tracks", "levels", "height", "route", "PAD", "MARGIN", "SPACE"]
