@@ -689,7 +689,13 @@ once each terminal's Metal2 pad keeps its space to the drain track of its own
 row. That holds from fingers of 0.5 um. The lines from the tiles, replicas and
 string (BL, RBL, RA, VPGM and VSS of the two upper rings) come down in columns
 of their own. BL and RBL reach their pass devices' sources on Metal3 over the
-drain track. The pass devices have their sources on BL and RBL, and the
+drain track. The supply tracks (VDDLV, VSS and VPGM) are 0.5 um wide, sized by
+the strap primitive's rule for 1 mA on Metal4, and keep 0.24 um from their
+neighbours (M4.e). In its operating point at ff and -40 C in a normal read the
+column alone draws 0.35 mA from VDDLV and 0.13 mA from VPGM and returns 0.48 mA
+to VSS (an ngspice operating point of the extracted column at 741e534 with the
+trip bench's sources and without its load copies). The other tracks are one
+via pad wide. The pass devices have their sources on BL and RBL, and the
 transmission gate its source on SA, so that their dummies sit there and not
 on BLI and RBLI.
 
@@ -700,8 +706,8 @@ capacitor are drawn in four fingers, and after extraction the compensation
 capacitor grew from 14 um to 18 um and its series rppd from 7.9 um to 10 um
 (see "Results after extraction").
 
-In ``signoff run signoff/otp64.toml`` at 741e534 (2026-12-22) otp_column was
-clean in DRC and LVS, 258 um by 85 um (22008 um2), with 798 fF of extracted
+In ``signoff run signoff/otp64.toml`` at af45ddd (2026-12-22) otp_column was
+clean in DRC and LVS, 258 um by 86 um (22194 um2), with 776 fF of extracted
 wiring capacitance. Most of the width is the periphery's single line of rows.
 The column periphery is not yet on the array's pitch of 5.62 um, so the block
 will either fan its bit lines out to eight such peripheries or draw a narrower
@@ -1177,7 +1183,7 @@ double injection.
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from ``signoff run signoff/otp64.toml`` at commit 741e534
+These figures come from ``signoff run signoff/otp64.toml`` at commit af45ddd
 (2026-12-22), on otp_column as extracted by signoff (capacitance only).
 
 .. list-table:: Trip bench and loop bench over the corners, extracted column
@@ -1192,61 +1198,61 @@ These figures come from ``signoff run signoff/otp64.toml`` at commit 741e534
      - Phase margin (deg)
      - VPD settling (ns)
    * - tt
-     - 6.07
+     - 6.11
      - 42.2
      - 45.7
      - 0
-     - 62.7
-     - 58.3
+     - 62.9
+     - 58.1
    * - ss_cold
-     - 3.62
-     - 43.9
+     - 3.79
+     - 43.1
      - 19.9
      - 0
-     - 62.5
-     - 76.9
+     - 62.7
+     - 76.7
    * - ss_hot
-     - 4.97
+     - 5.04
      - 45.3
-     - 26.8
+     - 26.7
      - 0
-     - 68.9
+     - 69.1
      - 81.1
    * - ff_cold
      - 5.68
      - 38.0
      - 83.1
      - 0
-     - 56.5
-     - 43.2
+     - 56.7
+     - 43.0
    * - ff_hot
      - 5.83
      - 39.0
      - 75.8
      - 0
-     - 64.1
+     - 64.3
      - 84.2
    * - sf
-     - 5.91
+     - 5.95
      - 42.2
-     - 51.1
+     - 51.0
      - 0
-     - 63.3
-     - 57.7
+     - 63.5
+     - 57.3
    * - fs
-     - 6.23
-     - 42.2
+     - 6.28
+     - 42.0
      - 40.7
      - 0
-     - 62.0
-     - 58.9
+     - 62.2
+     - 58.7
 
-Under mismatch (40 samples at tt, same run) the normal trip lies between 5.68
-and 6.36 kOhm (sigma 0.17 kOhm) and the verify trip between 39.9 and 44.8 kOhm
-(sigma 1.11 kOhm), inside the 10 % margins of both windows. In the same run
+Under mismatch (40 samples at tt, same run) the normal trip lies between 5.57
+and 6.53 kOhm (sigma 0.21 kOhm) and the verify trip between 40.4 and 44.6 kOhm
+(sigma 1.05 kOhm), inside the 10 % margins of both windows. In the same run
 signoff planted undersized_pulldown, drew the patched generator, extracted it
 and ran normal_read_blown, which failed at every corner with normal trips of
-54.3 to 98.5 kOhm.
+73.1 to 96.4 kOhm.
 
 .. list-table:: Worst value of each row on the schematic and after extraction
    :header-rows: 1
@@ -1259,11 +1265,11 @@ and ran normal_read_blown, which failed at every corner with normal trips of
    * - normal_read_blown (kOhm)
      - at most 30
      - 7.41 (ss_hot)
-     - 6.23 (fs)
+     - 6.28 (fs)
    * - normal_read_intact (kOhm)
      - at least 1
      - 5.95 (ff_cold)
-     - 3.62 (ss_cold)
+     - 3.79 (ss_cold)
    * - verify_read_blown (kOhm)
      - at most 61
      - 46.4 (ss_hot)
@@ -1279,19 +1285,19 @@ and ran normal_read_blown, which failed at every corner with normal trips of
    * - normal_read_blown_mc (kOhm)
      - at most 30
      - 7.41
-     - 6.36
+     - 6.53
    * - normal_read_intact_mc (kOhm)
      - at least 1
      - 6.45
-     - 5.68
+     - 5.57
    * - verify_read_blown_mc (kOhm)
      - at most 61
      - 45.1
-     - 44.8
+     - 44.6
    * - verify_read_intact_mc (kOhm)
      - at least 30
      - 40.1
-     - 39.9
+     - 40.4
    * - read_errors
      - 0
      - 0
@@ -1299,23 +1305,23 @@ and ran normal_read_blown, which failed at every corner with normal trips of
    * - loop_phase_margin (deg)
      - at least 45
      - 64.7 (ff_cold)
-     - 56.5 (ff_cold)
+     - 56.7 (ff_cold)
    * - loop_settle (ns)
      - at most 100
      - 84.0 (ff_hot)
      - 84.2 (ff_hot)
 
 The schematic column comes from ``signoff sim signoff/otp64.toml trip
---schematic`` and the same with ``loop``, and the extracted column from the
-whole run, both at 741e534 (2026-12-22). Both views carry the compensation of
+--schematic`` and the same with ``loop`` at 741e534, whose schematic is that of
+af45ddd, and the extracted column from the whole run at af45ddd (2026-12-22). Both views carry the compensation of
 18 um and 10 um, so the schematic figures here differ from the earlier table,
 which was run before the column was drawn. The verify trip hardly moves,
 because the replica paths carry the same pass devices, pull-downs and wiring
-style as the column. The normal trip falls by up to 3.3 kOhm, and the phase
+style as the column. The normal trip falls by up to 3.1 kOhm, and the phase
 margin by 8 degrees.
 
 The normal trip fell most at ss and -40 C, from 6.9 kOhm on the schematic to
-3.6 kOhm. The extracted BLI and BL carry 29 fF and 13 fF of wiring, and the
+3.8 kOhm. The extracted BLI and BL carry 29 fF and 13 fF of wiring, and the
 dummies of the rows on BLI add their junctions. BLI starts each evaluate
 somewhat below the preamp's threshold (see the read path above), and with the
 added capacitance it climbs back more slowly, so in a 5 ns evaluate at the

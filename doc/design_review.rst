@@ -383,9 +383,9 @@ which was built on schematic first and is now judged on its extracted layout.
        column's, to 0.3 um, in the schematic and in ``opafusekit/otp/column.py``
        alike, so LVS still matches. The trip is searched outward and printed
        as found (``tests/test_benches.py`` holds trips above and below the
-       window). In ``signoff run signoff/otp64.toml`` at 741e534 the planted
+       window). In ``signoff run signoff/otp64.toml`` at af45ddd the planted
        copy failed normal_read_blown at every corner, with normal trips of
-       54.3 to 98.5 kOhm on its extracted column.
+       73.1 to 96.4 kOhm on its extracted column.
    * - N5
      - high
      - A plain diff pair driving nine pull-down gates from a high-impedance
@@ -395,10 +395,10 @@ which was built on schematic first and is now judged on its extracted layout.
        mirrored to the pull-downs, with the dominant pole placed on purpose.
      - Covered after extraction. The loop bench breaks the loop at the
        replica pull-downs' gates and loads VPD with seven more pull-downs.
-       On the extracted column the phase margin was at least 56.5 degrees
+       On the extracted column the phase margin was at least 56.7 degrees
        and VPD settled within 84.2 ns over the seven corners and both modes
        (rows loop_phase_margin and loop_settle in ``signoff run
-       signoff/otp64.toml`` at 741e534), after the compensation capacitor
+       signoff/otp64.toml`` at af45ddd), after the compensation capacitor
        grew from 14 um to 18 um and its rppd from 7.9 um to 10 um.
 
 The read path under mismatch at the extreme corners (M1)
