@@ -32,13 +32,12 @@ JUNCTIONS = {
 
 
 def wire(text, net="bl"):
-    """Sum of the extractor's capacitors on net, in F."""
-    total = 0.0
-    for card in netlist.cards(text):
-        words = card.split()
-        if words[0].lower().startswith("c") and net in (words[1].lower(), words[2].lower()):
-            total += netlist.number(words[3])
-    return total
+    """Sum of the extractor's capacitors on net, in F; a netlist with none on it fails."""
+    _, devices = netlist.flatten(text, column.CELL)
+    found = [device for device in devices if device.model == "c" and any(netlist.same(n, net) for n in device.nets)]
+    if not found:
+        sys.exit(f"bitline: no wiring capacitor on {net}")
+    return sum(netlist.number(device.params["value"]) for device in found)
 
 
 def junction(coefficients, reverse):
@@ -48,7 +47,7 @@ def junction(coefficients, reverse):
 
 def by_hand(devices, net="bl"):
     """The junctions on net at BIAS, from each finger's drawn area, STI edge and gate edge, in F."""
-    total = 0.0
+    total, count = 0.0, 0
     for device in devices:
         if not netlist.is_mos(device) or device.model not in JUNCTIONS:
             continue
@@ -57,12 +56,18 @@ def by_hand(devices, net="bl"):
         reverse = abs(card["body"] - BIAS)
         for index in terminals:
             side = "d" if index == 0 else "s"
-            area = netlist.number(device.params[f"a{side}"])
-            edge = netlist.number(device.params[f"p{side}"])
-            width = netlist.number(device.params["w"])
+            try:
+                area = netlist.number(device.params[f"a{side}"])
+                edge = netlist.number(device.params[f"p{side}"])
+                width = netlist.number(device.params["w"])
+            except KeyError as missing:
+                sys.exit(f"bitline: {'.'.join(device.path)} has no {missing}")
+            count += 1
             total += area * junction(card["bottom"], reverse)
             total += edge * junction(card["sti"], reverse)
             total += width * junction(card["gate"], reverse)
+    if not count:
+        sys.exit(f"bitline: no hv device has a junction on {net}")
     return total
 
 
@@ -71,7 +76,9 @@ def probe(text):
     ports, _ = netlist.flatten(text, column.CELL)
     levels = {"SL": VDD, "VPGM": VDD, "PASS": 0.0, "PRE_B": VDD, "SEN": 0.0, "REFEN": 0.0, "VERIFY": 0.0,
               "VDDLV": VDD, "VSS": 0.0}
-    probed = re.sub(r"(?im)^\.ends\b", f"VPROBE bl 0 DC {BIAS} AC 1\n.ends", text, count=1)
+    probed, found = re.subn(r"(?im)^\.ends\b", f"VPROBE bl 0 DC {BIAS} AC 1\n.ends", text, count=1)
+    if not found:
+        sys.exit("bitline: the extracted netlist has no .ends")
     lines = ["* bit line probe of otp_column"]
     models = spice.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     for name, section in (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
@@ -83,8 +90,10 @@ def probe(text):
             level = VDD
         elif port.upper() in ("Q", "VPD"):
             continue
-        else:
+        elif port.upper() in levels:
             level = levels[port.upper()]
+        else:
+            sys.exit(f"bitline: no level for the port {port}")
         lines.append(f"V_{re.sub(r'[^A-Za-z0-9]', '_', port)} {port} 0 {level}")
     lines.append(f"xdut {' '.join(ports)} {column.CELL}")
     lines += [".control", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
@@ -104,6 +113,8 @@ def main():
     hand = by_hand(devices)
     work = spice.prepare(WORK)
     total, = spice.run(work, "probe", probe(text))
+    if not on_wire < total < 1e-12:
+        sys.exit(f"bitline: the probe read {total:g} F with {on_wire:g} F of wiring alone")
     print(f"wire_ff = {on_wire * 1e15:.2f}")
     print(f"devices_ff = {(total - on_wire) * 1e15:.2f}")
     print(f"junctions_by_hand_ff = {hand * 1e15:.2f}")

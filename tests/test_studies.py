@@ -556,3 +556,73 @@ def test_crossing_study_exit_status(tmp_path, monkeypatch, capsys, verify, statu
     printed = capsys.readouterr().out
     assert ("Misses at tt_wcs: verify_read_blown" in printed) == bool(status)
     assert "schematic of otp_column" in (tmp_path / crossings.TABLE).read_text()
+
+
+# Bit line capacitance
+
+import bitline  # noqa: E402
+
+FLAT = """* otp_column, extracted
+.subckt otp_column SL BL_PORT VSS
+X1 bl RWLB x1_s WWLB sg13_hv_pmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.5u
+X2 bl PASS bli VSS sg13_hv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=2u l=0.6u
+X3 bl bl bl VSS sg13_hv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=2u l=0.6u
+Cw0 bl VSS 2f
+Cw1 SL BL 3f
+Cw2 SL VSS 5f
+.ends otp_column
+"""
+
+
+def hand(kind, part, reverse):
+    zero, built_in, grading = bitline.JUNCTIONS[kind][part]
+    return zero * (1 + reverse / built_in) ** -grading
+
+
+def test_wire_sums_the_capacitors_on_the_bit_line_in_any_case():
+    assert bitline.wire(FLAT) == pytest.approx(5e-15)
+
+
+@pytest.mark.parametrize("text", [FLAT.replace("Cw0 bl VSS 2f\nCw1 SL BL 3f\n", ""),
+                                  FLAT.replace("Cw0 bl VSS 2f", "Cw0 bl VSS 2x")])
+def test_wire_fails_without_a_readable_capacitor(text):
+    with pytest.raises((SystemExit, bitline.netlist.NetlistError)):
+        bitline.wire(text)
+
+
+def test_junction_at_the_built_in_potential():
+    zero, built_in, grading = bitline.JUNCTIONS["sg13_hv_pmos"]["bottom"]
+    assert bitline.junction((zero, built_in, grading), 0) == zero
+    assert bitline.junction((zero, built_in, grading), built_in) == pytest.approx(zero * 2 ** -grading)
+
+
+def test_by_hand_counts_each_terminal_on_the_bit_line():
+    _, devices = bitline.netlist.flatten(FLAT, "otp_column")
+    pmos = 0.38e-12 * hand("sg13_hv_pmos", "bottom", 0.6) + 2.38e-6 * hand("sg13_hv_pmos", "sti", 0.6) \
+        + 2e-6 * hand("sg13_hv_pmos", "gate", 0.6)
+    nmos = 0.5e-12 * hand("sg13_hv_nmos", "bottom", 0.6) + 3e-6 * hand("sg13_hv_nmos", "sti", 0.6) \
+        + 2e-6 * hand("sg13_hv_nmos", "gate", 0.6)
+    # the pass device has its drain on BL, and the dummy both ends
+    assert bitline.by_hand(devices) == pytest.approx(pmos + 3 * nmos)
+
+
+@pytest.mark.parametrize("old, new", [(" ad=0.38p", ""), ("X1 bl", "X1 bx"), ("sg13_hv_pmos", "sg13_lv_pmos")])
+def test_by_hand_fails_on_a_missing_size_or_no_junction(old, new):
+    text = FLAT.replace(old, new)
+    text = text.replace("X2 bl", "X2 bx").replace("X3 bl bl bl", "X3 bx bx bx") if old != " ad=0.38p" else text
+    _, devices = bitline.netlist.flatten(text, "otp_column")
+    with pytest.raises(SystemExit):
+        bitline.by_hand(devices)
+
+
+def test_probe_holds_the_bit_line_inside_the_cell():
+    deck = bitline.probe(FLAT.replace("BL_PORT", "PASS"))
+    cell = deck[deck.index(".subckt otp_column"):deck.index(".ends otp_column")]
+    assert f"VPROBE bl 0 DC {bitline.BIAS} AC 1" in cell
+    assert "xdut SL PASS VSS otp_column" in deck
+    assert "V_PASS PASS 0 0.0" in deck
+
+
+def test_probe_fails_on_a_port_it_has_no_level_for():
+    with pytest.raises(SystemExit, match="BL_PORT"):
+        bitline.probe(FLAT)

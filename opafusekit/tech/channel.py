@@ -11,7 +11,6 @@ from .templates import CUTS
 PAD = CUTS[("Metal1", "Metal2")][1] + 2 * CUTS[("Metal1", "Metal2")][2]
 HALF = PAD // 2
 DROP_WIDTH = 200
-TRACK_WIDTH = PAD
 
 # M2.d asks 0.144 um2 of a lone Metal2 pad, so the pad under a Metal1 terminal is stretched
 # away from the part it sits on.
