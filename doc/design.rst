@@ -1320,6 +1320,93 @@ because the replica paths carry the same pass devices, pull-downs and wiring
 style as the column. The normal trip falls by up to 3.1 kOhm, and the phase
 margin by 8 degrees.
 
+The same 40 samples at tt and the four extreme corners (``python3
+studies/corner_mc.py`` at 29de18f, 2026-12-22, 140 core-minutes on six cores)
+held on the extracted column as well. No sample lies outside the 10 % margins
+and every mean lies at least 6.1 sigma from both edges of its window.
+
+.. list-table:: Trip under mismatch on the extracted column (40 samples at each corner)
+   :header-rows: 1
+   :widths: 14 12 16 16 14 14 14
+
+   * - Corner
+     - Mode
+     - Least (kOhm)
+     - Greatest (kOhm)
+     - Mean (kOhm)
+     - Sigma (kOhm)
+     - Read errors
+   * - tt
+     - normal
+     - 5.57
+     - 6.53
+     - 6.10
+     - 0.20
+     - 0
+   * - tt
+     - verify
+     - 40.4
+     - 44.6
+     - 42.2
+     - 1.05
+     - 0
+   * - ss_cold
+     - normal
+     - 2.83
+     - 4.38
+     - 3.70
+     - 0.34
+     - 0
+   * - ss_cold
+     - verify
+     - 39.3
+     - 47.1
+     - 42.9
+     - 2.13
+     - 0
+   * - ss_hot
+     - normal
+     - 4.30
+     - 5.61
+     - 5.08
+     - 0.28
+     - 0
+   * - ss_hot
+     - verify
+     - 43.1
+     - 48.2
+     - 45.5
+     - 1.27
+     - 0
+   * - ff_cold
+     - normal
+     - 5.39
+     - 5.99
+     - 5.68
+     - 0.14
+     - 0
+   * - ff_cold
+     - verify
+     - 36.5
+     - 40.1
+     - 38.0
+     - 0.83
+     - 0
+   * - ff_hot
+     - normal
+     - 5.50
+     - 6.15
+     - 5.86
+     - 0.15
+     - 0
+   * - ff_hot
+     - verify
+     - 38.0
+     - 40.6
+     - 39.1
+     - 0.68
+     - 0
+
 The normal trip fell most at ss and -40 C, from 6.9 kOhm on the schematic to
 3.8 kOhm. The extracted BLI and BL carry 29 fF and 13 fF of wiring, and the
 dummies of the rows on BLI add their junctions. BLI starts each evaluate
