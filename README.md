@@ -35,7 +35,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `build` | the venv, and `build/gds/CELL.gds` for every cell in `CELLS` |
 | `signoff` | `signoff run signoff/otp64.toml` on what is already built |
 | `test` | the venv, then `pytest -q tests` |
-| `studies` | `build`, then the studies outside CI: the VDDHV-side switch with VDDHV at 0 V, the mirror ratio and diff pair offset of the extracted primitives, the sense stage's decision with the link stepped through the trip at ss and -40 C (`studies/sense_step.py`), the trip bench's 40 samples at tt and the four extreme corners (`studies/corner_mc.py`, about 100 core-minutes on the extracted column), the trip bench where the resistor corner crosses the transistor corner (`studies/crossings.py`), and the extracted bit line's capacitance against a hand estimate (`studies/bitline.py`). `python3 studies/mismatch_groups.py` runs the 40 samples at ss and -40 C with mismatch in one group of devices at a time. |
+| `studies` | `build`, then the studies outside CI: the VDDHV-side switch with VDDHV at 0 V, the mirror ratio and diff pair offset of the extracted primitives, the sense stage's decision with the link stepped through the trip at ss and -40 C (`studies/sense_step.py`), the trip bench's 40 samples at tt and the four extreme corners (`studies/corner_mc.py`, about 140 core-minutes on the extracted column), the trip bench where the resistor corner crosses the transistor corner (`studies/crossings.py`), and the extracted bit line's capacitance against a hand estimate (`studies/bitline.py`). `python3 studies/mismatch_groups.py` runs the 40 samples at ss and -40 C with mismatch in one group of devices at a time. |
 | `latchup` | draws `build/gds/otp_array.gds` and runs `checks/latchup.py` on it, which fails unless every `otp_bitcell` instance (at least 64) lies inside a closed ptap ring with contacts and Metal1, tied to VSS. |
 | `clean` | removes everything under `build/` except the venv |
 | `distclean` | removes `build/` |
