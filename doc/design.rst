@@ -1569,7 +1569,9 @@ and the same with ``loop``, at 741e534). A single trip run alone on the
 machine took 29 s, which puts the 47 runs near 23 core-minutes when the cores
 are not shared. Before the nodeset a run took 51 s, and before the shorter
 settling run a loop run took 82 s. The same trip command with ``--schematic``
-took 10.6 core-minutes.
+took 10.6 core-minutes. CI on a fresh clone passed in 716 s on eight cores at
+c55ab8b and in 1704 s under ``taskset -c 0,1`` at 65d5dda, against the budget
+of 60 minutes on two cores.
 
 The trip bench was also run outside CI where the resistor corner crosses the
 transistor corner, with the capacitor corner following the resistor corner and

@@ -370,7 +370,11 @@ which was built on schematic first and is now judged on its extracted layout.
        from the run's first one. The 47 runs on the extracted column then
        took 28.9 core-minutes (1719 s user and 14 s system, 236 s on eight
        loaded cores, ``/usr/bin/time signoff sim signoff/otp64.toml trip``
-       at 741e534), against the budget of 30.
+       at 741e534), against the budget of 30. CI on a fresh clone with an
+       empty HOME passed in 716 s on eight cores at c55ab8b and in 1704 s
+       under ``taskset -c 0,1`` at 65d5dda (spec 929 s and faults 434 s of
+       it). Between the two commits the supply tracks were widened and a
+       study's tests were added.
    * - N4
      - medium
      - A fault patch on the schematic alone, a shared pull-down width, or a
