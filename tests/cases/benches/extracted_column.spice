@@ -1,4 +1,4 @@
-* otp_column, extracted by Magic
+* otp_column written by hand in the form that signoff extract gives, a case for the benches' netlist reading
 .subckt otp_column SL VPGM RWLB[0] RWLB[1] RWLB[2] RWLB[3] RWLB[4] RWLB[5] RWLB[6] RWLB[7] WWLB[0] WWLB[1] WWLB[2] WWLB[3] WWLB[4] WWLB[5] WWLB[6] WWLB[7] PASS PRE_B SEN REFEN VERIFY Q VPD VDDLV VSS
 X0 x7_s RWLB[7] bl WWLB[7] sg13_hv_pmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.5u pre_layout=0
 X1 bl RWLB[7] x7_s WWLB[7] sg13_hv_pmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=0.5u pre_layout=0
