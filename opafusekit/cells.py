@@ -35,6 +35,10 @@ def prim_guardring():
     return guardring.generate("prim_guardring", w=2.0, l=0.13, ng=2)
 
 
+def prim_guardring_hv():
+    return guardring.generate("prim_guardring_hv", w=2.0, l=0.6, ng=2, thick=True)
+
+
 def prim_strap():
     return strap.generate("prim_strap", current_ma=10, layers=("Metal1", "Metal2", "Metal3"), length=21.0)
 
@@ -59,6 +63,7 @@ CELLS = {
     "prim_mirror_lvp": prim_mirror_lvp,
     "prim_diffpair": prim_diffpair,
     "prim_guardring": prim_guardring,
+    "prim_guardring_hv": prim_guardring_hv,
     "prim_strap": prim_strap,
     "otp_bitcell": otp_bitcell,
     "otp_array": otp_array,

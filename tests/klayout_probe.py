@@ -200,7 +200,7 @@ def shapes_view(cell):
         return [b.left, b.bottom, b.right, b.top]
 
     view = {"layers": {}}
-    for name in ("Activ", "Metal1", "pSD", "NWell"):
+    for name in ("Activ", "Metal1", "pSD", "NWell", "ThickGateOx"):
         view["layers"][name] = [
             {"bbox": box(polygon.bbox()), "points": polygon.num_points_hull(),
              "holes": [{"bbox": box(pya.Polygon(list(polygon.each_point_hole(h))).bbox()),
@@ -270,6 +270,25 @@ def probe_rings():
     outer = guardring.draw(design, "ptap", first, 0.5, "VSS")
     found["two_vss_rings"] = result(design, {"first": list(first), "outer": list(outer),
                                              "pin_names": sorted(design.pins)})
+
+    # thick rings at their least spacings, around boxes and around an hv device with its own oxide
+    for name, tap, box, net in (("ptap_thick", "ptap", (0, 0, 3000, 1000), "VSS"),
+                                ("ntap_thick", "ntap", (0, 0, 1000, 3000), "VDD")):
+        design = new(name)
+        spacing = guardring.THICK_LEAST_SPACING[tap] / 1000
+        outer = guardring.draw(design, tap, box, spacing, net, thick=True)
+        found[name] = result(design, {"tap": tap, "box": list(box), "spacing": spacing, "net": net, "thick": True,
+                                      "outer": list(outer)})
+    design = new("ptap_thick_around_hv")
+    nmos = draw.place(design, "sg13_hv_nmos", "M0", 0, 0, w=2.0, l=0.6, ng=2)
+    outer = guardring.draw(design, "ptap", nmos, 0.62, "VSS", thick=True)
+    case = result(design, {"tap": "ptap", "spacing": 0.62, "net": "VSS", "thick": True, "outer": list(outer)})
+    case["box"] = case["instances"][0]
+    found["ptap_thick_around_hv"] = case
+
+    # the thick test cell as the cell list draws it
+    layout, cell = export(CELLS["prim_guardring_hv"](), cellname="prim_guardring_hv")
+    found["prim_guardring_hv"] = shapes_view(cell)
 
     # the test cell's narrowest fingers
     found["fingers"] = {}

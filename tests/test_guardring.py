@@ -57,13 +57,30 @@ def ring_faults(case):
         if polygons[0]["bbox"] != outer:
             faults.append(f"{layer}: outline {polygons[0]['bbox']} is not {outer}")
 
-    # implant or well over the whole ring, and not the other one
-    implant, other = ("pSD", "NWell") if case["tap"] == "ptap" else ("NWell", "pSD")
-    if not any(inside(outer, p["bbox"]) and all(inside(h["bbox"], hole) for h in p["holes"])
-               for p in around(implant)):
+    # implant or well over the whole ring at its enclosure, and not the other one
+    thick = case.get("thick", False)
+    if case["tap"] == "ptap":
+        implant, other, enclosure = "pSD", "NWell", guardring.PSD_ENCLOSURE
+    else:
+        implant, other = "NWell", "pSD"
+        enclosure = guardring.THICK_NWELL_ENCLOSURE if thick else guardring.NWELL_ENCLOSURE
+    bands = around(implant)
+    if not any(inside(outer, p["bbox"]) and all(inside(h["bbox"], hole) for h in p["holes"]) for p in bands):
         faults.append(f"no {implant} over the ring")
+    elif not any(p["bbox"] == grow(outer, enclosure) and [h["bbox"] for h in p["holes"]] == [grow(hole, -enclosure)]
+                 for p in bands):
+        faults.append(f"{implant} does not enclose the ring by {enclosure} nm")
     if around(other):
         faults.append(f"{other} on a {case['tap']} ring")
+
+    # one thick-oxide rectangle over the ring and its box out to the implant or well, or none on a thin ring
+    oxide = around("ThickGateOx")
+    if thick:
+        cover = grow(outer, max(enclosure, guardring.TGO_OVER_ACTIV))
+        if not any(p["bbox"] == cover and p["points"] == 4 and not p["holes"] for p in oxide):
+            faults.append("no ThickGateOx over the ring and its box")
+    elif oxide:
+        faults.append("ThickGateOx on a thin ring")
 
     # contacts on every side
     contacts = [c for c in case["contacts"] if inside(c, outer) and not inside(c, hole)]
@@ -126,6 +143,57 @@ def test_outer_box_is_the_implant_or_well(rings):
     assert rings["ntap_tall"]["outer"] == rings["ntap_tall"]["layers"]["NWell"][0]["bbox"]
 
 
+# Thick rings on the exported layout
+
+@pytest.mark.parametrize("name", ["ptap_thick", "ntap_thick", "ptap_thick_around_hv"])
+def test_thick_ring_is_closed_under_its_oxide(rings, name):
+    assert ring_faults(rings[name]) == []
+
+
+def test_thick_outer_box_is_the_oxide_or_the_well(rings):
+    ptap, ntap = rings["ptap_thick"], rings["ntap_thick"]
+    assert ptap["outer"] == grow(ptap["box"], 620 + guardring.TAP_WIDTH + 270)
+    assert ptap["outer"] == ptap["layers"]["ThickGateOx"][0]["bbox"]
+    assert ntap["outer"] == grow(ntap["box"], 2820 + guardring.TAP_WIDTH + 620)
+    assert ntap["outer"] == ntap["layers"]["NWell"][0]["bbox"] == ntap["layers"]["ThickGateOx"][0]["bbox"]
+
+
+def test_thick_ring_merges_with_the_device_oxide(rings):
+    assert len(rings["ptap_thick_around_hv"]["layers"]["ThickGateOx"]) == 1
+
+
+def test_thick_ring_read_as_thin_fails(rings):
+    case = copy.deepcopy(rings["ntap_thick"])
+    case["thick"] = False
+    assert sorted(ring_faults(case)) == ["NWell does not enclose the ring by 240 nm", "ThickGateOx on a thin ring"]
+    case = copy.deepcopy(rings["ptap_wide"])
+    case["thick"] = True
+    assert ring_faults(case) == ["no ThickGateOx over the ring and its box"]
+
+
+def test_thick_ring_without_its_oxide_or_with_a_thin_well_fails(rings):
+    case = copy.deepcopy(rings["ntap_thick"])
+    case["layers"]["ThickGateOx"] = []
+    assert ring_faults(case) == ["no ThickGateOx over the ring and its box"]
+    case = copy.deepcopy(rings["ntap_thick"])
+    well = case["layers"]["NWell"][0]
+    well["bbox"] = grow(well["bbox"], -5)
+    assert ring_faults(case) == ["NWell does not enclose the ring by 620 nm"]
+
+
+def test_thick_test_cell(rings):
+    """One oxide rectangle over every active of prim_guardring_hv, and the ntap ring's well at NW.e1."""
+    layers = rings["prim_guardring_hv"]["layers"]
+    assert len(layers["ThickGateOx"]) == 1
+    oxide = layers["ThickGateOx"][0]
+    assert oxide["points"] == 4 and not oxide["holes"]
+    assert all(inside(p["bbox"], grow(oxide["bbox"], -guardring.TGO_OVER_ACTIV)) for p in layers["Activ"])
+    ntap = max(layers["Activ"], key=lambda p: p["bbox"][2] - p["bbox"][0])
+    assert [p["bbox"] for p in layers["NWell"]] == [grow(ntap["bbox"], 620)]
+    assert [h["bbox"] for h in layers["NWell"][0]["holes"]] == [grow(ntap["holes"][0]["bbox"], -620)]
+    assert oxide["bbox"] == layers["NWell"][0]["bbox"]
+
+
 def test_second_ring_on_one_net(rings):
     case = rings["two_vss_rings"]
     assert case["pin_names"] == ["VSS", "VSS_1"]
@@ -154,6 +222,30 @@ def test_spacing_at_and_under_the_least(tap, under, least):
     outer = guardring.draw(design(), tap, BOX, least, "VSS")
     enclosure = guardring.PSD_ENCLOSURE if tap == "ptap" else guardring.NWELL_ENCLOSURE
     assert list(outer) == grow(BOX, round(least * 1000) + guardring.TAP_WIDTH + enclosure)
+
+
+@pytest.mark.parametrize("tap, under, least", [("ptap", 0.615, 0.62), ("ntap", 2.815, 2.82)])
+def test_thick_spacing_at_and_under_the_least(tap, under, least):
+    with pytest.raises(ValueError, match=f"thick {tap} ring spacing = {under} um is below the {least:g} um"):
+        guardring.draw(design(), tap, BOX, under, "VSS", thick=True)
+    outer = guardring.draw(design(), tap, BOX, least, "VSS", thick=True)
+    enclosure = guardring.TGO_OVER_ACTIV if tap == "ptap" else guardring.THICK_NWELL_ENCLOSURE
+    assert list(outer) == grow(BOX, round(least * 1000) + guardring.TAP_WIDTH + enclosure)
+
+
+def test_thick_ring_refuses_the_thin_least():
+    with pytest.raises(ValueError, match="thick ptap ring spacing = 0.5 um is below the 0.62 um"):
+        guardring.draw(design(), "ptap", BOX, 0.5, "VSS", thick=True)
+    with pytest.raises(ValueError, match="thick ntap ring spacing = 2.44 um is below the 2.82 um"):
+        guardring.draw(design(), "ntap", BOX, 2.44, "VDD", thick=True)
+
+
+@pytest.mark.parametrize("thick", ["yes", 1, 0, None, "True"])
+def test_thick_not_a_bool(thick):
+    with pytest.raises(ValueError, match="must be True or False"):
+        guardring.draw(design(), "ptap", BOX, 2.5, "VSS", thick=thick)
+    with pytest.raises(ValueError, match="must be True or False"):
+        guardring.generate(thick=thick)
 
 
 @pytest.mark.parametrize("spacing, message", [(0.502, "off the 5 nm grid"), (0.5004, "not on the 1 nm grid")])
@@ -204,6 +296,17 @@ def test_bad_net(net):
 def test_test_cell_refuses_a_narrow_ring():
     with pytest.raises(ValueError, match="ntap ring spacing = 2.435 um is below"):
         guardring.generate(ntap_spacing=2.435)
+
+
+@pytest.mark.parametrize("spacing", [{"ptap_spacing": 0.615}, {"ntap_spacing": 2.815}])
+def test_thick_test_cell_refuses_a_narrow_ring(spacing):
+    with pytest.raises(ValueError, match="thick [pn]tap ring spacing = [0-9.]+ um is below"):
+        guardring.generate(w=2.0, l=0.6, ng=2, thick=True, **spacing)
+
+
+def test_thick_test_cell_holds_an_hv_device():
+    with pytest.raises(ValueError, match="sg13_hv_nmos: L = 0.13 um is below the kit minimum of 0.45 um"):
+        guardring.generate(thick=True)
 
 
 def test_test_cell_finger_just_under_and_at_the_metal2_space(rings):

@@ -137,6 +137,7 @@ def test_every_port_is_a_label_on_metal_in_the_top_cell(tmp_path):
     expected = {"prim_array": array.PORTS, "prim_array_hvp": array.PORTS, "prim_array_hvn": array.PORTS,
                 "prim_mirror": mirror.PORTS, "prim_mirror_lvp": mirror.PORTS,
                 "prim_diffpair": diffpair.TAIL_PORTS, "prim_guardring": guardring.PORTS,
+                "prim_guardring_hv": guardring.PORTS,
                 "prim_strap": strap.PORTS, "otp_bitcell": bitcell.PORTS, "otp_array": otp_array.PORTS,
                 "otp_column": column.PORTS}
     assert sorted(found) == sorted(expected)

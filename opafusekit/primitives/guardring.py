@@ -13,6 +13,7 @@ from . import array
 
 PORTS = ["D", "G", "S", "VSS", "VDD"]
 TAPS = ("ptap", "ntap")
+DEVICES = {False: "sg13_lv_nmos", True: "sg13_hv_nmos"}
 
 # ring cross-section, one row of contacts
 _, CONT_SIZE, CONT_IN_ACTIV, _ = CUTS[("Activ", "Metal1")]   # Cnt.a, Cnt.c
@@ -20,6 +21,8 @@ CONT_PITCH = CONT_SIZE + CUT_SPACE["Cont"]                      # Cnt.a + Cnt.b
 TAP_WIDTH = CONT_SIZE + 2 * CONT_IN_ACTIV                       # Activ and Metal1 ring width
 PSD_ENCLOSURE = 30                                              # pSD.c1
 NWELL_ENCLOSURE = 240                                           # NW.e
+THICK_NWELL_ENCLOSURE = 620                                     # NW.e1
+TGO_OVER_ACTIV = 270                                            # TGO.a
 
 # rules between the ring and what it encloses
 ACTIV_SPACE = 210              # Act.b
@@ -41,8 +44,17 @@ LEAST_SPACING = {
                                   NBL_TO_NWELL),
 }
 
-# The ntap ring's well is 0.78 um wide. The deck derives a buried layer only from NWell wider
-# than 3 um (it shrinks NWell by 1.5 um a side first), so the ring gets none and NBL.a cannot apply.
+# A thick ring lays one ThickGateOx rectangle over itself and the whole box, so every active inside
+# turns thick and merges with the ring into one region. NW.d1 and NW.f1 then replace NW.d and NW.f,
+# TGO.b has no thin active left to act on, and the ntap ring's well grows to NW.e1.
+THICK_LEAST_SPACING = {
+    "ptap": max(ACTIV_SPACE, PSD_ENCLOSURE + PSD_TO_NACTIV, NWELL_TO_HV_PTAP, NBL_TO_PACTIV),
+    "ntap": THICK_NWELL_ENCLOSURE + max(NWELL_TO_HV_NACTIV, NWELL_TO_HV_PTAP, NWELL_TO_NWELL, NBL_TO_NWELL),
+}
+
+# The ntap ring's well is 0.78 um wide, or 1.54 um when thick. The deck derives a buried layer only
+# from NWell wider than 3 um (it shrinks NWell by 1.5 um a side first), so the ring gets none and
+# NBL.a cannot apply.
 
 
 def check_tap(tap):
@@ -50,17 +62,23 @@ def check_tap(tap):
         raise ValueError(f"unknown tap {tap!r}; a guard ring is one of {', '.join(TAPS)}")
 
 
-def check_spacing(tap, spacing):
+def check_thick(thick):
+    if not isinstance(thick, bool):
+        raise ValueError(f"thick = {thick!r} must be True or False")
+
+
+def check_spacing(tap, spacing, thick=False):
+    ring = f"thick {tap}" if thick else tap
+    least = (THICK_LEAST_SPACING if thick else LEAST_SPACING)[tap]
     if isinstance(spacing, bool) or not isinstance(spacing, numbers.Real):
-        raise ValueError(f"{tap} ring spacing {spacing!r} is not a number of um")
+        raise ValueError(f"{ring} ring spacing {spacing!r} is not a number of um")
     if spacing < 0:
-        raise ValueError(f"{tap} ring spacing = {spacing} um is negative")
-    gap = nanometres(spacing, f"{tap} ring spacing")
+        raise ValueError(f"{ring} ring spacing = {spacing} um is negative")
+    gap = nanometres(spacing, f"{ring} ring spacing")
     if gap % GRID:
-        raise ValueError(f"{tap} ring spacing = {spacing} um is off the {GRID} nm grid")
-    if gap < LEAST_SPACING[tap]:
-        raise ValueError(f"{tap} ring spacing = {spacing} um is below the {LEAST_SPACING[tap] / 1000:g} um "
-                         f"that the deck needs")
+        raise ValueError(f"{ring} ring spacing = {spacing} um is off the {GRID} nm grid")
+    if gap < least:
+        raise ValueError(f"{ring} ring spacing = {spacing} um is below the {least / 1000:g} um that the deck needs")
     return gap
 
 
@@ -116,10 +134,14 @@ def pin_element(design, net):
     return name
 
 
-def draw(design, tap, around, spacing, net):
-    """Draw a closed tap ring at spacing um around a box or a placed instance; returns its outer box in nm."""
+def draw(design, tap, around, spacing, net, thick=False):
+    """Draw a closed tap ring at spacing um around a box or a placed instance; returns its outer box in nm.
+
+    A thick ring, for sg13_hv devices, lies under ThickGateOx that also covers the whole box.
+    """
     check_tap(tap)
-    gap = check_spacing(tap, spacing)
+    check_thick(thick)
+    gap = check_spacing(tap, spacing, thick)
     box = check_region(around)
     check_net(net)
 
@@ -142,8 +164,14 @@ def draw(design, tap, around, spacing, net):
     if tap == "ptap":
         layer, enclosure = "pSD", PSD_ENCLOSURE
     else:
-        layer, enclosure = "NWell", NWELL_ENCLOSURE
+        layer, enclosure = "NWell", THICK_NWELL_ENCLOSURE if thick else NWELL_ENCLOSURE
     band(design, layer, grow(inner, -enclosure), grow(outer, enclosure))
+
+    # The oxide covers the ring and everything inside it out to the returned box, so rings whose
+    # boxes abut merge their oxide. A gap of under 0.86 um between two covers would fail TGO.e.
+    if thick:
+        enclosure = max(enclosure, TGO_OVER_ACTIV)
+        drawing.rect(design, "ThickGateOx", *grow(outer, enclosure))
 
     drawing.pin(design, net, "Metal1", outer[0], outer[1], inner[0], outer[3], element=pin_element(design, net))
     return grow(outer, enclosure)
@@ -161,18 +189,25 @@ def via_pad(x, y):
     return x - half, y - half, x + half, y + half
 
 
-def check(w, l, ng, ptap_spacing, ntap_spacing):
-    check_mos("sg13_lv_nmos", w, l, ng)
-    check_spacing("ptap", ptap_spacing)
-    check_spacing("ntap", ntap_spacing)
+def check(w, l, ng, ptap_spacing, ntap_spacing, thick=False):
+    check_thick(thick)
+    check_mos(DEVICES[thick], w, l, ng)
+    check_spacing("ptap", ptap_spacing, thick)
+    check_spacing("ntap", ntap_spacing, thick)
 
 
-def generate(name="prim_guardring", w=2.0, l=0.13, ng=2, ptap_spacing=LEAST_SPACING["ptap"] / 1000,
-             ntap_spacing=LEAST_SPACING["ntap"] / 1000):
-    """One sg13_lv_nmos in a ptap ring on VSS inside an ntap ring on VDD; D, G and S leave on Metal2."""
-    check(w, l, ng, ptap_spacing, ntap_spacing)
+def generate(name="prim_guardring", w=2.0, l=0.13, ng=2, ptap_spacing=None, ntap_spacing=None, thick=False):
+    """One sg13_lv_nmos in a ptap ring on VSS inside an ntap ring on VDD; D, G and S leave on Metal2.
+
+    With thick, one sg13_hv_nmos in thick rings. A spacing left out is the least for the rings.
+    """
+    check_thick(thick)
+    least = THICK_LEAST_SPACING if thick else LEAST_SPACING
+    ptap_spacing = least["ptap"] / 1000 if ptap_spacing is None else ptap_spacing
+    ntap_spacing = least["ntap"] / 1000 if ntap_spacing is None else ntap_spacing
+    check(w, l, ng, ptap_spacing, ntap_spacing, thick)
     design = laygo2.object.database.Design(name=name, libname="opafusekit")
-    row = array.row(design, "sg13_lv_nmos", w, l, ng, ["G"], ["D"], 0)
+    row = array.row(design, DEVICES[thick], w, l, ng, ["G"], ["D"], 0)
 
     # gate and source bars up to Metal2 in the middle of the gate bar
     centre = (row.gate_bar[0] + row.gate_bar[2]) // 2
@@ -189,8 +224,8 @@ def generate(name="prim_guardring", w=2.0, l=0.13, ng=2, ptap_spacing=LEAST_SPAC
 
     # double ring: ptap on VSS inside, ntap on VDD outside
     content = snap_out(drawing.union(row.outline + [via_pad(centre, gate_row), via_pad(centre, source_row)]))
-    ptap = draw(design, "ptap", content, ptap_spacing, "VSS")
-    outer = draw(design, "ntap", ptap, ntap_spacing, "VDD")
+    ptap = draw(design, "ptap", content, ptap_spacing, "VSS", thick)
+    outer = draw(design, "ntap", ptap, ntap_spacing, "VDD", thick)
 
     # D, G and S cross both rings on Metal2 and are labelled outside them
     half = WIDTH["Metal2"] // 2

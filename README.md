@@ -40,7 +40,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `clean` | removes everything under `build/` except the venv |
 | `distclean` | removes `build/` |
 
-`CELLS` names the layouts that the generators can draw so far: one test cell of each primitive (`prim_array`, `prim_mirror`, `prim_diffpair`, `prim_guardring`, `prim_strap`), the variants `prim_array_hvp`, `prim_array_hvn` and `prim_mirror_lvp`, the bit cell `otp_bitcell`, the 8x8 array `otp_array` and the read column `otp_column`. Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. `otp_array` holds 64 instances of the sub-cell `otp_bitcell`, and `otp_column` eight of `otp_bitcell` and four of `otp_replica`, with its periphery wired through a channel of Metal4 tracks (`opafusekit/tech/channel.py`). The schematics in `netlists/` are written by hand and need no build step, except `otp_array.spice`, which `python3 netlists/otp_array.py` writes.
+`CELLS` names the layouts that the generators can draw so far: one test cell of each primitive (`prim_array`, `prim_mirror`, `prim_diffpair`, `prim_guardring`, `prim_strap`), the variants `prim_array_hvp`, `prim_array_hvn`, `prim_mirror_lvp` and `prim_guardring_hv`, the bit cell `otp_bitcell`, the 8x8 array `otp_array` and the read column `otp_column`. Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. `otp_array` holds 64 instances of the sub-cell `otp_bitcell`, and `otp_column` eight of `otp_bitcell` and four of `otp_replica`, with its periphery wired through a channel of Metal4 tracks (`opafusekit/tech/channel.py`). The schematics in `netlists/` are written by hand and need no build step, except `otp_array.spice`, which `python3 netlists/otp_array.py` writes.
 
 ## Sign-off
 
@@ -50,6 +50,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 |---|---|
 | prim_array, prim_mirror, prim_diffpair, prim_guardring, prim_strap | drc, lvs, pex |
 | prim_array_hvp, prim_array_hvn (the device array on sg13_hv_pmos and sg13_hv_nmos), prim_mirror_lvp (a 1:1 mirror on sg13_lv_pmos) | drc, lvs, pex |
+| prim_guardring_hv (one sg13_hv_nmos in a ptap ring inside an ntap ring, both drawn with `thick=True`, which lays one ThickGateOx rectangle over a ring and all it holds and gives the ntap ring 0.62 um of NWell around its N+ for NW.e1) | drc, lvs, pex |
 | otp_bitcell | drc, lvs, pex, stretch row cell_area |
 | otp_array | drc, lvs, pex, the latch-up check (`make latchup`, through signoff's faults check) |
 | otp_column | drc, lvs, pex, benches trip and loop on the extracted layout; its schematic also takes `netlists/otp_replica.spice` |
