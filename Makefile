@@ -43,6 +43,7 @@ studies: build
 	python3 studies/corner_mc.py
 	python3 studies/crossings.py
 	python3 studies/bitline.py
+	python3 studies/shifter.py
 
 latchup: build/gds/otp_array.gds
 	$(KLAYOUT_ENV) klayout -zz -r checks/latchup.py -rd gds=build/gds/otp_array.gds
