@@ -73,22 +73,46 @@ print fall_ns
 """
 
 
+# VDDLV absent: both inputs at 0, the shifter left selected, and HOLD rising to VPGM
+HOLD = """* otp_shifter forced by HOLD, {process} at {temp} C
+.lib cornerMOShv.lib mos_{process}
+.temp {temp}
+.include "{shifter}"
+VPGM VPGM 0 {vpgm}
+VSS VSS 0 0
+VIN IN 0 0
+VINB INB 0 0
+VHOLD HOLD 0 PULSE(0 {vpgm} 5n 0.2n 0.2n 40n 100n)
+XS IN INB HOLD OUT OUTB VPGM VSS otp_shifter
+.ic v(OUT)={vpgm} v(OUTB)=0
+.control
+option method=gear
+tran 0.02n 30n 0 0.05n uic
+meas tran forced WHEN v(OUT)={middle} FALL=1
+let forced_ns = (forced - 5n) * 1e9
+print forced_ns
+.endc
+.end
+"""
+
+
 def main():
     spice.prepare(WORK)
     failed = []
-    print("process  temp  VDDLV  VPGM   pull-down uA  pull-up uA  ratio  OUT rises ns  OUT falls ns")
+    print("process  temp  VDDLV  VPGM   pull-down uA  pull-up uA  ratio  OUT rises ns  OUT falls ns  HOLD ns")
     for process, temp, vddlv, vpgm in CASES:
         values = dict(process=process, temp=temp, vddlv=vddlv, vpgm=vpgm, half=vpgm / 2, middle=vpgm / 2,
                       input=INPUT, load=LOAD, shifter=SHIFTER)
         name = f"{process}_{temp}"
         down, up = spice.run(WORK, f"ratio_{name}", RATIO.format(**values), count=2)
         rise, fall = spice.run(WORK, f"flip_{name}", FLIP.format(**values), count=2)
+        forced, = spice.run(WORK, f"hold_{name}", HOLD.format(**values))
         ratio = down / up
         print(f"{process:7}  {temp:4}  {vddlv:5.2f}  {vpgm:4.2f}   {down * 1e6:12.1f}  {up * 1e6:10.1f}  {ratio:5.2f}"
-              f"  {rise:12.2f}  {fall:12.2f}")
+              f"  {rise:12.2f}  {fall:12.2f}  {forced:7.2f}")
         if ratio < LEAST_RATIO:
             failed.append(f"{name}: ratio {ratio:.2f} is under {LEAST_RATIO}")
-        for edge, delay in (("rise", rise), ("fall", fall)):
+        for edge, delay in (("rise", rise), ("fall", fall), ("fall under HOLD", forced)):
             if not 0 < delay * 1e-9 < LONGEST_DELAY:
                 failed.append(f"{name}: OUT's {edge} took {delay:.2f} ns")
     if failed:
