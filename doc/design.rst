@@ -1638,29 +1638,191 @@ more than the read current, DONE must stay low, and the next load must return
 the pattern. The results will be entered here together with the run that made
 them.
 
-The switches, the detector and the level shifters are later parts.
+The switches and the detectors are later parts.
 
 Drivers and decode
 ------------------
 
-The eight SL drivers and the eight row drivers (RWLb and WWLb) run from VPGM.
-Wherever a gate sees VPGM or VDDHV they use sg13_hv devices at L = 0.5 um
-(PMOS) and 0.6 um (NMOS). Level shifters take the VDDLV decode up to VPGM. In
-program mode the row address comes from A[5:3], and in a load from the
-sequencer. The column address A[2:0] is used only in program mode, because a
-read senses all eight columns at once.
+Two cells drive the array from VPGM. otp_rowdrv holds the eight RWLb and WWLb
+drivers with the row decode, and otp_sldrv the eight SL drivers with the
+column decode. Each output stage sits behind a level shifter, the shifter
+behind an always-on clamp, and the clamp behind decode gates on the gated
+rail VDDG. Wherever a gate sees VPGM or VDDHV the devices are sg13_hv at
+L = 0.5 um (PMOS) and 0.6 um (NMOS).
 
-The SL decode must include DIN. With DIN = 1 the selected SL stays at 0, so the
-addressed link carries no program current, and a word can be written by
-stepping the address and strobing every bit.
+.. list-table:: otp_rowdrv ports
+   :header-rows: 1
+   :widths: 20 10 15 55
 
-In program mode the VDDHV switch, the SL driver, the link, the junction and the
-WWLb driver are in series. The switch and both drivers are each sized for at
-most 0.3 V drop at 10 mA at ss and 125 C, which is about 30 Ohm each. Straps on
-the program path follow the current densities of the SG13G2 process
-specification (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 0.4 mA each).
+   * - Port
+     - Dir
+     - Domain
+     - Function
+   * - RWLB[7:0]
+     - out
+     - VPGM
+     - read word line of each row, low for the row ROW[2:0] while RSEL is
+       high in a read, else at VPGM
+   * - WWLB[7:0]
+     - out
+     - VPGM
+     - N-well of each row, 0 for the row A[5:3] in program mode, else at VPGM;
+       sinks the program current
+   * - RWLR
+     - out
+     - VPGM
+     - replica row line, falls on every RSEL in a read, after every RWLb
+   * - A[5:3]
+     - in
+     - VDDLV
+     - row address in program mode
+   * - ROW[2:0], RSEL
+     - in
+     - VDDLV
+     - row count and row strobe from the sequencer in a load
+   * - PGM
+     - in
+     - VDDLV
+     - program mode
+   * - ISO
+     - in
+     - VDDLV
+     - high while the header is off; forces every output to its standby level
+   * - HOLD
+     - in
+     - VDDHV
+     - high while VDDLV is not valid (from the VDDLV-valid detector); forces
+       every shifter to its standby state
+   * - VPGM, VDDG, VDDLV, VSS
+     - supply
+     -
+     - driver rail, gated logic rail, always-on rail, ground
 
-The drivers and the decode are later parts.
+.. list-table:: otp_sldrv ports
+   :header-rows: 1
+   :widths: 20 10 15 55
+
+   * - Port
+     - Dir
+     - Domain
+     - Function
+   * - SL[7:0]
+     - out
+     - VPGM
+     - source line of each column, at VPGM in a read and for the column
+       A[2:0] while PGM and PSTB are high and DIN is low, else 0; sources the
+       program current
+   * - A[2:0]
+     - in
+     - VDDLV
+     - column address in program mode
+   * - PGM, PSTB, DIN
+     - in
+     - VDDLV
+     - program mode, program strobe, data (0 blows the addressed link)
+   * - ISO, HOLD
+     - in
+     - VDDLV, VDDHV
+     - as for otp_rowdrv; both force every SL to 0
+   * - VPGM, VDDG, VDDLV, VSS
+     - supply
+     -
+     - as for otp_rowdrv
+
+The row decode takes its address from A[5:3] in program mode and from
+ROW[2:0] in a load, through a multiplexer on VDDG. Each row has two NAND4
+gates on VDDG, one for RWLb (the address and ER, which is RSEL with PGM low)
+and one for WWLb (the address and PGM). The column decode has one NAND4 per
+column (the address and EP, which is PGM and PSTB with DIN low), and a NAND2
+with PGM that turns every column on in a read. With DIN = 1 the selected SL
+stays at 0, so a word can be written by stepping the address and strobing
+every bit.
+
+Every signal that leaves VDDG passes an always-on clamp on VDDLV. The clamp
+is a NOR2 with ISO (a NAND2 with ISOB in otp_sldrv) and an inverter, which
+give the shifter both of its inputs. With ISO high both inputs are held at
+their standby levels whatever VDDG does. The clamps use sg13_hv devices,
+because an lv gate at ff and 27 C leaks about 0.19 nA per um of NMOS and
+0.5 nA per um of PMOS, which would spend the drivers' standby budget in
+eighteen gates. At 1.08 V the hv clamps are slow (about 4.5 ns per gate at ss
+and -40 C with 1 um PMOS), so their PMOS are 3 um wide.
+
+The level shifter (otp_shifter) is a cross-coupled pair of hv PMOS loads
+(0.5 um by 0.5 um) over hv NMOS inputs (12 um by 0.6 um). HOLD pulls OUT low
+through a third hv NMOS, which forces the standby state while VDDLV is absent
+(finding R3). The inputs see only VDDLV, so the shifter must flip with 1.08 V
+on its NMOS gates against loads that see the whole VPGM. The weakest crossing
+is sf devices at -40 C, as the review of the drivers in the design review of
+the otp64 plan found, and the shifter is sized there. The PMOS loads are not made weaker than that, because
+in a read VPGM is VDDLV and the loads alone lift the deselected side.
+
+.. list-table:: Level shifter at its weakest crossings (``python3 studies/shifter.py``,
+   commit of 2026-12-22). Currents at half of VPGM; edges from ideal inputs to
+   OUT at half of VPGM.
+   :header-rows: 1
+
+   * - Devices
+     - Temperature
+     - VDDLV
+     - VPGM
+     - Input NMOS
+     - Load PMOS
+     - Ratio
+     - OUT rises
+     - OUT falls
+     - HOLD forces OUT low
+   * - sf
+     - -40 C
+     - 1.08 V
+     - 3.30 V
+     - 275.9 uA
+     - 114.7 uA
+     - 2.41
+     - 0.49 ns
+     - 0.27 ns
+     - 0.16 ns
+   * - ss
+     - -40 C
+     - 1.08 V
+     - 2.97 V
+     - 230.8 uA
+     - 70.9 uA
+     - 3.25
+     - 0.57 ns
+     - 0.26 ns
+     - 0.16 ns
+   * - tt
+     - 27 C
+     - 1.20 V
+     - 3.30 V
+     - 432.0 uA
+     - 89.2 uA
+     - 4.84
+     - 0.47 ns
+     - 0.22 ns
+     - 0.16 ns
+
+The study fails when the ratio falls under 2 or an edge takes longer than
+20 ns. The review's figure of 9.9 at the sf crossing is a width ratio for its
+own assumed devices and is not comparable with the current ratio above. With
+8 um inputs the ratio at sf and -40 C was 1.45, which still flipped in the same
+study but left little for mismatch, so the inputs were widened to 12 um.
+
+After the shifter, the RWLb path takes the shifter's falling side (OUTB),
+which the strong input NMOS pulls down, through one inverter to the driver.
+The driver's NMOS (1 um) sets the fall of RWLb, which must take at least 1 ns
+at every corner (finding D1); its PMOS is 2 um. The WWLb path takes OUT
+through two buffers (2 um and 16 um PMOS) to the driver, whose 160 um NMOS
+sinks the program current. The SL path takes OUTB through two buffers to a
+480 um PMOS that sources it. At ss and 125 C, 0.3 V at 10 mA needs about
+111 um of hv NMOS and 333 um of hv PMOS, so both drivers keep about a third in
+hand for the wiring.
+
+The replica row repeats the RWLb chain of a slice with its address inputs tied
+high, and drives twelve dummy cell gates (the cell's 4 um by 0.5 um PMOS, with
+source, drain and well on VPGM) instead of eight cells and the line. RWLR
+therefore falls on every RSEL, after the slowest real RWLb, and the sequencer
+releases PRE_B when RWLR crosses 10 percent (finding D2).
 
 Sequencer and latch bank
 ------------------------
