@@ -84,17 +84,17 @@ XMQD5 QSB ER QN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMQD6 QN1 VDDG QN2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMQD7 QN2 VDDG QN3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMQD8 QN3 VDDG VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMQC1 QP ISO VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=1
-XMQC2 QS QSB QP VDDLV sg13_hv_pmos w=3u l=0.5u ng=1
+XMQC1 QP ISO VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=2
+XMQC2 QS QSB QP VDDLV sg13_hv_pmos w=3u l=0.5u ng=2
 XMQC3 QS QSB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XMQC4 QS ISO VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
-XMQC5 QSN QS VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=1
-XMQC6 QSN QS VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMQC5 QSN QS VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=2
+XMQC6 QSN QS VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
 XQS QS QSN HOLD QO QOB VPGM VSS otp_shifter
-XMQB1 Q1 QOB VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=1
-XMQB2 Q1 QOB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMQP RWLR Q1 VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=1
-XMQN RWLR Q1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMQB1 Q1 QOB VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=2
+XMQB2 Q1 QOB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
+XMQP RWLR Q1 VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=2
+XMQN RWLR Q1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
 XMQL0 VPGM RWLR VPGM VPGM sg13_hv_pmos w=4u l=0.5u ng=2
 XMQL1 VPGM RWLR VPGM VPGM sg13_hv_pmos w=4u l=0.5u ng=2
 XMQL2 VPGM RWLR VPGM VPGM sg13_hv_pmos w=4u l=0.5u ng=2

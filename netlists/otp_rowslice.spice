@@ -20,32 +20,32 @@ XMWD7 WN2 PC WN3 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMWD8 WN3 EW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Clamps on VDDLV, in hv devices because they leak in standby. ISO high holds both selects low.
-XMRC1 RP ISO VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=1
-XMRC2 RS RSB RP VDDLV sg13_hv_pmos w=3u l=0.5u ng=1
+XMRC1 RP ISO VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=2
+XMRC2 RS RSB RP VDDLV sg13_hv_pmos w=3u l=0.5u ng=2
 XMRC3 RS RSB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XMRC4 RS ISO VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
-XMRC5 RSN RS VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=1
-XMRC6 RSN RS VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMWC1 WP ISO VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=1
-XMWC2 WS WSB WP VDDLV sg13_hv_pmos w=3u l=0.5u ng=1
+XMRC5 RSN RS VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=2
+XMRC6 RSN RS VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
+XMWC1 WP ISO VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=2
+XMWC2 WS WSB WP VDDLV sg13_hv_pmos w=3u l=0.5u ng=2
 XMWC3 WS WSB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XMWC4 WS ISO VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
-XMWC5 WSN WS VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=1
-XMWC6 WSN WS VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMWC5 WSN WS VDDLV VDDLV sg13_hv_pmos w=3u l=0.5u ng=2
+XMWC6 WSN WS VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
 
 * shifters to VPGM
 XRS RS RSN HOLD RO ROB VPGM VSS otp_shifter
 XWS WS WSN HOLD WO WOB VPGM VSS otp_shifter
 
 * RWLb: the shifter's falling side, then the driver, whose NMOS sets the fall
-XMRB1 R1 ROB VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=1
-XMRB2 R1 ROB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XMRP RWLB R1 VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=1
-XMRN RWLB R1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMRB1 R1 ROB VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=2
+XMRB2 R1 ROB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
+XMRP RWLB R1 VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=2
+XMRN RWLB R1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
 
 * WWLb: two buffers, then the driver that sinks the program current
-XMWB1 W1 WO VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=1
-XMWB2 W1 WO VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMWB1 W1 WO VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=2
+XMWB2 W1 WO VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
 XMWB3 W2 W1 VPGM VPGM sg13_hv_pmos w=16u l=0.5u ng=4
 XMWB4 W2 W1 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
 XMWP WWLB W2 VPGM VPGM sg13_hv_pmos w=4u l=0.5u ng=2

@@ -31,6 +31,6 @@ XMB1 B1 SOB VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=1
 XMB2 B1 SOB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMB3 B2 B1 VPGM VPGM sg13_hv_pmos w=12u l=0.5u ng=4
 XMB4 B2 B1 VSS VSS sg13_hv_nmos w=24u l=0.6u ng=8
-XMP SL B2 VPGM VPGM sg13_hv_pmos w=480u l=0.5u ng=96
+XMP SL B2 VPGM VPGM sg13_hv_pmos w=480u l=0.5u ng=48
 XMN SL B2 VSS VSS sg13_hv_nmos w=4u l=0.6u ng=2
 .ends otp_slslice

@@ -3,6 +3,8 @@
 from .otp import array as otp_array_generator
 from .otp import bitcell
 from .otp import column
+from .otp import rowdrv
+from .otp import sldrv
 from .primitives import array, diffpair, guardring, mirror, strap
 
 
@@ -55,6 +57,14 @@ def otp_column():
     return column.generate("otp_column")
 
 
+def otp_rowdrv():
+    return rowdrv.generate("otp_rowdrv")
+
+
+def otp_sldrv():
+    return sldrv.generate("otp_sldrv")
+
+
 CELLS = {
     "prim_array": prim_array,
     "prim_array_hvp": prim_array_hvp,
@@ -68,4 +78,6 @@ CELLS = {
     "otp_bitcell": otp_bitcell,
     "otp_array": otp_array,
     "otp_column": otp_column,
+    "otp_rowdrv": otp_rowdrv,
+    "otp_sldrv": otp_sldrv,
 }

@@ -342,8 +342,30 @@ def probe_hierarchy():
     return found
 
 
+def probe_sldrv():
+    """The SL drivers' outputs and column 0's origin, against the array's own SL leads."""
+    from opafusekit.otp import array as otp_array
+    from opafusekit.otp import sldrv
+
+    def leads(design):
+        found = {}
+        for pin in design.pins.values():
+            if pin.netname.startswith("SL["):
+                xy = pin.xy.tolist()
+                found[pin.netname] = [min(xy[0][0], xy[1][0]), min(xy[0][1], xy[1][1]),
+                                      max(xy[0][0], xy[1][0]), max(xy[0][1], xy[1][1])]
+        return found
+
+    drivers = sldrv.generate("otp_sldrv")
+    _, cell = export(drivers, cellname="otp_sldrv")
+    tiles = otp_array.generate("otp_array")
+    return {"sl": leads(drivers), "origin": list(drivers.column_origin), "bottom": cell.bbox().bottom,
+            "array_sl": leads(tiles), "tiles": list(tiles.tiles)}
+
+
 PROBES = {"templates": probe_templates, "ports": probe_ports, "bad_exports": probe_bad_exports,
-          "centroids": probe_centroids, "strap": probe_strap, "rings": probe_rings, "hierarchy": probe_hierarchy}
+          "centroids": probe_centroids, "strap": probe_strap, "rings": probe_rings, "hierarchy": probe_hierarchy,
+          "sldrv": probe_sldrv}
 
 try:
     data = PROBES[probe]()

@@ -13,6 +13,8 @@ from opafusekit import tech  # noqa: E402
 from opafusekit.otp import array as otp_array  # noqa: E402
 from opafusekit.otp import bitcell  # noqa: E402
 from opafusekit.otp import column  # noqa: E402
+from opafusekit.otp import rowdrv  # noqa: E402
+from opafusekit.otp import sldrv  # noqa: E402
 from opafusekit.primitives import array, diffpair, guardring, mirror, strap  # noqa: E402
 from opafusekit.tech.templates import check_mos, check_tap, via_geometry  # noqa: E402
 
@@ -139,7 +141,7 @@ def test_every_port_is_a_label_on_metal_in_the_top_cell(tmp_path):
                 "prim_diffpair": diffpair.TAIL_PORTS, "prim_guardring": guardring.PORTS,
                 "prim_guardring_hv": guardring.PORTS,
                 "prim_strap": strap.PORTS, "otp_bitcell": bitcell.PORTS, "otp_array": otp_array.PORTS,
-                "otp_column": column.PORTS}
+                "otp_column": column.PORTS, "otp_rowdrv": rowdrv.PORTS, "otp_sldrv": sldrv.PORTS}
     assert sorted(found) == sorted(expected)
     for cell, ports in expected.items():
         pins = found[cell]["pins"]
@@ -226,3 +228,28 @@ def test_generator_refuses_bad_arguments(tmp_path, arguments, message):
     assert result.returncode == 1
     assert message in result.stderr
     assert not list(tmp_path.glob("*.gds"))
+
+
+# SL drivers
+
+def test_sl_outputs_meet_the_array_leads(tmp_path):
+    found = run_probe("sldrv", tmp_path)
+    x, y = found["origin"]
+    assert y == found["bottom"]
+    assert sorted(found["sl"]) == sorted(found["array_sl"]) == [f"SL[{column}]" for column in range(8)]
+    for name, lead in found["array_sl"].items():
+        box = found["sl"][name]
+        assert [box[0] - x, box[2] - x] == [lead[0] - found["tiles"][0], lead[2] - found["tiles"][0]], name
+        assert box[1] == y, name
+
+
+@pytest.mark.parametrize("fingers, message", [
+    (24, "mA on a source stripe"), (47, "an even count"), (0, "an even count"), (True, "an even count"),
+])
+def test_sl_driver_refuses_fingers(fingers, message):
+    with pytest.raises(ValueError, match=message):
+        sldrv.generate(fingers=fingers)
+
+
+def test_sl_driver_stripes_at_48_fingers():
+    assert sldrv.check_driver(48) == 10000

@@ -140,8 +140,11 @@ def snap(value):
 
 # Parts
 
-def mos(design, spec, x, y, side, skip=()):
-    """One row of the device array primitive, with its gate bar and drain track run across the whole row."""
+def mos(design, spec, x, y, side, skip=(), taps=True):
+    """One row of the device array primitive, with its gate bar and drain track run across the whole row.
+
+    An hv PMOS gets well ties on its source at both ends, unless taps is False and its well is tied elsewhere.
+    """
     name, device, w, l, ng, drain, gate, source, units, dummies = spec
     row = array.row(design, device, w, l, ng, [gate] * units, [drain] * units, dummies, x=x, y=y, prefix=f"{name}_")
     left, right = row.source_bar[0], row.source_bar[2]
@@ -161,13 +164,13 @@ def mos(design, spec, x, y, side, skip=()):
         drain_track = (x - HALF, y - HALF, x + HALF, y - HALF + PAD_STRETCH)
         draw.rect(design, "Metal2", *drain_track)
         draw.rect(design, "Metal1", x - LONE_CONTACT // 2, y - HALF, x + LONE_CONTACT // 2, y + HALF)
+    boxes = {"S": row.source_bar, "G": gate_bar, "D": drain_track}
+    if device == HV_PMOS and taps:
+        boxes["B"] = array.taps(design, row, True, rail=False)
     outline = draw.union(row.outline)
-    if device == HV_PMOS:
-        outline = draw.union(row.outline + [array.taps(design, row, True, rail=False)])
+    if device in (HV_PMOS, HV_NMOS):
         array.wells(design, device, row.outline)
-    elif device == HV_NMOS:
-        array.wells(design, device, row.outline)
-    part = Part(outline, boxes={"S": row.source_bar, "G": gate_bar, "D": drain_track})
+    part = Part(outline, boxes=boxes)
     for terminal, net, layer, box, stretch in (("S", source, "Metal1", row.source_bar, -1),
                                                ("G", gate, "Metal1", gate_bar, 1),
                                                ("D", drain, "Metal2", drain_track, 1)):
@@ -176,14 +179,14 @@ def mos(design, spec, x, y, side, skip=()):
     return part
 
 
-def tap(design, name, kind, x, y, side):
-    """A substrate or well tie on VSS or VDDLV."""
+def tap(design, name, kind, x, y, side, net=None):
+    """A substrate or well tie, on VSS or VDDLV unless net names another supply."""
     placed = draw.place(design, f"{kind}1", name, x, y, **TAP)
     box = draw.pin_box(placed, "TAP")
     outline = draw.bbox(placed)
     if kind == "ntap":
         outline = draw.union([outline, guardring.grow(box, WELL_AROUND_TAP)])
-    net = "VDDLV" if kind == "ntap" else "VSS"
+    net = net or ("VDDLV" if kind == "ntap" else "VSS")
     return Part(outline, [Terminal(net, "Metal1", box, side)])
 
 
