@@ -1750,7 +1750,11 @@ and -40 C with 1 um PMOS), so their PMOS are 3 um wide.
 The level shifter (otp_shifter) is a cross-coupled pair of hv PMOS loads
 (0.5 um by 0.5 um) over hv NMOS inputs (12 um by 0.6 um). HOLD pulls OUT low
 through a third hv NMOS, which forces the standby state while VDDLV is absent
-(finding R3). The inputs see only VDDLV, so the shifter must flip with 1.08 V
+(finding R3). A fourth hv NMOS pulls the input IN low at the same time, so
+HOLD also wins over a clamp that still selects. With VDDLV up and a read
+selecting every SL, HOLD at 3.3 V takes each SL to 0 and holds IN at 44 mV or
+less at tt, ss and 125 C, and ff and -40 C (a sizing deck of the SL driver's
+schematic, run by hand and not committed). The inputs see only VDDLV, so the shifter must flip with 1.08 V
 on its NMOS gates against loads that see the whole VPGM. The weakest crossing
 is sf devices at -40 C, as the review of the drivers in the design review of
 the otp64 plan found, and the shifter is sized there. The PMOS loads are not made weaker than that, because
