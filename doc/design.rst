@@ -1747,18 +1747,18 @@ because an lv gate at ff and 27 C leaks about 0.19 nA per um of NMOS and
 eighteen gates. At 1.08 V the hv clamps are slow (about 4.5 ns per gate at ss
 and -40 C with 1 um PMOS), so their PMOS are 3 um wide.
 
-The level shifter (otp_shifter) is a cross-coupled pair of hv PMOS loads
-(0.5 um by 0.5 um) over hv NMOS inputs (12 um by 0.6 um). HOLD pulls OUT low
-through a third hv NMOS, which forces the standby state while VDDLV is absent
-(finding R3). A fourth hv NMOS pulls the input IN low at the same time, so
-HOLD also wins over a clamp that still selects. With VDDLV up and a read
-selecting every SL, HOLD at 3.3 V takes each SL to 0 and holds IN at 44 mV or
-less at tt, ss and 125 C, and ff and -40 C (a sizing deck of the SL driver's
-schematic, run by hand and not committed). The inputs see only VDDLV, so the shifter must flip with 1.08 V
-on its NMOS gates against loads that see the whole VPGM. The weakest crossing
-is sf devices at -40 C, as the review of the drivers in the design review of
-the otp64 plan found, and the shifter is sized there. The PMOS loads are not made weaker than that, because
-in a read VPGM is VDDLV and the loads alone lift the deselected side.
+The level shifter (otp_shifter) is a cross-coupled pair of hv PMOS loads (0.5
+um by 0.5 um) over hv NMOS inputs (12 um by 0.6 um). HOLD pulls OUT low through
+a third hv NMOS, which forces the standby state while VDDLV is absent (finding
+R3). A fourth hv NMOS pulls the input IN low at the same time, so HOLD also
+wins over a clamp that still selects. With VDDLV up and a read selecting every
+SL, HOLD at 3.3 V takes each SL to 0, which the SL driver's bench checks at
+every corner (row sldrv_decode). The inputs see only VDDLV, so the shifter must
+flip with 1.08 V on its NMOS gates against loads that see the whole VPGM. The
+weakest crossing is sf devices at -40 C, as the review of the drivers in the
+design review of the otp64 plan found, and the shifter is sized there. The PMOS
+loads are not made weaker than that, because in a read VPGM is VDDLV and the
+loads alone lift the deselected side.
 
 .. list-table:: Level shifter at its weakest crossings (``python3 studies/shifter.py``,
    commit of 2026-12-22). Currents at half of VPGM; edges from ideal inputs to
@@ -1794,7 +1794,7 @@ in a read VPGM is VDDLV and the loads alone lift the deselected side.
      - 3.25
      - 0.57 ns
      - 0.26 ns
-     - 0.16 ns
+     - 0.17 ns
    * - tt
      - 27 C
      - 1.20 V
@@ -1804,7 +1804,7 @@ in a read VPGM is VDDLV and the loads alone lift the deselected side.
      - 4.84
      - 0.47 ns
      - 0.22 ns
-     - 0.16 ns
+     - 0.17 ns
 
 The study fails when the ratio falls under 2 or an edge takes longer than
 20 ns. The review's figure of 9.9 at the sf crossing is a width ratio for its
