@@ -102,7 +102,7 @@ def column_slice(column):
                hv(f"MC6{n}", HV_NMOS, 1.0, sel, sb, "VSS")]
     shift_p = [hv(f"MSP1{n}", HV_PMOS, 0.5, sob, so, "VPGM"), hv(f"MSP2{n}", HV_PMOS, 0.5, so, sob, "VPGM")]
     shift_n = [hv(f"MSN1{n}", HV_NMOS, 12.0, sob, sel, "VSS", 4), hv(f"MSN2{n}", HV_NMOS, 12.0, so, sb, "VSS", 4),
-               hv(f"MSH{n}", HV_NMOS, 1.0, so, "HOLD", "VSS")]
+               hv(f"MSH{n}", HV_NMOS, 1.0, so, "HOLD", "VSS"), hv(f"MSHI{n}", HV_NMOS, 2.0, sel, "HOLD", "VSS")]
     buffer_p = [hv(f"MB1{n}", HV_PMOS, 2.0, b1, sob, "VPGM"), hv(f"MB3{n}", HV_PMOS, 12.0, b2, b1, "VPGM", 4)]
     buffer_n = [hv(f"MB2{n}", HV_NMOS, 1.0, b1, sob, "VSS"), hv(f"MB4{n}", HV_NMOS, 24.0, b2, b1, "VSS", 8)]
     upper = [("ntap", "VDDG", decode_p), ("ntap", "VDDLV", clamp_p), ("ntap", "VPGM", shift_p + buffer_p)]
