@@ -10,7 +10,8 @@ from ..tech.channel import HALF, PAD_STRETCH, Terminal
 from ..tech.grids import SPACE
 from . import array as otp_array
 from . import bitcell
-from .column import GAP, GROUP_GAP, HV_NMOS, HV_PMOS, LV_NMOS, LV_PMOS, TAP_GAP, Part, build_tier, mos, snap, tap
+from .column import (GAP, GROUP_GAP, HV_NMOS, HV_PMOS, LONE_CONTACT, LV_NMOS, LV_PMOS, TAP_GAP, Part, build_tier, mos,
+                     snap, tap)
 
 ROWS = 8
 PROGRAM_MA = bitcell.PROGRAM_MA
@@ -113,6 +114,19 @@ class Gang:
 
 
 @dataclass
+class Shared:
+    """Devices in one row that share gate and source, each drain net on a track of its own."""
+
+    name: str
+    device: str
+    w: float
+    l: float
+    drains: tuple
+    gate: str
+    source: str
+
+
+@dataclass
 class Untied:
     """An hv PMOS whose well is on another net than its source, tied by its neighbours in the group."""
 
@@ -168,8 +182,11 @@ def shifter(kind, suffix=""):
     into, into_b, out, out_b = (f"{kind}{net}{suffix}" for net in ("S", "SN", "O", "OB"))
     upper = [hvp(f"M{kind}SP1{suffix}", 0.5, 1, out_b, out, dummies=1),
              hvp(f"M{kind}SP2{suffix}", 0.5, 1, out, out_b, dummies=1)]
-    lower = [hvn(f"M{kind}SN1{suffix}", 12.0, 4, out_b, into), hvn(f"M{kind}SN2{suffix}", 12.0, 4, out, into_b),
-             (f"M{kind}SH{suffix}", HV_NMOS, 1.0, 0.6, 1, out, "HOLD", "VSS", 1, 1)]
+    # Both HOLD pull-downs share a row, MHI as two units of 1 um. In this order the input pair's
+    # lines end before the next shifter's begin, which keeps the channel at its height.
+    lower = [hvn(f"M{kind}SN2{suffix}", 12.0, 4, out, into_b),
+             Shared(f"M{kind}SH{suffix}", HV_NMOS, 1.0, 0.6, (into, into, out), "HOLD", "VSS"),
+             hvn(f"M{kind}SN1{suffix}", 12.0, 4, out_b, into)]
     return upper, lower
 
 
@@ -247,6 +264,31 @@ def gang(design, spec, x, y, side):
     return part
 
 
+def shared(design, spec, x, y, side):
+    """One row of the device array primitive with the gate bar and source bar across it and a track for each drain."""
+    row = array.row(design, spec.device, spec.w, spec.l, 1, [spec.gate] * len(spec.drains), list(spec.drains), 0,
+                    x=x, y=y, prefix=f"{spec.name}_")
+    left, right = row.source_bar[0], row.source_bar[2]
+    gate_bar = (left, row.gate_bar[1], right, row.gate_bar[3])
+    draw.rect(design, "Metal1", *gate_bar)
+    if spec.device in (HV_PMOS, HV_NMOS):
+        array.wells(design, spec.device, row.outline)
+    part = Part(draw.union(row.outline + [gate_bar]), boxes={"S": row.source_bar, "G": gate_bar})
+    part.terminals = [Terminal(spec.source, "Metal1", row.source_bar, side, -1),
+                      Terminal(spec.gate, "Metal1", gate_bar, side, 1)]
+
+    # a lone drain pad grows up for M2.d and its contact sideways for M1.d, as in column.mos
+    for net, track in row.drain_tracks.items():
+        if len(row.drain_vias[net]) == 1:
+            centre, middle = (track[0] + track[2]) // 2, (track[1] + track[3]) // 2
+            track = (centre - HALF, middle - HALF, centre + HALF, middle - HALF + PAD_STRETCH)
+            draw.rect(design, "Metal2", *track)
+            draw.rect(design, "Metal1", centre - LONE_CONTACT // 2, middle - HALF, centre + LONE_CONTACT // 2,
+                      middle + HALF)
+        part.terminals.append(Terminal(net, "Metal2", track, side, 1))
+    return part
+
+
 def tied_pmos(design, spec, x, y, side):
     """An hv PMOS whose source reaches the channel anywhere along the line that joins its ties."""
     part = mos(design, spec, x, y, side)
@@ -259,6 +301,8 @@ def tied_pmos(design, spec, x, y, side):
 def builder(spec, side):
     if isinstance(spec, Gang):
         return lambda d, x, y: gang(d, spec, x, y, side)
+    if isinstance(spec, Shared):
+        return lambda d, x, y: shared(d, spec, x, y, side)
     if isinstance(spec, Untied):
         return lambda d, x, y: mos(d, spec.spec, x, y, side, taps=False)
     if spec[1] == HV_PMOS:
