@@ -37,10 +37,12 @@ XMWC6 WSN WS VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
 XRS RS RSN HOLD RO ROB VPGM VSS otp_shifter
 XWS WS WSN HOLD WO WOB VPGM VSS otp_shifter
 
-* RWLb: the shifter's falling side, then the driver, whose NMOS sets the fall
+* RWLb: the shifter's falling side, then the driver, whose NMOS sets the fall. In a read VPGM
+* is VDDLV, so XMRF, off while RS selects, lifts ROB faster than the shifter's own load.
+XMRF ROB RS VPGM VPGM sg13_hv_pmos w=4u l=0.5u ng=2
 XMRB1 R1 ROB VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=2
 XMRB2 R1 ROB VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
-XMRP RWLB R1 VPGM VPGM sg13_hv_pmos w=2u l=0.5u ng=2
+XMRP RWLB R1 VPGM VPGM sg13_hv_pmos w=4u l=0.5u ng=2
 XMRN RWLB R1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=2
 
 * WWLb: two buffers, then the driver that sinks the program current
