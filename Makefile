@@ -5,7 +5,7 @@ $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 SYSTEM_PYTHON ?= /usr/bin/python3
 
-CELLS = prim_array prim_array_hvp prim_array_hvn prim_mirror prim_mirror_lvp prim_diffpair prim_guardring prim_guardring_hv prim_strap otp_bitcell otp_array otp_column
+CELLS = prim_array prim_array_hvp prim_array_hvn prim_mirror prim_mirror_lvp prim_diffpair prim_guardring prim_guardring_hv prim_strap otp_bitcell otp_array otp_column otp_rowdrv otp_sldrv
 
 VENV = build/venv
 VENV_STAMP = $(VENV)/.installed

@@ -7,14 +7,14 @@
 * decode and ER, which RSEL strobes, the RWLb decode.
 XMPI1 PGMB PGM VDDG VDDG sg13_lv_pmos w=2u l=0.13u ng=1
 XMPI2 PGMB PGM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMPI3 EW PGMB VDDG VDDG sg13_lv_pmos w=8u l=0.13u ng=1
-XMPI4 EW PGMB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMPI3 EW PGMB VDDG VDDG sg13_lv_pmos w=8u l=0.13u ng=4
+XMPI4 EW PGMB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMEN1 ERB RSEL VDDG VDDG sg13_lv_pmos w=2u l=0.13u ng=1
 XMEN2 ERB PGMB VDDG VDDG sg13_lv_pmos w=2u l=0.13u ng=1
 XMEN3 ERB RSEL EN1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMEN4 EN1 PGMB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMEN5 ER ERB VDDG VDDG sg13_lv_pmos w=8u l=0.13u ng=1
-XMEN6 ER ERB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMEN5 ER ERB VDDG VDDG sg13_lv_pmos w=8u l=0.13u ng=4
+XMEN6 ER ERB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * address bit 0
 XMA01 X0 A[3] VDDG VDDG sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -25,12 +25,12 @@ XMA05 Y0 ROW[0] VDDG VDDG sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMA06 Y0 PGMB VDDG VDDG sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMA07 Y0 ROW[0] YN0 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMA08 YN0 PGMB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMA09 T0 X0 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=1
-XMA010 T0 Y0 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=1
-XMA011 T0 X0 TN0 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XMA012 TN0 Y0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XMA013 C0 T0 VDDG VDDG sg13_lv_pmos w=8u l=0.13u ng=1
-XMA014 C0 T0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMA09 T0 X0 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=2
+XMA010 T0 Y0 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=2
+XMA011 T0 X0 TN0 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMA012 TN0 Y0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMA013 C0 T0 VDDG VDDG sg13_lv_pmos w=8u l=0.13u ng=4
+XMA014 C0 T0 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * address bit 1
 XMA11 X1 A[4] VDDG VDDG sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -41,12 +41,12 @@ XMA15 Y1 ROW[1] VDDG VDDG sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMA16 Y1 PGMB VDDG VDDG sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMA17 Y1 ROW[1] YN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMA18 YN1 PGMB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMA19 T1 X1 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=1
-XMA110 T1 Y1 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=1
-XMA111 T1 X1 TN1 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XMA112 TN1 Y1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XMA113 C1 T1 VDDG VDDG sg13_lv_pmos w=8u l=0.13u ng=1
-XMA114 C1 T1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMA19 T1 X1 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=2
+XMA110 T1 Y1 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=2
+XMA111 T1 X1 TN1 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMA112 TN1 Y1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMA113 C1 T1 VDDG VDDG sg13_lv_pmos w=8u l=0.13u ng=4
+XMA114 C1 T1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * address bit 2
 XMA21 X2 A[5] VDDG VDDG sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -57,12 +57,12 @@ XMA25 Y2 ROW[2] VDDG VDDG sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMA26 Y2 PGMB VDDG VDDG sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMA27 Y2 ROW[2] YN2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMA28 YN2 PGMB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMA29 T2 X2 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=1
-XMA210 T2 Y2 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=1
-XMA211 T2 X2 TN2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XMA212 TN2 Y2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XMA213 C2 T2 VDDG VDDG sg13_lv_pmos w=8u l=0.13u ng=1
-XMA214 C2 T2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XMA29 T2 X2 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=2
+XMA210 T2 Y2 VDDG VDDG sg13_lv_pmos w=3u l=0.13u ng=2
+XMA211 T2 X2 TN2 VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMA212 TN2 Y2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMA213 C2 T2 VDDG VDDG sg13_lv_pmos w=8u l=0.13u ng=4
+XMA214 C2 T2 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * rows, each with its address lines
 XR0 RWLB[0] WWLB[0] C0 C1 C2 ER EW ISO HOLD VPGM VDDG VDDLV VSS otp_rowslice

@@ -36,6 +36,10 @@ WWLB_LINE = strap.width("Metal4", PROGRAM_MA)
 # nets that every band reaches on a Metal3 line at the left
 SPINE = ["VDDG", "VDDLV", "ISO", "HOLD", "ER", "EW", "C0", "T0", "C1", "T1", "C2", "T2"]
 
+# The predecode lines. A band's later members take them from a spine of their own in the gap
+# before them, so that no band carries them across its first member.
+LINES = ["ER", "EW", "C0", "T0", "C1", "T1", "C2", "T2"]
+
 # The bands, bottom up: the predecode with the replica row, then two row slices in each
 BANDS = [("predecode", "replica"), (0, 1), (2, 3), (4, 5), (6, 7)]
 
@@ -88,8 +92,8 @@ def leads(design, origin_y=0):
 
 # Device specs in column.mos() order: name, device, w, l, fingers, drain, gate, source, units, dummies
 
-def lv(name, device, w, drain, gate, source):
-    return (name, device, w, 0.13, 1, drain, gate, source, 1, 1)
+def lv(name, device, w, drain, gate, source, ng=1):
+    return (name, device, w, 0.13, ng, drain, gate, source, 1, 1)
 
 
 def hvp(name, w, ng, drain, gate, source="VPGM", units=1, dummies=0):
@@ -111,6 +115,7 @@ class Gang:
     drain: str
     gates: tuple
     source: str
+    ng: int = 1
 
 
 @dataclass
@@ -143,27 +148,30 @@ class Group:
 
 
 def predecode():
-    """PGM and RSEL enables and the three address bits, each a true and complement line."""
-    upper = [lv("MPI1", LV_PMOS, 1.0, "PGMB", "PGM", "VDDG"), lv("MPI3", LV_PMOS, 2.0, "EW", "PGMB", "VDDG"),
-             Gang("MEN12", LV_PMOS, 1.0, 0.13, "ERB", ("RSEL", "PGMB"), "VDDG"),
-             lv("MEN5", LV_PMOS, 2.0, "ER", "ERB", "VDDG")]
-    lower = [lv("MPI2", LV_NMOS, 0.5, "PGMB", "PGM", "VSS"), lv("MPI4", LV_NMOS, 1.0, "EW", "PGMB", "VSS"),
-             lv("MEN3", LV_NMOS, 1.0, "ERB", "RSEL", "EN1"), lv("MEN4", LV_NMOS, 1.0, "EN1", "PGMB", "VSS"),
-             lv("MEN6", LV_NMOS, 1.0, "ER", "ERB", "VSS")]
+    """PGM and RSEL enables and the three address bits, each a true and complement line.
+
+    The line drivers are drawn in fingers of 2 um at most, so that the tiers stay as tall as the replica's.
+    """
+    upper = [lv("MPI1", LV_PMOS, 2.0, "PGMB", "PGM", "VDDG"), lv("MPI3", LV_PMOS, 8.0, "EW", "PGMB", "VDDG", ng=4),
+             Gang("MEN12", LV_PMOS, 2.0, 0.13, "ERB", ("RSEL", "PGMB"), "VDDG"),
+             lv("MEN5", LV_PMOS, 8.0, "ER", "ERB", "VDDG", ng=4)]
+    lower = [lv("MPI2", LV_NMOS, 1.0, "PGMB", "PGM", "VSS"), lv("MPI4", LV_NMOS, 4.0, "EW", "PGMB", "VSS", ng=2),
+             lv("MEN3", LV_NMOS, 2.0, "ERB", "RSEL", "EN1"), lv("MEN4", LV_NMOS, 2.0, "EN1", "PGMB", "VSS"),
+             lv("MEN6", LV_NMOS, 4.0, "ER", "ERB", "VSS", ng=2)]
     for bit in range(3):
         address, select = f"A[{bit + 3}]", f"ROW[{bit}]"
         x, y, t, c = f"X{bit}", f"Y{bit}", f"T{bit}", f"C{bit}"
         upper += [Gang(f"MA{bit}1", LV_PMOS, 0.5, 0.13, x, (address, "EW"), "VDDG"),
                   Gang(f"MA{bit}5", LV_PMOS, 0.5, 0.13, y, (select, "PGMB"), "VDDG"),
-                  Gang(f"MA{bit}9", LV_PMOS, 1.0, 0.13, t, (x, y), "VDDG"),
-                  lv(f"MA{bit}13", LV_PMOS, 2.0, c, t, "VDDG")]
+                  Gang(f"MA{bit}9", LV_PMOS, 3.0, 0.13, t, (x, y), "VDDG", ng=2),
+                  lv(f"MA{bit}13", LV_PMOS, 8.0, c, t, "VDDG", ng=4)]
         lower += [lv(f"MA{bit}3", LV_NMOS, 1.0, x, address, f"XN{bit}"),
                   lv(f"MA{bit}4", LV_NMOS, 1.0, f"XN{bit}", "EW", "VSS"),
                   lv(f"MA{bit}7", LV_NMOS, 1.0, y, select, f"YN{bit}"),
                   lv(f"MA{bit}8", LV_NMOS, 1.0, f"YN{bit}", "PGMB", "VSS"),
-                  lv(f"MA{bit}11", LV_NMOS, 1.0, t, x, f"TN{bit}"),
-                  lv(f"MA{bit}12", LV_NMOS, 1.0, f"TN{bit}", y, "VSS"),
-                  lv(f"MA{bit}14", LV_NMOS, 1.0, c, t, "VSS")]
+                  lv(f"MA{bit}11", LV_NMOS, 4.0, t, x, f"TN{bit}", ng=2),
+                  lv(f"MA{bit}12", LV_NMOS, 4.0, f"TN{bit}", y, "VSS", ng=2),
+                  lv(f"MA{bit}14", LV_NMOS, 4.0, c, t, "VSS", ng=2)]
     return [Group(False, "VDDG", upper)], [Group(False, None, lower)]
 
 
@@ -209,9 +217,11 @@ def row_slice(row):
         shift_p, shift_n = shifter(kind, n)
         upper[2].parts += shift_p
         lower[1].parts += shift_n
+        if kind == "R":
+            upper[2].parts.append(hvp(f"MRF{n}", 4.0, 2, f"ROB{n}", f"RS{n}"))
 
     r1, w1, w2, rwlb = f"R1{n}", f"W1{n}", f"W2{n}", f"RWLB[{row}]"
-    upper[2].parts += [hvp(f"MRB1{n}", 2.0, 2, r1, f"ROB{n}"), hvp(f"MRP{n}", 2.0, 2, rwlb, r1),
+    upper[2].parts += [hvp(f"MRB1{n}", 2.0, 2, r1, f"ROB{n}"), hvp(f"MRP{n}", 4.0, 2, rwlb, r1),
                        hvp(f"MWB1{n}", 2.0, 2, w1, f"WO{n}"), hvp(f"MWB3{n}", 16.0, 4, w2, w1)]
     lower[1].parts += [hvn(f"MRB2{n}", 1.0, 2, r1, f"ROB{n}"), hvn(f"MRN{n}", 1.0, 2, rwlb, r1),
                        hvn(f"MWB2{n}", 1.0, 2, w1, f"WO{n}"), hvn(f"MWB4{n}", 8.0, 4, w2, w1)]
@@ -219,7 +229,7 @@ def row_slice(row):
 
 
 def replica():
-    """A slice's read chain with its address inputs tied high, into twelve dummy cell gates (RWLR)."""
+    """A slice's read chain with its address inputs tied high, into twenty dummy cell gates (RWLR)."""
     upper = [Group(False, "VDDG", [Gang("MQD", LV_PMOS, 0.5, 0.13, "QSB", ("ER", "VDDG", "VDDG", "VDDG"), "VDDG")]),
              Group(True, "VDDLV"), Group(True, "VPGM")]
     chain = ["QSB", "QN1", "QN2", "QN3", "VSS"]
@@ -228,9 +238,10 @@ def replica():
     clamp_p, clamp_n = clamp("Q")
     shift_p, shift_n = shifter("Q")
     upper[1].parts += clamp_p
-    upper[2].parts += shift_p + [hvp("MQB1", 2.0, 2, "Q1", "QOB"), hvp("MQP", 2.0, 2, "RWLR", "Q1")]
-    # the twelve loads in two rows, each short enough for LU.a with its ties at the ends
-    upper[2].parts += [hvp(f"MQL{half}", 4.0, 2, "VPGM", "RWLR", units=6) for half in "AB"]
+    upper[2].parts += shift_p + [hvp("MQF", 4.0, 2, "QOB", "QS"), hvp("MQB1", 2.0, 2, "Q1", "QOB"),
+                                 hvp("MQP", 4.0, 2, "RWLR", "Q1")]
+    # the twenty loads in two rows, each short enough for LU.a with its ties at the ends
+    upper[2].parts += [hvp(f"MQL{half}", 4.0, 2, "VPGM", "RWLR", units=10) for half in "AB"]
     lower[1].parts += clamp_n + shift_n + [hvn("MQB2", 1.0, 2, "Q1", "QOB"), hvn("MQN", 1.0, 2, "RWLR", "Q1")]
     return upper, lower
 
@@ -240,7 +251,7 @@ def replica():
 def gang(design, spec, x, y, side):
     """One row of the device array primitive with a gate pad on each device."""
     count = len(spec.gates)
-    row = array.row(design, spec.device, spec.w, spec.l, 1, list(spec.gates), [spec.drain] * count, 0, x=x, y=y,
+    row = array.row(design, spec.device, spec.w, spec.l, spec.ng, list(spec.gates), [spec.drain] * count, 0, x=x, y=y,
                     prefix=f"{spec.name}_")
     source = row.source_bar
     if spec.device == HV_PMOS:
@@ -360,6 +371,7 @@ def covers(design, groups, members, parts):
 
 @dataclass
 class Band:
+    members: tuple
     upper_groups: list
     lower_groups: list
     upper: list = None
@@ -375,6 +387,10 @@ class Band:
     highest: int = 0
     top: int = 0
     bottom: int = 0
+    starts: list = field(default_factory=list)
+    upper_parts: list = None
+    lower_parts: list = None
+    spined: set = field(default_factory=set)
 
 
 def length(builders, side):
@@ -397,8 +413,9 @@ def contents(index, members, start):
     The shorter tier of each member is spread to the longer one's length, so that the parts above
     and below the channel that share nets stay over each other and the channel's columns go round.
     """
-    band = Band([], [], [], [], [], [])
+    band = Band(tuple(members), [], [], [], [], [], [])
     for number, member in enumerate(members):
+        band.starts.append((len(band.upper), len(band.lower)))
         if member == "predecode":
             upper_groups, lower_groups = predecode()
         elif member == "replica":
@@ -421,10 +438,54 @@ def contents(index, members, start):
     return band
 
 
-def fixed(band, spine, columns, feeds, targets):
+def channel_name(band, spine, net):
+    """A spine line's net in a band's channel; past the first spine, and outside the predecode's band, a name of its own."""
+    if spine == 0 or "predecode" in band.members:
+        return net
+    return f"{net}@{spine}"
+
+
+def rename(band, parts, side):
+    """The predecode lines of a band's later members, renamed for the spine before each."""
+    if "predecode" in band.members:
+        return parts
+    starts = [start[0 if side == "above" else 1] for start in band.starts] + [len(parts)]
+    for number in range(1, len(band.members)):
+        for part in parts[starts[number]:starts[number + 1]]:
+            for terminal in part.terminals:
+                if terminal.net in LINES:
+                    terminal.net = channel_name(band, number, terminal.net)
+    return parts
+
+
+def member_end(band, number):
+    """Right edge of a band's member in either tier."""
+    edges = []
+    for side, parts in enumerate((band.upper_parts, band.lower_parts)):
+        starts = [start[side] for start in band.starts] + [len(parts)]
+        edges += [part.outline[2] for part in parts[starts[number]:starts[number + 1]]]
+    return max(edges)
+
+
+def clear(builders, parts, low, high):
+    """Move the first part that reaches past low, and the parts after it, to start at high or beyond."""
+    for index, part in enumerate(parts):
+        if part.outline[2] > low:
+            if part.outline[0] < high:
+                build, gap = builders[index]
+                builders[index] = (build, gap - snap(part.outline[0] - high))
+            return
+
+
+def fixed(band, spines, columns, feeds, targets):
     """Terminals that hold their own x: spine lines, supply columns and feeds to the strips."""
     found = []
-    for net, x in list(spine.items()) + list(columns.items()):
+    for number, spine in enumerate(spines):
+        for net, x in spine.items():
+            name = channel_name(band, number, net)
+            used = name if name in band.spined else None
+            found.append(Terminal(used, "Metal3", (x, band.top, x, band.top), "above"))
+    for net, x in columns.items():
         used = net if net in band.nets else None
         found.append(Terminal(used, "Metal3", (x, band.top, x, band.top), "above"))
     for net, x in feeds.items():
@@ -543,18 +604,51 @@ def generate(name="otp_rowdrv", bands=BANDS):
         raise ValueError(f"the tile's WWLb line is narrower than the {WWLB_LINE} nm that {PROGRAM_MA} mA needs")
 
     # Plan: every band's tiers on trial, for their extent and nets
-    spine = {net: index * channel.TRACK_PITCH for index, net in enumerate(SPINE)}
+    spines = [{net: index * channel.TRACK_PITCH for index, net in enumerate(SPINE)}]
     start = len(SPINE) * channel.TRACK_PITCH + SPINE_MARGIN
     bands = [contents(index, members, start) for index, members in enumerate(bands)]
+
+    def trial(band):
+        scratch = laygo2.object.database.Design(name="scratch", libname="opafusekit")
+        band.upper_parts = rename(band, build_tier(scratch, band.upper, 0, "above"), "above")
+        band.lower_parts = rename(band, build_tier(scratch, band.lower, 0, "below"), "below")
+        band.parts = band.upper_parts + band.lower_parts
+        band.nets = {t.net for part in band.parts for t in part.terminals}
+
+    for band in bands:
+        trial(band)
+
+    # A spine in the gap before each later member, for the predecode lines that those members take.
+    # Its columns cross the channels as well as the tiers, so the parts of both tiers move aside.
+    for number in range(1, max(len(band.members) for band in bands)):
+        nets = [net for net in LINES if any(channel_name(band, number, net) in band.nets for band in bands
+                                             if "predecode" not in band.members)]
+        if not nets:
+            continue
+        first = SPINE_MARGIN + max(member_end(band, number - 1) for band in bands
+                                   if len(band.members) > number and "predecode" not in band.members)
+        spines.append({net: first + index * channel.TRACK_PITCH for index, net in enumerate(nets)})
+        low, high = first - SPINE_MARGIN, first + (len(nets) - 1) * channel.TRACK_PITCH + SPINE_MARGIN
+        taking = [index for index, band in enumerate(bands)
+                  if any(channel_name(band, number, net) in band.nets for net in nets)]
+        for index in range(min(taking), max(taking) + 1):
+            band = bands[index]
+            clear(band.upper, band.upper_parts, low, high)
+            clear(band.lower, band.lower_parts, low, high)
+            trial(band)
+
+    # every spine line joins the bands that take it, where there are two or more
+    for number, spine in enumerate(spines):
+        for net in spine:
+            taking = [band for band in bands if channel_name(band, number, net) in band.nets]
+            if len(taking) > 1:
+                for band in taking:
+                    band.spined.add(channel_name(band, number, net))
+
     right = 0
     for band in bands:
-        scratch = laygo2.object.database.Design(name="scratch", libname="opafusekit")
-        upper = build_tier(scratch, band.upper, 0, "above")
-        lower = build_tier(scratch, band.lower, 0, "below")
-        band.parts = upper + lower
-        band.nets = {t.net for part in band.parts for t in part.terminals}
-        band.lowest = min(part.outline[1] for part in lower)
-        band.highest = max(part.outline[3] for part in upper)
+        band.lowest = min(part.outline[1] for part in band.lower_parts)
+        band.highest = max(part.outline[3] for part in band.upper_parts)
         right = max([right] + [part.outline[2] for part in band.parts])
 
     # feed region: the tiers' VSS column, a feed to each strip, then the VPGM column
@@ -573,7 +667,7 @@ def generate(name="otp_rowdrv", bands=BANDS):
     for band in bands:
         band.top = band.bottom = band.y = 0
         terminals = [t for part in band.parts for t in part.terminals]
-        terminals += fixed(band, spine, columns, feeds, dict.fromkeys(feeds, 0))
+        terminals += fixed(band, spines, columns, feeds, dict.fromkeys(feeds, 0))
         band.height = channel.height(terminals, RAILS)
         band.y = -snap(band.lowest - floor)
         floor = band.y + band.height + band.highest + BAND_GAP
@@ -588,13 +682,13 @@ def generate(name="otp_rowdrv", bands=BANDS):
 
     outlines = []
     for index, band in enumerate(bands):
-        band.lower = build_tier(design, band.lower, band.y, "below")
-        band.upper = build_tier(design, band.upper, band.y + band.height, "above")
+        band.lower = rename(band, build_tier(design, band.lower, band.y, "below"), "below")
+        band.upper = rename(band, build_tier(design, band.upper, band.y + band.height, "above"), "above")
         band.parts = band.upper + band.lower
         band.top = max(part.outline[3] for part in band.upper)
         band.bottom = min(part.outline[1] for part in band.lower)
         terminals = [t for part in band.parts for t in part.terminals]
-        terminals += fixed(band, spine, columns, feeds, targets)
+        terminals += fixed(band, spines, columns, feeds, targets)
         band.tracks, top = channel.route(design, terminals, band.y, widths=RAILS)
         if top > band.y + band.height:
             raise RuntimeError(f"band {index}'s channel came out {top - band.y} nm tall against {band.height} nm")
@@ -602,13 +696,18 @@ def generate(name="otp_rowdrv", bands=BANDS):
         covers(design, band.lower_groups, band.lower_members, band.lower)
         outlines += [part.outline for part in band.parts] + list(band.tracks.values())
 
-    # spine lines through every band
-    for net, x in spine.items():
-        ends = [band.top for band in bands] + [(band.tracks[net][1] + band.tracks[net][3]) // 2 for band in bands
-                                               if net in band.tracks]
-        line = (x - channel.DROP_WIDTH // 2, min(ends), x + channel.DROP_WIDTH // 2, max(ends))
-        draw.rect(design, "Metal3", *line)
-        outlines.append(line)
+    # spine lines, each from its lowest track to the top of the highest band that takes it
+    for number, spine in enumerate(spines):
+        for net, x in spine.items():
+            taking = [(band, channel_name(band, number, net)) for band in bands
+                      if channel_name(band, number, net) in band.spined]
+            if not taking:
+                continue
+            ends = [band.top for band, _ in taking]
+            ends += [(band.tracks[name][1] + band.tracks[name][3]) // 2 for band, name in taking]
+            line = (x - channel.DROP_WIDTH // 2, min(ends), x + channel.DROP_WIDTH // 2, max(ends))
+            draw.rect(design, "Metal3", *line)
+            outlines.append(line)
 
     # feeds from the bands' tracks to the strips
     for net, x in feeds.items():

@@ -35,12 +35,12 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | `build` | the venv, and `build/gds/CELL.gds` for every cell in `CELLS` |
 | `signoff` | `signoff run signoff/otp64.toml` on what is already built |
 | `test` | the venv, then `pytest -q tests` |
-| `studies` | `build`, then the studies outside CI: the VDDHV-side switch with VDDHV at 0 V, the mirror ratio and diff pair offset of the extracted primitives, the sense stage's decision with the link stepped through the trip at ss and -40 C (`studies/sense_step.py`), the trip bench's 40 samples at tt and the four extreme corners (`studies/corner_mc.py`, about 140 core-minutes on the extracted column), the trip bench where the resistor corner crosses the transistor corner (`studies/crossings.py`), and the extracted bit line's capacitance against a hand estimate (`studies/bitline.py`). `python3 studies/mismatch_groups.py` runs the 40 samples at ss and -40 C with mismatch in one group of devices at a time. |
+| `studies` | `build`, then the studies outside CI: the VDDHV-side switch with VDDHV at 0 V, the mirror ratio and diff pair offset of the extracted primitives, the sense stage's decision with the link stepped through the trip at ss and -40 C (`studies/sense_step.py`), the trip bench's 40 samples at tt and the four extreme corners (`studies/corner_mc.py`, about 140 core-minutes on the extracted column), the trip bench where the resistor corner crosses the transistor corner (`studies/crossings.py`), the extracted bit line's capacitance against a hand estimate (`studies/bitline.py`), and the level shifter's current ratio and edges with sf devices at -40 C and 1.08 V (`studies/shifter.py`). `python3 studies/mismatch_groups.py` runs the 40 samples at ss and -40 C with mismatch in one group of devices at a time. |
 | `latchup` | draws `build/gds/otp_array.gds` and runs `checks/latchup.py` on it, which fails unless every `otp_bitcell` instance (at least 64) lies inside a closed ptap ring with contacts and Metal1, tied to VSS. |
 | `clean` | removes everything under `build/` except the venv |
 | `distclean` | removes `build/` |
 
-`CELLS` names the layouts that the generators can draw so far: one test cell of each primitive (`prim_array`, `prim_mirror`, `prim_diffpair`, `prim_guardring`, `prim_strap`), the variants `prim_array_hvp`, `prim_array_hvn`, `prim_mirror_lvp` and `prim_guardring_hv`, the bit cell `otp_bitcell`, the 8x8 array `otp_array` and the read column `otp_column`. Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. `otp_array` holds 64 instances of the sub-cell `otp_bitcell`, and `otp_column` eight of `otp_bitcell` and four of `otp_replica`, with its periphery wired through a channel of Metal4 tracks (`opafusekit/tech/channel.py`). The schematics in `netlists/` are written by hand and need no build step, except `otp_array.spice`, which `python3 netlists/otp_array.py` writes.
+`CELLS` names the layouts that the generators can draw so far: one test cell of each primitive (`prim_array`, `prim_mirror`, `prim_diffpair`, `prim_guardring`, `prim_strap`), the variants `prim_array_hvp`, `prim_array_hvn`, `prim_mirror_lvp` and `prim_guardring_hv`, the bit cell `otp_bitcell`, the 8x8 array `otp_array`, the read column `otp_column`, and the drivers `otp_rowdrv` (RWLb and WWLb with the row decode) and `otp_sldrv` (SL with the column decode). Each one is drawn by `klayout -zz -r opafusekit/make_gds.py -rd cell=CELL -rd out=build/gds/CELL.gds`. `otp_array` holds 64 instances of the sub-cell `otp_bitcell`, and `otp_column` eight of `otp_bitcell` and four of `otp_replica`, with its periphery wired through a channel of Metal4 tracks (`opafusekit/tech/channel.py`). The schematics in `netlists/` are written by hand and need no build step, except `otp_array.spice`, which `python3 netlists/otp_array.py` writes.
 
 ## Sign-off
 
@@ -54,15 +54,25 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | otp_bitcell | drc, lvs, pex, stretch row cell_area |
 | otp_array | drc, lvs, pex, the latch-up check (`make latchup`, through signoff's faults check) |
 | otp_column | drc, lvs, pex, benches trip and loop on the extracted layout; its schematic also takes `netlists/otp_replica.spice` |
+| otp_rowdrv | drc, lvs, pex, bench rowdrv on the extracted layout; its schematic also takes `netlists/otp_rowslice.spice` and `netlists/otp_shifter.spice` |
+| otp_sldrv | drc, lvs, pex, bench sldrv on the extracted layout; its schematic also takes `netlists/otp_slslice.spice` and `netlists/otp_shifter.spice` |
 | otp64 | drc, lvs, pex, benches load, program and powerup |
 
-Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that signoff runs once per corner and sample on the extracted netlist, or on the schematic of a cell with no layout. The benches read both: an extracted netlist is flat, holds the wiring capacitors, splits each multi-finger device into its fingers and names inner nets in lower case. It drives one `ngspice -p` process per run and exits non-zero when a simulation fails. The trip and loop benches exist so far. Our own rows go in `signoff/otp64.toml`, never in the locked file:
+Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that signoff runs once per corner and sample on the extracted netlist, or on the schematic of a cell with no layout. The benches read both: an extracted netlist is flat, holds the wiring capacitors, splits each multi-finger device into its fingers and names inner nets in lower case. It drives one `ngspice -p` process per run and exits non-zero when a simulation fails. The trip, loop, rowdrv and sldrv benches exist so far. Our own rows go in `signoff/otp64.toml`, never in the locked file:
 
 | row | figure | limit |
 |---|---|---|
 | read_errors | trip.read_errors, wrong bits at the fixed reads on both sides of each window | at most 0 |
 | loop_phase_margin | loop.phase_margin_deg, the reference amplifier's loop in normal and verify read | at least 45 deg |
 | loop_settle | loop.settle_ns, VPD within 1 mV after the reference is enabled | at most 100 ns |
+| rowdrv_decode | rowdrv.decode_errors, RWLb or WWLb at the wrong level over every row in program mode and in a read, standby, ISO high and HOLD high | at most 0 |
+| rowdrv_drop | rowdrv.wwlb_drop_mv, the selected WWLb sinking 10 mA, the largest over the rows | at most 300 mV |
+| rowdrv_rwlb_fall | rowdrv.rwlb_fall_ns, the selected RWLb falling 10 to 90 percent into eight cells and the line, the fastest row | at least 1 ns |
+| rowdrv_replica | rowdrv.replica_lag_ns, RWLR's 10 percent crossing after the selected RWLb's, the least over the rows | at least 0 ns |
+| rowdrv_standby | rowdrv.standby_na, current from VPGM and VDDLV with VDDG at 0 and ISO high, at 27 C at tt and ff_hot | at most 2 nA |
+| sldrv_decode | sldrv.decode_errors, SL at the wrong level over every column with DIN and PSTB at 0 and 1, a read, standby, HOLD high and a VDDHV cycle with ISO high | at most 0 |
+| sldrv_drop | sldrv.drop_mv, VPGM to the selected SL sourcing 10 mA, the largest over the columns | at most 300 mV |
+| sldrv_standby | sldrv.standby_na, as rowdrv_standby | at most 2 nA |
 | powerup_disturb_supply | powerup.hv_backfeed_ua, the current from VDDLV into VDDHV held at 0 V | at most 1 uA |
 
 `signoff/pending` holds the rows that are not met yet, one per line with its reason. It starts as the locked list, and a row is removed as soon as nothing under it fails, because signoff fails on a pending row that covers nothing. We may drop or narrow rows, but the only rows we may add are those whose reason starts with `tool:`. `signoff lock` checks both files against the locked copies. The trip rows, read_errors and the loop rows are met on the extracted column and are off the list. What stays is the block and its load, program and powerup benches, and the mode-change study.
@@ -76,7 +86,7 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 | opafusekit/otp/ | bit cell, column, reference, drivers, decode, sequencer, latch bank and top |
 | opafusekit/export.py | laygo2 design to KLayout layout |
 | netlists/ | SPICE schematics, one subcircuit per file, written by hand except otp_array.spice, which otp_array.py writes |
-| benches/ | the benches (trip and loop so far, later load, program and powerup) and their shared netlist reader, ngspice session and trip search, and the checks that both benches make on the column before they simulate (every row's cell wired as the bit cell, no MOS held off by its own gate) |
+| benches/ | the benches (trip, loop, rowdrv and sldrv so far, later load, program and powerup), their shared netlist reader, ngspice session and trip search, the checks that the column's benches make before they simulate (every row's cell wired as the bit cell, no MOS held off by its own gate), and the drivers' shared stimulus and level checks (`benches/drivers.py`) |
 | studies/ | short studies outside CI, each recorded in doc/ with the run that made it |
 | checks/ | our own checks: the hv gate length of the netlists (finding R8), and the latch-up check that looks for a closed ptap ring on VSS around the bit cells |
 | signoff/ | otp64.toml, the locked limits copy and pending |
