@@ -16,6 +16,12 @@ VENV_SITE = $(CURDIR)/$(VENV)/lib/python3.13/site-packages
 # through the venv's site-packages and not through the venv's interpreter.
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$(VENV_SITE)
 
+# The PDK's PCell library writes and deletes <module>_pre.py files in Python's
+# temp folder as it loads, so two KLayout runs that share one can break each other.
+# Every run gets its own TMPDIR, made first because Python quietly falls back to
+# the system temp folder when TMPDIR does not exist.
+KLAYOUT_TMP = $(CURDIR)/build/tmp
+
 GENERATOR_SOURCES := $(shell find opafusekit -name '*.py' 2>/dev/null)
 GDS = $(CELLS:%=build/gds/%.gds)
 
@@ -46,7 +52,8 @@ studies: build
 	python3 studies/shifter.py
 
 latchup: build/gds/otp_array.gds
-	$(KLAYOUT_ENV) klayout -zz -r checks/latchup.py -rd gds=build/gds/otp_array.gds
+	@rm -rf $(KLAYOUT_TMP)/latchup && mkdir -p $(KLAYOUT_TMP)/latchup
+	TMPDIR=$(KLAYOUT_TMP)/latchup $(KLAYOUT_ENV) klayout -zz -r checks/latchup.py -rd gds=build/gds/otp_array.gds
 
 # Virtual environment
 
@@ -61,7 +68,8 @@ $(VENV_STAMP):
 build/gds/%.gds: $(GENERATOR_SOURCES) $(VENV_STAMP)
 	@mkdir -p $(@D)
 	@rm -f $@
-	$(KLAYOUT_ENV) klayout -zz -r opafusekit/make_gds.py -rd cell=$* -rd out=$@
+	@rm -rf $(KLAYOUT_TMP)/$* && mkdir -p $(KLAYOUT_TMP)/$*
+	TMPDIR=$(KLAYOUT_TMP)/$* $(KLAYOUT_ENV) klayout -zz -r opafusekit/make_gds.py -rd cell=$* -rd out=$@
 	@test -s $@ || { echo "make: klayout wrote no $@" >&2; exit 1; }
 
 # Cleaning

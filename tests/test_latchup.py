@@ -1,9 +1,10 @@
 import os
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
+
+from test_layout import klayout_environment, need_klayout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHECK = os.path.join(ROOT, "checks", "latchup.py")
@@ -47,17 +48,16 @@ RUNS = {
 ENVIRONMENT = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
 
 
-def klayout(*arguments):
+def klayout(folder, *arguments):
     return subprocess.run(["klayout", "-zz", "-r", *arguments], capture_output=True, text=True,
-                          timeout=300, cwd=ROOT, env=ENVIRONMENT)
+                          timeout=300, cwd=ROOT, env=klayout_environment(folder, ENVIRONMENT))
 
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH")
+    need_klayout()
     folder = tmp_path_factory.mktemp("latchup")
-    made = klayout(LAYOUTS, "-rd", f"out={folder}")
+    made = klayout(folder, LAYOUTS, "-rd", f"out={folder}")
     assert made.returncode == 0, made.stderr + made.stdout
 
     # fixed bytes with no layout format's header
@@ -67,7 +67,7 @@ def results(tmp_path_factory):
     # Each KLayout start takes seconds, so the runs go in parallel.
     def run(item):
         name, (file, extra) = item
-        result = klayout(CHECK, "-rd", f"gds={folder / file}", *extra)
+        result = klayout(folder, CHECK, "-rd", f"gds={folder / file}", *extra)
         return name, (result.returncode, result.stdout + result.stderr)
 
     with ThreadPoolExecutor(max_workers=max(2, len(os.sched_getaffinity(0)))) as pool:

@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
@@ -19,14 +20,29 @@ from opafusekit.primitives import array, diffpair, guardring, mirror, strap  # n
 from opafusekit.tech.templates import check_mos, check_tap, via_geometry  # noqa: E402
 
 
-def run_probe(name, tmp_path):
+def need_klayout():
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
+
+
+def klayout_environment(folder, base=None):
+    """The environment for one KLayout run, with a new TMPDIR under folder.
+
+    The PDK's PCell library writes and deletes <module>_pre.py files in the temp folder
+    as it loads, so two runs that share one can break each other.
+    """
+    environment = dict(os.environ if base is None else base)
+    environment["TMPDIR"] = tempfile.mkdtemp(prefix="klayout-", dir=folder)
+    return environment
+
+
+def run_probe(name, tmp_path):
+    need_klayout()
     out = tmp_path / f"{name}.json"
     result = subprocess.run(
         ["klayout", "-zz", "-r", os.path.join(ROOT, "tests", "klayout_probe.py"), "-rd", f"probe={name}",
          "-rd", f"out={out}"],
-        capture_output=True, text=True, timeout=300, cwd=ROOT,
+        capture_output=True, text=True, timeout=300, cwd=ROOT, env=klayout_environment(tmp_path),
     )
     assert result.returncode == 0, result.stderr + result.stdout
     return json.loads(out.read_text())
@@ -96,10 +112,11 @@ def test_unknown_kit():
 
 
 def test_unknown_kit_in_the_generator(tmp_path):
+    need_klayout()
     result = subprocess.run(
         ["klayout", "-zz", "-r", os.path.join(ROOT, "opafusekit", "make_gds.py"), "-rd", "kit=nokit",
          "-rd", "cell=prim_array", "-rd", f"out={tmp_path / 'x.gds'}"],
-        capture_output=True, text=True, timeout=300, cwd=ROOT,
+        capture_output=True, text=True, timeout=300, cwd=ROOT, env=klayout_environment(tmp_path),
     )
     assert result.returncode != 0
     assert "unknown kit 'nokit'" in result.stderr
@@ -221,9 +238,10 @@ def test_exporter_refuses_bad_elements(tmp_path):
     (["-rd", "cell=nocell", "-rd", "out=x.gds"], "unknown cell nocell"),
 ])
 def test_generator_refuses_bad_arguments(tmp_path, arguments, message):
+    need_klayout()
     result = subprocess.run(
         ["klayout", "-zz", "-r", os.path.join(ROOT, "opafusekit", "make_gds.py")] + arguments,
-        capture_output=True, text=True, timeout=300, cwd=tmp_path,
+        capture_output=True, text=True, timeout=300, cwd=tmp_path, env=klayout_environment(tmp_path),
     )
     assert result.returncode == 1
     assert message in result.stderr
