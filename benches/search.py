@@ -54,3 +54,69 @@ def trip(read, low, high, resolution=0.01, steps=40, known=None, smallest=None, 
             high = middle
         bracket = (low, high)
     return math.sqrt(low * high), reads
+
+
+def band(read, low, high, resolution=0.001, steps=30, known=None):
+    """Both edges of the band in which a read can go either way, searched from a bracket that should hold the trip.
+
+    read(R) is 1, 0 or None (undecided). One bisection finds the edge of the decided 1s and another the edge of
+    the decided 0s, sharing every read. The bracket's ends are read only when a bisection ends against one, and
+    a bisection that finds its end on the wrong side moves on by the bracket's ratio. Returns (lower, upper,
+    reads) with each edge the geometric mean of a bracket no wider than 1 + resolution.
+    """
+    if not 0 < low < high or resolution <= 0:
+        raise SearchError(f"a bracket from {low} to {high} at a resolution of {resolution} can't be searched")
+    reads = dict(known or {})
+    if bad := {resistance: value for resistance, value in reads.items() if value not in (0, 1, None)}:
+        raise SearchError(f"known reads that are neither 0, 1 nor undecided: {bad}")
+    count = 0
+    ratio = high / low
+
+    def value(resistance):
+        nonlocal count
+        if resistance not in reads:
+            if count >= steps:
+                raise SearchError(f"no band within {steps} reads, from a bracket of {low:g} to {high:g} Ohm")
+            count += 1
+            found = read(resistance)
+            if found not in (0, 1, None):
+                raise SearchError(f"a read at {resistance:g} Ohm gave {found!r}, neither 0, 1 nor undecided")
+            reads[resistance] = found
+        return reads[resistance]
+
+    def edge(below):
+        """The edge between reads for which below() holds and, above it, reads for which it does not."""
+        bottom, top = low, high
+        while True:
+            while top / bottom > 1 + resolution:
+                middle = math.sqrt(bottom * top)
+                if below(value(middle)):
+                    bottom = middle
+                else:
+                    top = middle
+            if not below(value(bottom)):
+                bottom, top = bottom / ratio, bottom
+            elif below(value(top)):
+                bottom, top = top, top * ratio
+            else:
+                return math.sqrt(bottom * top)
+
+    ones = edge(lambda found: found == 1)
+    zeros = edge(lambda found: found != 0)
+    return min(ones, zeros), max(ones, zeros), reads
+
+
+def misreads(reads, lower, upper, margin=0.001):
+    """The reads, as {R: value}, that are undecided or on the wrong side more than margin from the trip, which is
+    the geometric mean of the band's edges."""
+    if not 0 < lower <= upper or margin < 0:
+        raise SearchError(f"a band from {lower} to {upper} with a margin of {margin} can't be judged")
+    middle = math.sqrt(lower * upper)
+    found = {}
+    for resistance, value in reads.items():
+        if abs(math.log(resistance / middle)) <= math.log1p(margin):
+            continue
+        expected = int(resistance < middle)
+        if value != expected:
+            found[resistance] = value
+    return found

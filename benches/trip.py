@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Trip bench of otp_column: fixed reads, then the trip of each mode by bisection, in one ngspice run."""
+"""Trip bench of otp_column: fixed reads, then the band around the trip of each mode, in one ngspice run."""
 
+import math
 import sys
 
 import column
 import netlist
+import overstress
 import search
 from session import Session, SimulationError, with_nodeset
 
@@ -14,8 +16,18 @@ FIXED = {
     "verify": {30e3: 1, 61e3: 0, 1e6: 0},
 }
 WINDOW = {"normal": (1e3, 30e3), "verify": (30e3, 61e3)}
-RESOLUTION = 0.01
 STEPS = 40
+
+# The search runs in two stages. A coarse bisection at ngspice's default tolerances brackets the trip
+# within COARSE_RESOLUTION, then the band around it is searched at FINE tolerances. Near the trip the
+# bit line is discharged by a small difference current, and at the default tolerances the normal trip
+# at ss and -40 C moved by up to 3 % with the time step or the tolerances, against 0.6 % at FINE.
+COARSE_RESOLUTION = 0.02
+COARSE_STEP = 0.5
+FINE_BRACKET = 1.03
+FINE_RESOLUTION = 0.002
+FINE_STEPS = 30
+TOLERANCES = {"coarse": "reltol=1e-3 vntol=1e-6 abstol=1e-12", "fine": "reltol=1e-5 vntol=1e-8 abstol=1e-14"}
 
 # Largest time step (ns) of a read. The reads that give the peak link current resolve its spike at
 # the start of evaluate; the search reads only need the bit line's level at the end of evaluate.
@@ -37,8 +49,10 @@ CHECK_TOLERANCE = 0.01
 SHORTEST_LINK = 0.5
 
 # Q must lie this close to a rail when the sense phase ends, because the latch bank takes it as it
-# stands, and must not move after that.
+# stands, and must not move after that. A read that does not is undecided, which is an error more than
+# MARGIN from the trip.
 DECIDED = 0.1
+MARGIN = 0.001
 
 # A link of 1 TOhm passes about 1 pA, less than the cell's own leakage, so it stands for an open link.
 # A read that still returns 1 there has no trip at any link resistance, and the trip prints as inf.
@@ -57,6 +71,11 @@ class Link:
         lower = device.nets[1] if netlist.same(device.nets[0], "SL") else device.nets[0]
         self.nodes = [netlist.node(column.INSTANCE, net, ports) for net in ("SL", lower)]
         self.offset = self.slope = None
+
+        # r3_cmc's ibody is the current through the body, positive from its second terminal to its first
+        self.current = f"@{self.name}[ibody]"
+        self.forward = -1 if netlist.same(device.nets[0], "SL") else 1
+        session.ask([f"save all {self.current}"])
 
     def set_length(self, microns):
         self.session.ask([f"alter @{self.name}[l] = {microns:.9g}e-6"])
@@ -93,41 +112,65 @@ class Link:
         return measured / CHECK_OHMS - 1
 
 
-def sense(session, link, mode, ohms, vdd, step=SEARCH_STEP):
-    """One read from BL at 0: Q (V) when sense ends and at the end of the read, and the least current from SL."""
+def sense(session, link, mode, ohms, vdd, step=SEARCH_STEP, tolerance="coarse"):
+    """One read from BL at 0: Q (V) when sense ends and at the end of the read, and the largest current through
+    the link from SL toward the cell."""
     at = column.times(mode)
     if ohms == DRAWN:
         link.set_length(link.drawn)
     else:
         link.set_length(link.length(ohms))
+    extreme = "MAX" if link.forward > 0 else "MIN"
     commands = column.stimulus(mode, vdd) + [
+        f"option {TOLERANCES[tolerance]}",
         f"tran {step:g}n {at['stop']:g}n 0 {step:g}n",
         f"meas tran q_sense FIND v(q) AT={at['hold']:g}n",
         f"meas tran q_end FIND v(q) AT={at['stop']:g}n",
-        "meas tran sl_least MIN i(vsl)",
+        f"meas tran link_extreme {extreme} {link.current}",
         "echo VALUE q_sense $&q_sense",
         "echo VALUE q_end $&q_end",
-        "echo VALUE sl_least $&sl_least",
+        "echo VALUE link_extreme $&link_extreme",
     ]
-    return session.ask(commands, ["q_sense", "q_end", "sl_least"])
+    found = session.ask(commands, ["q_sense", "q_end", "link_extreme"])
+    return {"q_sense": found["q_sense"], "q_end": found["q_end"], "link_peak": link.forward * found["link_extreme"]}
 
 
-def read(session, link, mode, ohms, vdd, step=SEARCH_STEP):
-    """The bit at the end of sense and the largest current drawn from SL; Q between the rails fails."""
-    found = sense(session, link, mode, ohms, vdd, step)
+def read(session, link, mode, ohms, vdd, step=SEARCH_STEP, tolerance="coarse"):
+    """The bit at the end of sense, None if Q is between the rails then or moves after, and the peak link current."""
+    found = sense(session, link, mode, ohms, vdd, step, tolerance)
     sensed, held = found["q_sense"] / vdd, found["q_end"] / vdd
-    if DECIDED < sensed < 1 - DECIDED:
-        raise SimulationError(f"{mode} read at {ohms} Ohm left Q at {found['q_sense']:.3f} V when sense ended, "
-                              "neither 0 nor 1")
     bit = int(sensed >= 1 - DECIDED)
-    if abs(held - bit) > DECIDED:
-        raise SimulationError(f"{mode} read at {ohms} Ohm: Q moved from {found['q_sense']:.3f} V at the end of sense "
-                              f"to {found['q_end']:.3f} V")
-    return bit, -found["sl_least"]
+    if DECIDED < sensed < 1 - DECIDED:
+        print(f"trip: {mode} read at {ohms} Ohm left Q at {found['q_sense']:.3f} V when sense ended")
+        bit = None
+    elif abs(held - bit) > DECIDED:
+        print(f"trip: {mode} read at {ohms} Ohm: Q moved from {found['q_sense']:.3f} V at the end of sense to "
+              f"{found['q_end']:.3f} V")
+        bit = None
+    return bit, found["link_peak"]
+
+
+def edges(session, link, mode, vdd, known, smallest, tolerance="fine"):
+    """The band of the trip: (lower, upper, misreads), from a coarse bisection and a fine search around it."""
+    def coarse(ohms):
+        # an undecided read lies near the trip, which is all the coarse stage needs to know
+        return read(session, link, mode, ohms, vdd, COARSE_STEP)[0] or 0
+
+    def fine(ohms):
+        return read(session, link, mode, ohms, vdd, tolerance=tolerance)[0]
+
+    decided = {ohms: bit for ohms, bit in known.items() if bit is not None}
+    middle, _ = search.trip(coarse, *WINDOW[mode], COARSE_RESOLUTION, STEPS, decided, smallest, OPEN_OHMS)
+    if math.isinf(middle):
+        return middle, middle, {}
+    half = math.sqrt(FINE_BRACKET)
+    lower, upper, reads = search.band(fine, middle / half, middle * half, FINE_RESOLUTION, FINE_STEPS)
+    return lower, upper, search.misreads(reads, lower, upper, MARGIN)
 
 
 def main():
     cells, header, folder, vdd = column.environment()
+    overstress.start(header, folder)
     try:
         ports, devices = netlist.flatten(cells.read_text(), column.CELL)
         column.check(devices)
@@ -136,7 +179,7 @@ def main():
     except netlist.NetlistError as error:
         sys.exit(f"trip.py: {error}")
 
-    errors, peak, trips = 0, 0.0, {}
+    errors, peak, bands = 0, 0.0, {}
     try:
         with Session(folder, deck, "settle") as first:
             deck = with_nodeset(deck, first.operating_point())
@@ -162,21 +205,25 @@ def main():
                         peak = max(peak, current)
                     print(f"trip: {mode} read at {ohms / 1e3:g} kOhm gave {bit}, expected {expected}")
 
-                def bit_at(ohms, mode=mode):
-                    return read(session, link, mode, ohms, vdd)[0]
-
-                trips[mode], reads = search.trip(bit_at, *WINDOW[mode], RESOLUTION, STEPS, known, link.smallest(),
-                                                OPEN_OHMS)
-                print(f"trip: {mode} read trips at {trips[mode] / 1e3:.3f} kOhm after {len(reads)} reads")
+                lower, upper, wrong = edges(session, link, mode, vdd, known, link.smallest())
+                bands[mode] = (lower, upper)
+                errors += len(wrong)
+                for ohms, bit in sorted(wrong.items()):
+                    print(f"trip: {mode} read at {ohms / 1e3:.4f} kOhm gave {bit}, more than {100 * MARGIN:g} % "
+                          "from the trip")
+                print(f"trip: {mode} read trips between {lower / 1e3:.4f} and {upper / 1e3:.4f} kOhm")
     except (SimulationError, search.SearchError, netlist.NetlistError) as error:
         sys.exit(f"trip.py: {error}")
 
+    # Each edge is printed under the same name, so that the row with a maximum is judged on the upper edge and
+    # the row with a minimum on the lower one.
     print(f"map_error_pct = {100 * deviation:.4f}")
-    print(f"normal_kohm = {trips['normal'] / 1e3:.4f}")
-    print(f"verify_kohm = {trips['verify'] / 1e3:.4f}")
+    for mode in ("normal", "verify"):
+        for edge in bands[mode]:
+            print(f"{mode}_kohm = {edge / 1e3:.4f}")
     print(f"read_errors = {errors}")
     print(f"peak_link_current_ua = {peak * 1e6:.3f}")
-
+    overstress.report("trip", [first, session], header, folder)
 
 if __name__ == "__main__":
     main()

@@ -21,28 +21,35 @@ WINDOW = {"normal": (1.0, 30.0), "verify": (30.0, 61.0)}
 MARGIN = 0.10
 SIGMAS = 3.0
 
-FIGURES = ("normal_kohm", "verify_kohm", "read_errors")
+# trip.py prints each trip twice, the lower and then the upper edge of the band in which a read can go
+# either way. The low end of a window binds on the lower edge and the high end on the upper edge.
+BANDS = ("normal_kohm", "verify_kohm")
+FIGURES = (*BANDS, "read_errors")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def summary(values, window, count=SAMPLES, margin=MARGIN):
-    """Least, greatest, mean, sigma, samples outside the window and the margin, and sigmas from the mean to each edge."""
-    if len(values) != count:
-        sys.exit(f"corner_mc: {len(values)} values where {count} samples were run")
+def summary(bands, window, count=SAMPLES, margin=MARGIN):
+    """Least lower edge, greatest upper edge, mean and sigma of the band middles, samples outside the window and
+    the margin, and sigmas from the mean to each end of the window."""
+    if len(bands) != count:
+        sys.exit(f"corner_mc: {len(bands)} values where {count} samples were run")
     if count < 2:
         sys.exit("corner_mc: a sigma needs at least two samples")
-    if not all(isinstance(value, float) and math.isfinite(value) for value in values):
-        sys.exit(f"corner_mc: values that are not finite numbers: {values}")
+    if not all(isinstance(band, tuple) and len(band) == 2 and all(isinstance(edge, float) for edge in band)
+               and math.isfinite(band[1]) and 0 < band[0] <= band[1] for band in bands):
+        sys.exit(f"corner_mc: bands that are not two finite trips, lower first: {bands}")
     low, high = window
     inner = (low * (1 + margin), high * (1 - margin))
-    mean = statistics.fmean(values)
-    sigma = statistics.stdev(values)
+    middles = [math.sqrt(lower * upper) for lower, upper in bands]
+    mean = statistics.fmean(middles)
+    sigma = statistics.stdev(middles)
     return {
-        "least": min(values),
-        "greatest": max(values),
+        "least": min(lower for lower, _ in bands),
+        "greatest": max(upper for _, upper in bands),
         "mean": mean,
         "sigma": sigma,
-        "outside_window": sum(not low <= value <= high for value in values),
-        "outside_margin": sum(not inner[0] <= value <= inner[1] for value in values),
+        "outside_window": sum(lower < low or upper > high for lower, upper in bands),
+        "outside_margin": sum(lower < inner[0] or upper > inner[1] for lower, upper in bands),
         "sigmas_low": (mean - low) / sigma if sigma > 0 else math.inf,
         "sigmas_high": (high - mean) / sigma if sigma > 0 else math.inf,
     }
@@ -53,16 +60,28 @@ def holds(row, sigmas=SIGMAS):
 
 
 def figures(text, where):
-    """The bench's printed figures, each exactly once."""
+    """The bench's printed figures, each trip as (lower, upper) and read_errors as one number."""
     found = {}
     for name in FIGURES:
-        values = re.findall(rf"^{name} = (\S+)$", text, re.M)
-        if len(values) != 1:
-            sys.exit(f"corner_mc: {where} printed {name} {len(values)} times")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            sys.exit(f"corner_mc: {where} printed {name} = {values[0]}")
+        printed = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        wanted = 2 if name in BANDS else 1
+        if len(printed) != wanted:
+            sys.exit(f"corner_mc: {where} printed {name} {len(printed)} times, not {wanted}")
+        values = []
+        for value in printed:
+            if re.fullmatch(NUMBER, value) and math.isfinite(float(value)):
+                values.append(float(value))
+            elif value == "inf" and name in BANDS:
+                values.append(math.inf)
+            else:
+                sys.exit(f"corner_mc: {where} printed {name} = {value}")
+        if name not in BANDS:
+            found[name] = values[0]
+        elif values[0] > values[1]:
+            sys.exit(f"corner_mc: {where} printed {name} with its lower edge {values[0]:g} above its upper edge "
+                     f"{values[1]:g}")
+        else:
+            found[name] = tuple(values)
     return found
 
 
@@ -87,7 +106,11 @@ def run(corner, count=SAMPLES, root=spice.ROOT):
 
 
 def table(rows):
-    lines = [".. list-table:: Trip under mismatch (40 samples at each corner)", "   :header-rows: 1", "",
+    lines = ["Each sample gives the band in which a read can go either way. The least trip is the lowest lower edge "
+             "and the greatest the highest upper edge over the samples, and a sample lies outside the margin when "
+             "either edge does. The mean and sigma are taken over the geometric middle of each sample's band.", "",
+             ".. list-table:: Trip under mismatch (40 samples at each corner)",
+             "   :header-rows: 1", "",
              "   * - Corner", "     - Mode", "     - Least (kOhm)", "     - Greatest (kOhm)", "     - Mean (kOhm)",
              "     - Sigma (kOhm)", "     - Outside margin", "     - Sigmas to edges", "     - Read errors"]
     for (corner, mode), (row, errors) in rows.items():

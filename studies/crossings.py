@@ -47,8 +47,10 @@ FIGURES = {
     "read_errors": "Read errors",
 }
 
-# trip.py prints a trip as inf when the read still returns 1 on an open link
-UNBOUNDED = ("normal_kohm", "verify_kohm")
+# trip.py prints each trip twice, the lower edge of the band in which a read can go either way and then
+# the upper edge, and prints a trip as inf when the read still returns 1 on an open link. A row with a
+# minimum is judged on the lower edge and a row with a maximum on the upper one, as signoff does.
+BANDS = ("normal_kohm", "verify_kohm")
 
 
 def fail(message):
@@ -143,20 +145,27 @@ def toml_text(settings):
 
 # Figures of one run
 
+def number(name, value, where):
+    if re.fullmatch(NUMBER, value) and math.isfinite(float(value)):
+        return float(value)
+    if value == "inf" and name in BANDS:
+        return math.inf
+    fail(f"{where} printed {name} = {value}")
+
+
 def figures(text, where):
-    """The bench's four figures, each printed exactly once."""
+    """The bench's four figures as (lower, upper), the trips printed twice and the others once with both the same."""
     found = {}
     for name in FIGURES:
-        printed = re.findall(rf"^{name} = (.*)$", text, re.M)
-        if len(printed) != 1:
-            fail(f"{where} printed {name} {len(printed)} times")
-        value = printed[0].strip()
-        if re.fullmatch(NUMBER, value) and math.isfinite(float(value)):
-            found[name] = float(value)
-        elif value == "inf" and name in UNBOUNDED:
-            found[name] = math.inf
-        else:
-            fail(f"{where} printed {name} = {value}")
+        printed = [value.strip() for value in re.findall(rf"^{name} = (.*)$", text, re.M)]
+        wanted = 2 if name in BANDS else 1
+        if len(printed) != wanted:
+            fail(f"{where} printed {name} {len(printed)} times, not {wanted}")
+        values = [number(name, value, where) for value in printed]
+        lower, upper = values[0], values[-1]
+        if lower > upper:
+            fail(f"{where} printed {name} with its lower edge {lower:g} above its upper edge {upper:g}")
+        found[name] = (lower, upper)
     return found
 
 
@@ -176,34 +185,67 @@ def check_header(text, crossing):
             fail(f"the header of {where} sets {setting} to {found}, not {value:g}")
 
 
+def lower(found, row):
+    return found[figure_of(row)][0]
+
+
+def upper(found, row):
+    return found[figure_of(row)][1]
+
+
+def binds_on(found, row):
+    """The edges that a row's limits are judged on: the lower for a min, the upper for a max."""
+    return [edge(found, row) for key, edge in (("min", lower), ("max", upper)) if key in row]
+
+
+# signoff copies each printed number into values.csv, and the two edges of a band can lie within 0.1 % of
+# each other, so a value must match its edge far closer than that.
+def close(value, printed):
+    return abs(value - printed) <= 1e-6 * max(1.0, abs(printed))
+
+
 def check_values(table, found, rows, where):
-    """signoff's values.csv holds each finite figure as the run printed it; returns the netlists it names."""
-    figures_of = {row["name"]: figure_of(row) for row in rows}
-    seen, netlists = set(), set()
+    """signoff's values.csv holds each row's values as the run printed them; returns the netlists it names.
+
+    signoff writes a line for each different value printed under a figure, so a row can have one line for each
+    edge. Every line must be one of the printed edges, and the edge that the row binds on must be there.
+    """
+    named = {row["name"]: row for row in rows}
+    held, netlists = {}, set()
     for line in table.splitlines()[1:]:
         fields = line.split(",")
-        if len(fields) != 5 or fields[1] != where or fields[0] not in figures_of:
+        if len(fields) != 5 or fields[1] != where or fields[0] not in named:
             continue
-        name = figures_of[fields[0]]
+        row = named[fields[0]]
+        name = figure_of(row)
         try:
             value = float(fields[2])
         except ValueError:
             fail(f"values.csv holds {fields[0]} = {fields[2]} at {where}")
-        if math.isfinite(found[name]) and abs(value - found[name]) > 1e-3 * max(1.0, abs(found[name])):
-            fail(f"values.csv holds {fields[0]} = {value:g} at {where}, but the run printed {name} = {found[name]:g}")
-        seen.add(name)
+        if not any(close(value, edge) for edge in found[name] if math.isfinite(edge)):
+            printed = " and ".join(f"{edge:g}" for edge in dict.fromkeys(found[name]))
+            fail(f"values.csv holds {fields[0]} = {value:g} at {where}, but the run printed {name} = {printed}")
+        held.setdefault(row["name"], []).append(value)
         netlists.add(fields[4])
-    if unseen := [name for name in FIGURES if math.isfinite(found[name]) and name not in seen]:
-        fail(f"values.csv holds no {', '.join(unseen)} at {where}")
+
+    # signoff gives a row no value at a run where any value of its figure is inf
+    unseen = []
+    for row in rows:
+        if not all(math.isfinite(edge) for edge in found[figure_of(row)]):
+            continue
+        if not all(any(close(value, edge) for value in held.get(row["name"], [])) for edge in binds_on(found, row)):
+            unseen.append(row["name"])
+    if unseen:
+        fail(f"values.csv holds no value of {', '.join(unseen)} at {where} on the edge it binds on")
     return netlists
 
 
 def below(found, row):
-    return "min" in row and found[figure_of(row)] < row["min"]
+    return "min" in row and lower(found, row) < row["min"]
 
 
 def above(found, row):
-    return "max" in row and found[figure_of(row)] > row["max"]
+    return "max" in row and upper(found, row) > row["max"]
 
 
 def misses(found, rows):
@@ -212,8 +254,8 @@ def misses(found, rows):
 
 
 def miss_text(found, row):
-    value = f"{found[figure_of(row)]:g} {row.get('unit', '')}".strip()
-    limit = f"at least {row['min']:g}" if below(found, row) else f"at most {row['max']:g}"
+    edge, limit = (lower, f"at least {row['min']:g}") if below(found, row) else (upper, f"at most {row['max']:g}")
+    value = f"{edge(found, row):g} {row.get('unit', '')}".strip()
     return f"{row['name']} {value}, {limit}"
 
 
@@ -244,9 +286,12 @@ def run(crossing, rows, root=spice.ROOT):
 
 # Table
 
-def cell_text(name, value, missed):
-    number = "inf" if math.isinf(value) else f"{value:.0f}" if name == "read_errors" else f"{value:.3f}"
-    return f"{number} ({'misses' if name in missed else 'holds'})"
+def cell_text(name, band, missed):
+    def text(value):
+        return "inf" if math.isinf(value) else f"{value:.0f}" if name == "read_errors" else f"{value:.3f}"
+
+    shown = " to ".join(dict.fromkeys(map(text, band)))
+    return f"{shown} ({'misses' if name in missed else 'holds'})"
 
 
 def table(results):
@@ -271,6 +316,9 @@ def document(text, netlists):
     return (f"{title}\n{'=' * len(title)}\n\n"
             f"The trip bench ran on the {' and '.join(sorted(netlists))} of {CELL} at each crossing, with the "
             "capacitor corner set equal to the resistor corner. A trip of inf means the read never returned 0.\n\n"
+            "Near the trip a read can go either way, and the bench gives the band in which it does. A trip cell "
+            "shows the band as lower to upper edge where the two differ. The rows with a minimum are judged on the "
+            "lower edge and the rows with a maximum on the upper edge.\n\n"
             f"{text}")
 
 

@@ -79,8 +79,8 @@ def main():
         runs = corner_mc.run(corner, root=project(WORK / re.sub(r"\W+", "_", name).strip("_"), group))
         for mode, window in corner_mc.WINDOW.items():
             row = corner_mc.summary([found[f"{mode}_kohm"] for found in runs], window)
-            rows.append(f"{corner} {name}, {mode}: {row['least']:.2f} to {row['greatest']:.2f} kOhm, "
-                        f"mean {row['mean']:.2f}, sigma {row['sigma']:.2f}")
+            rows.append(f"{corner} {name}, {mode}: {row['least']:.2f} to {row['greatest']:.2f} kOhm over the band "
+                        f"edges, band middles mean {row['mean']:.2f} and sigma {row['sigma']:.2f}")
             print(rows[-1], flush=True)
     (WORK / f"{corner}.txt").write_text("\n".join(rows) + "\n")
 

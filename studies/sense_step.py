@@ -79,7 +79,7 @@ def main():
                 link.map()
                 for mode in ("normal", "verify"):
                     def sensed(ohms, mode=mode):
-                        return trip.sense(session, link, mode, ohms, vdd)["q_sense"]
+                        return trip.sense(session, link, mode, ohms, vdd, tolerance="fine")["q_sense"]
                     low, high = trip.WINDOW[mode]
                     found, _ = search.trip(lambda ohms: int(sensed(ohms) > vdd / 2), low, high, RESOLUTION,
                                            BISECTIONS)

@@ -352,6 +352,114 @@ def test_trip_just_below_the_open_link_is_finite(true_trip):
     assert abs(found / true_trip - 1) <= 0.01
 
 
+# Band of the trip
+
+def banded(lower, upper, calls=None, pockets=()):
+    """1 below lower, undecided up to upper, 0 above; a read inside a pocket (a pair of Ohms) gives 0."""
+    def read(ohms):
+        if calls is not None:
+            calls.append(ohms)
+        if any(low <= ohms <= high for low, high in pockets):
+            return 0
+        return 1 if ohms < lower else None if ohms <= upper else 0
+    return read
+
+
+@pytest.mark.parametrize("trip_ohms", [3.80e3, 3.83e3, 3.86e3])
+def test_band_of_a_sharp_trip(trip_ohms):
+    lower, upper, reads = search.band(banded(trip_ohms, trip_ohms), 3.77e3, 3.89e3, 0.002)
+    assert lower == pytest.approx(trip_ohms, rel=0.002)
+    assert upper == pytest.approx(trip_ohms, rel=0.002)
+    assert search.misreads(reads, lower, upper) == {}
+
+
+def test_band_edges_of_undecided_reads():
+    lower, upper, reads = search.band(banded(4.0e3, 4.1e3), 3.9e3, 4.2e3, 0.002)
+    assert lower == pytest.approx(4.0e3, rel=0.002)
+    assert upper == pytest.approx(4.1e3, rel=0.002)
+    assert any(value is None for value in search.misreads(reads, lower, upper).values())
+
+
+@pytest.mark.parametrize("trip_ohms", [3.60e3, 3.70e3, 4.05e3, 4.30e3])
+def test_band_leaves_a_bracket_that_misses_the_trip(trip_ohms):
+    lower, upper, _ = search.band(banded(trip_ohms, trip_ohms), 3.78e3, 3.89e3, 0.002)
+    assert lower == pytest.approx(trip_ohms, rel=0.002) and upper == pytest.approx(trip_ohms, rel=0.002)
+
+
+def test_band_reads_the_bracket_ends_only_when_a_search_ends_there():
+    calls = []
+    search.band(banded(3.83e3, 3.83e3, calls), 3.77e3, 3.89e3, 0.002)
+    assert 3.77e3 not in calls and 3.89e3 not in calls
+    halvings = math.ceil(math.log2(math.log(3.89 / 3.77) / math.log(1.002)))
+    assert len(calls) == len(set(calls)) == halvings == 4
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a bisection that reads a 0 moves below it for good, so a "
+                                       "pocket of zeros under the trip either becomes the edge or is never read")
+@pytest.mark.parametrize("pocket", [(3.82e3, 3.825e3), (3.80e3, 3.81e3)], ids=["read", "between reads"])
+def test_band_sees_a_pocket_of_zeros_below_the_trip(pocket):
+    lower, upper, reads = search.band(banded(3.83e3, 3.83e3, pockets=[pocket]), 3.70e3, 3.95e3, 0.002)
+    assert upper == pytest.approx(3.83e3, rel=0.002)
+    assert search.misreads(reads, lower, upper)
+
+
+@pytest.mark.parametrize("answer", [0.5, 2, -1, "1", math.nan])
+def test_band_fails_on_a_read_that_is_not_a_bit(answer):
+    with pytest.raises(search.SearchError):
+        search.band(lambda ohms: answer, 3.77e3, 3.89e3)
+
+
+@pytest.mark.parametrize("low, high, resolution", [
+    (3.89e3, 3.77e3, 0.002), (3.8e3, 3.8e3, 0.002), (0, 3.8e3, 0.002), (3.77e3, 3.89e3, 0),
+])
+def test_band_fails_on_a_bad_bracket(low, high, resolution):
+    with pytest.raises(search.SearchError):
+        search.band(banded(3.83e3, 3.83e3), low, high, resolution)
+
+
+def test_band_fails_on_a_bad_known_read():
+    with pytest.raises(search.SearchError):
+        search.band(banded(3.83e3, 3.83e3), 3.77e3, 3.89e3, known={3.8e3: 2})
+
+
+@pytest.mark.parametrize("value", [None, 0, 1])
+def test_band_stops_after_its_steps(value):
+    calls = []
+
+    def read(ohms):
+        calls.append(ohms)
+        return value
+
+    with pytest.raises(search.SearchError):
+        search.band(read, 3.77e3, 3.89e3, 0.002, steps=12)
+    assert len(calls) == 12
+
+
+@pytest.mark.parametrize("offset, value, wrong", [
+    (0.0009, None, False), (-0.0009, None, False), (0.0011, None, True), (-0.0011, None, True),
+    (0.0011, 1, True), (-0.0011, 0, True), (0.0011, 0, False), (-0.0011, 1, False),
+    (0.0009, 1, False), (-0.0009, 0, False),
+])
+def test_misreads_just_inside_and_past_the_margin(offset, value, wrong):
+    middle = 4.0e3
+    reads = {middle * (1 + offset): value}
+    assert bool(search.misreads(reads, middle, middle, 0.001)) == wrong
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_misreads_lists_every_wrong_read_in_either_order(first):
+    reads = [(3.9e3, 0), (4.1e3, 1)]
+    if first:
+        reads.reverse()
+    assert search.misreads(dict(reads), 4.0e3, 4.0e3) == {3.9e3: 0, 4.1e3: 1}
+
+
+@pytest.mark.parametrize("lower, upper, margin", [(4.1e3, 4.0e3, 0.001), (0, 4.0e3, 0.001), (4e3, 4e3, -0.1)])
+def test_misreads_fails_on_a_bad_band(lower, upper, margin):
+    with pytest.raises(search.SearchError):
+        search.misreads({4.0e3: 1}, lower, upper, margin)
+
+
 # Link mapping
 
 RSIL = """* rsil link
@@ -391,8 +499,8 @@ def test_link_length_against_the_sheet_resistance(spiceinit, tmp_path):
 class Resistor:
     """Answers a Link as ngspice would for a link of offset + slope * l Ohm, and a read with Q at q."""
 
-    def __init__(self, offset, slope, q=0.0, least=-60e-6, held=None):
-        self.offset, self.slope, self.q, self.least = offset, slope, q, least
+    def __init__(self, offset, slope, q=0.0, extreme=-60e-6, held=None):
+        self.offset, self.slope, self.q, self.extreme = offset, slope, q, extreme
         self.held = q if held is None else held
         self.microns = None
         self.sent = []
@@ -402,8 +510,9 @@ class Resistor:
         for command in commands:
             if match := re.fullmatch(r"alter @(\S+)\[l\] = (\S+)", command):
                 self.microns = float(match[2]) * 1e6
-        answers = {"link_ohms": self.offset + self.slope * self.microns, "q_sense": self.q, "q_end": self.held,
-                   "sl_least": self.least}
+        answers = {"q_sense": self.q, "q_end": self.held, "link_extreme": self.extreme}
+        if self.microns is not None:
+            answers["link_ohms"] = self.offset + self.slope * self.microns
         return {name: answers[name] for name in names}
 
 
@@ -449,23 +558,39 @@ def test_read_bit(fraction, bit):
 
 
 @pytest.mark.parametrize("fraction", [0.11, 0.5, 0.89])
-def test_read_fails_between_the_rails(fraction):
+def test_read_between_the_rails_is_undecided(fraction, capsys):
     ports, device = bitcell_link()
     session = Resistor(18.0, 13.46, q=1.2 * fraction)
     link = trip.Link(session, device, ports)
     link.map()
-    with pytest.raises(SimulationError, match="when sense ended"):
-        trip.read(session, link, "verify", 30e3, 1.2)
+    assert trip.read(session, link, "verify", 30e3, 1.2) == (None, pytest.approx(60e-6))
+    assert "when sense ended" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("sensed, held", [(0.0, 0.11), (0.0, 1.0), (1.0, 0.89), (1.0, 0.0)])
-def test_read_fails_when_q_moves_after_sense(sensed, held):
+def test_read_that_moves_after_sense_is_undecided(sensed, held, capsys):
     ports, device = bitcell_link()
     session = Resistor(18.0, 13.46, q=1.2 * sensed, held=1.2 * held)
     link = trip.Link(session, device, ports)
     link.map()
-    with pytest.raises(SimulationError, match="moved"):
-        trip.read(session, link, "normal", 30e3, 1.2)
+    assert trip.read(session, link, "normal", 30e3, 1.2)[0] is None
+    assert "moved" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("first, forward", [("SL", 1), ("S", -1)])
+def test_read_current_takes_the_link_direction(first, forward):
+    # r3_cmc counts ibody from its second terminal to its first, so a link written SL first
+    # carries current toward the cell as a negative ibody
+    ports, device = bitcell_link()
+    if first == "S":
+        device.nets[:2] = device.nets[1::-1]
+    session = Resistor(18.0, 13.46, extreme=-forward * 75e-6)
+    link = trip.Link(session, device, ports)
+    link.map()
+    assert link.forward == (-1 if first == "SL" else 1)
+    assert trip.read(session, link, "normal", 30e3, 1.2)[1] == pytest.approx(-forward * link.forward * 75e-6)
+    extreme = "MIN" if link.forward < 0 else "MAX"
+    assert any(f"link_extreme {extreme} @n.xdut.x7.xrl.nr1[ibody]" in command for command in session.sent)
 
 
 @pytest.mark.parametrize("sensed, held", [(0.0, 0.09), (1.0, 0.91)])
@@ -815,31 +940,62 @@ class Gauge:
         return 25.0
 
 
+def printed(text, name):
+    return [float(value) for value in re.findall(rf"^{name} = (\S+)$", text, re.M)]
+
+
+def fake_read(trips, currents, steps=None, band=None):
+    """A read with a sharp trip per mode, or reads left undecided inside band[mode] (a pair of Ohms)."""
+    def read(session, link, mode, ohms, vdd, step=trip.SEARCH_STEP, tolerance="coarse"):
+        if steps is not None:
+            steps[ohms] = step
+        if ohms == trip.DRAWN:
+            return 1, currents[mode]
+        if band and tolerance == "fine" and band[mode][0] <= ohms <= band[mode][1]:
+            return None, currents[mode] * 1e3 / (1e3 + ohms)
+        return int(ohms < trips[mode]), currents[mode] * 1e3 / (1e3 + ohms)
+    return read
+
+
 @pytest.mark.parametrize("currents", [{"normal": 92e-6, "verify": 71e-6}, {"normal": 71e-6, "verify": 92e-6}])
 def test_trip_figures_are_the_worst_mode(signoff, monkeypatch, capsys, currents):
     trips = {"normal": 8.4e3, "verify": 47.1e3}
-
     steps = {}
-
-    def read(session, link, mode, ohms, vdd, step=trip.SEARCH_STEP):
-        steps[ohms] = step
-        if ohms == trip.DRAWN:
-            return 1, currents[mode]
-        return int(ohms < trips[mode]), currents[mode] * 1e3 / (1e3 + ohms)
-
     monkeypatch.setattr(trip, "Session", Quiet)
     monkeypatch.setattr(trip, "Link", Gauge)
-    monkeypatch.setattr(trip, "read", read)
+    monkeypatch.setattr(trip, "read", fake_read(trips, currents, steps))
     trip.main()
-    found = figures(capsys.readouterr().out)
+    text = capsys.readouterr().out
+    found = figures(text)
     assert found["peak_link_current_ua"] == "92.000"
     assert found["read_errors"] == "0"
-    assert float(found["normal_kohm"]) == pytest.approx(8.4, rel=0.01)
-    assert float(found["verify_kohm"]) == pytest.approx(47.1, rel=0.01)
     assert found["map_error_pct"] == "0.2000"
-    # the reads that give the peak take the finer step
+    for mode, ohms in trips.items():
+        edges = printed(text, f"{mode}_kohm")
+        assert len(edges) == 2 and edges[0] <= edges[1]
+        assert all(edge == pytest.approx(ohms / 1e3, rel=trip.FINE_RESOLUTION) for edge in edges)
+    # the reads that give the peak take the finer step, the coarse search the coarser one
     assert {ohms for ohms, step in steps.items() if step == trip.PEAK_STEP} == {trip.DRAWN, 1e3}
-    assert all(step == trip.SEARCH_STEP for ohms, step in steps.items() if ohms not in (trip.DRAWN, 1e3))
+    assert {step for ohms, step in steps.items() if ohms not in (trip.DRAWN, 1e3)} == {trip.SEARCH_STEP,
+                                                                                       trip.COARSE_STEP}
+
+
+@pytest.mark.parametrize("width, errors", [(0.0005, 0), (0.003, 1)])
+def test_trip_band_edges_and_misreads(signoff, monkeypatch, capsys, width, errors):
+    # reads left undecided over a band about the trip: within 0.1 % of it they pass, beyond it they count
+    trips = {"normal": 8.4e3, "verify": 47.1e3}
+    band = {mode: (ohms * (1 - width), ohms * (1 + width)) for mode, ohms in trips.items()}
+    monkeypatch.setattr(trip, "Session", Quiet)
+    monkeypatch.setattr(trip, "Link", Gauge)
+    monkeypatch.setattr(trip, "read", fake_read(trips, {"normal": 50e-6, "verify": 50e-6}, band=band))
+    trip.main()
+    text = capsys.readouterr().out
+    for mode, (low, high) in band.items():
+        lower, upper = printed(text, f"{mode}_kohm")
+        assert lower * 1e3 == pytest.approx(low, rel=2 * trip.FINE_RESOLUTION)
+        assert upper * 1e3 == pytest.approx(high, rel=2 * trip.FINE_RESOLUTION)
+    found = int(figures(text)["read_errors"])
+    assert (found == 0) if errors == 0 else (found >= 2)
 
 
 # Cell wiring and gates that hold their MOS off
@@ -1148,7 +1304,7 @@ def test_benches_read_the_extracted_column(signoff, monkeypatch, capsys):
     monkeypatch.setattr(trip, "Session", Quiet)
     monkeypatch.setattr(trip, "Link", Gauge)
     trips = {"normal": 8.4e3, "verify": 47.1e3}
-    monkeypatch.setattr(trip, "read", lambda session, link, mode, ohms, vdd, step=0:
+    monkeypatch.setattr(trip, "read", lambda session, link, mode, ohms, vdd, step=0, tolerance="coarse":
                         (int(ohms == trip.DRAWN or ohms < trips[mode]), 50e-6))
     trip.main()
     monkeypatch.setattr(loop, "Session", Quiet)

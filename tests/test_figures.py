@@ -40,7 +40,15 @@ def schematic():
 
 
 def figures(text):
+    """Each figure's value; a trip printed as a band keeps its upper edge here."""
     return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def edges(text, mode):
+    """The trip band's lower and upper edges (Ohm), printed in that order."""
+    found = [float(value) * 1e3 for name, value in FIGURE.findall(text) if name == f"{mode}_kohm"]
+    assert len(found) == 2 and found[0] <= found[1], f"{mode}_kohm printed as {found}"
+    return found
 
 
 # Inputs as signoff writes them at tt
@@ -205,11 +213,11 @@ def test_figures_at_a_tenth_of_the_time_step(inputs, printed):
         link = trip.Link(spice, device, ports)
         link.map()
 
-        # the bench's trips hold 1 % either side at a tenth of its search step
+        # the bench's band holds 1 % either side at a tenth of its search step
         for mode in ("normal", "verify"):
-            at = found[f"{mode}_kohm"] * 1e3
-            below = trip.read(spice, link, mode, at * 0.99, VDD, trip.SEARCH_STEP / 10)[0]
-            above = trip.read(spice, link, mode, at * 1.01, VDD, trip.SEARCH_STEP / 10)[0]
+            lower, upper = edges(printed["trip"], mode)
+            below = trip.read(spice, link, mode, lower * 0.99, VDD, trip.SEARCH_STEP / 10, "fine")[0]
+            above = trip.read(spice, link, mode, upper * 1.01, VDD, trip.SEARCH_STEP / 10, "fine")[0]
             assert (below, above) == (1, 0), mode
 
         # and the peak current within 2 % at a tenth of its peak step

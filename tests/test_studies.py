@@ -99,8 +99,12 @@ import corner_mc  # noqa: E402
 VERIFY = corner_mc.WINDOW["verify"]
 
 
+def sharp(*values):
+    return [(value, value) for value in values]
+
+
 def test_corner_summary_against_a_hand_calculation():
-    row = corner_mc.summary([30.0, 40.0, 50.0], VERIFY, count=3)
+    row = corner_mc.summary(sharp(30.0, 40.0, 50.0), VERIFY, count=3)
     assert (row["least"], row["greatest"], row["mean"]) == (30.0, 50.0, pytest.approx(40.0))
     assert row["sigma"] == pytest.approx(10.0)
     # 30 lies on the window's edge but 3 kOhm inside the margin's
@@ -109,17 +113,42 @@ def test_corner_summary_against_a_hand_calculation():
     assert row["sigmas_high"] == pytest.approx(2.1)
 
 
-@pytest.mark.parametrize("values", [[41.0, 36.0, 52.0], [52.0, 41.0, 36.0], [36.0, 52.0, 41.0]])
-def test_corner_summary_least_and_greatest_in_any_order(values):
-    row = corner_mc.summary(values, VERIFY, count=3)
+def test_corner_summary_of_bands_against_a_hand_calculation():
+    # middles 40 and 50, from 32 x 50 and 40 x 62.5
+    row = corner_mc.summary([(32.0, 50.0), (40.0, 62.5)], VERIFY, count=2)
+    assert (row["least"], row["greatest"]) == (32.0, 62.5)
+    assert row["mean"] == pytest.approx(45.0)
+    assert row["sigma"] == pytest.approx(50 ** 0.5)
+    # 32 is under the margin's low end and 62.5 over the window's high end
+    assert (row["outside_window"], row["outside_margin"]) == (1, 2)
+
+
+@pytest.mark.parametrize("bands", [[(41.0, 41.5), (36.0, 37.0), (51.0, 52.0)],
+                                   [(51.0, 52.0), (41.0, 41.5), (36.0, 37.0)],
+                                   [(36.0, 37.0), (51.0, 52.0), (41.0, 41.5)]])
+def test_corner_summary_least_and_greatest_in_any_order(bands):
+    row = corner_mc.summary(bands, VERIFY, count=3)
     assert (row["least"], row["greatest"]) == (36.0, 52.0)
 
 
-@pytest.mark.parametrize("value, outside", [(33.0, 0), (32.99, 1), (54.9, 0), (54.91, 1), (29.99, 1), (61.01, 1)])
-def test_corner_summary_margin_edges(value, outside):
-    row = corner_mc.summary([value, 43.0], VERIFY, count=2)
+@pytest.mark.parametrize("band, outside", [
+    ((33.0, 33.0), 0), ((32.99, 33.0), 1), ((32.99, 40.0), 1), ((33.0, 54.9), 0),
+    ((54.9, 54.9), 0), ((54.9, 54.91), 1), ((40.0, 54.91), 1), ((29.99, 40.0), 1), ((40.0, 61.01), 1),
+    ((29.99, 61.01), 1),
+])
+def test_corner_summary_margin_edges(band, outside):
+    row = corner_mc.summary([band, (43.0, 43.0)], VERIFY, count=2)
     assert row["outside_margin"] == outside
-    assert row["outside_window"] == int(not 30.0 <= value <= 61.0)
+    assert row["outside_window"] == int(band[0] < 30.0 or band[1] > 61.0)
+
+
+@pytest.mark.parametrize("band, low_end, high_end", [
+    ((0.999, 5.0), True, False), ((5.0, 30.001), False, True), ((1.0, 30.0), False, False),
+    ((0.999, 30.001), True, True),
+])
+def test_corner_summary_window_ends_bind_on_their_own_edge(band, low_end, high_end):
+    row = corner_mc.summary([band, (10.0, 10.0)], corner_mc.WINDOW["normal"], count=2)
+    assert row["outside_window"] == int(low_end or high_end)
 
 
 @pytest.mark.parametrize("low, high, held", [(3.0, 4.0, True), (2.99, 4.0, False), (4.0, 2.99, False)])
@@ -132,14 +161,19 @@ def test_corner_holds_fails_on_one_sample_past_the_margin():
     assert not corner_mc.holds({"outside_margin": 1, "sigmas_low": 9.0, "sigmas_high": 9.0})
 
 
-@pytest.mark.parametrize("values, count", [([40.0, 41.0], 3), ([40.0], 1), ([], 0), ([40.0, float("nan")], 2),
-                                           ([40.0, float("inf")], 2)])
-def test_corner_summary_refuses_too_few_or_garbled_values(values, count):
+@pytest.mark.parametrize("bands, count", [
+    (sharp(40.0, 41.0), 3), (sharp(40.0), 1), ([], 0), ([(40.0, 40.0), (float("nan"), 41.0)], 2),
+    ([(40.0, 40.0), (41.0, float("inf"))], 2), ([(40.0, 40.0), (float("inf"), float("inf"))], 2),
+    ([(40.0, 40.0), (42.0, 41.0)], 2), ([(40.0, 40.0), (0.0, 41.0)], 2), ([40.0, 41.0], 2),
+    ([(40.0, 40.0), (40.0, 41.0, 42.0)], 2),
+])
+def test_corner_summary_refuses_too_few_or_garbled_values(bands, count):
     with pytest.raises(SystemExit):
-        corner_mc.summary(values, VERIFY, count=count)
+        corner_mc.summary(bands, VERIFY, count=count)
 
 
-FIGURES = "trip: verify read at 61 kOhm gave 0, expected 0\nnormal_kohm = 6.7\nverify_kohm = 43.1\nread_errors = 0\n"
+FIGURES = ("trip: verify read at 61 kOhm gave 0, expected 0\nnormal_kohm = 6.7\nnormal_kohm = 6.71\n"
+           "verify_kohm = 43.1\nverify_kohm = 43.1\nread_errors = 0\n")
 
 
 def sample_logs(folder, texts):
@@ -151,22 +185,46 @@ def sample_logs(folder, texts):
 
 
 def test_corner_samples_reads_each_log(tmp_path):
-    sample_logs(tmp_path, [FIGURES, FIGURES.replace("43.1", "44.5")])
+    sample_logs(tmp_path, [FIGURES, FIGURES.replace("verify_kohm = 43.1\nverify_kohm = 43.1",
+                                                    "verify_kohm = 44.5\nverify_kohm = 44.6")])
     runs = corner_mc.samples(tmp_path, "ss_cold", count=2)
-    assert [found["verify_kohm"] for found in runs] == [43.1, 44.5]
+    assert [found["verify_kohm"] for found in runs] == [(43.1, 43.1), (44.5, 44.6)]
+    assert [found["normal_kohm"] for found in runs] == [(6.7, 6.71), (6.7, 6.71)]
+    assert [found["read_errors"] for found in runs] == [0.0, 0.0]
+
+
+def test_corner_samples_take_an_open_link_trip_as_inf(tmp_path):
+    sample_logs(tmp_path, [FIGURES, FIGURES.replace("verify_kohm = 43.1\nverify_kohm = 43.1",
+                                                    "verify_kohm = 43.1\nverify_kohm = inf")])
+    assert corner_mc.samples(tmp_path, "ss_cold", count=2)[1]["verify_kohm"] == (43.1, float("inf"))
 
 
 @pytest.mark.parametrize("second", [
     None,
     "trip.py: verify read at 43016 Ohm left Q at 0.471 V when sense ended, neither 0 nor 1\n",
-    FIGURES.replace("verify_kohm = 43.1", "verify_kohm = 43.1.2"),
+    FIGURES.replace("verify_kohm = 43.1\nverify_kohm", "verify_kohm = 43.1.2\nverify_kohm"),
+    FIGURES.replace("normal_kohm = 6.71", "normal_kohm = 6.7x"),
+    FIGURES.replace("normal_kohm = 6.71", "normal_kohm = nan"),
+    FIGURES.replace("normal_kohm = 6.7\n", "normal_kohm = -inf\n"),
+    FIGURES.replace("read_errors = 0", "read_errors = inf"),
     FIGURES + "verify_kohm = 44.0\n",
+    FIGURES.replace("normal_kohm = 6.71\n", ""),
+    FIGURES.replace("normal_kohm = 6.7\nnormal_kohm = 6.71", "normal_kohm = 6.71\nnormal_kohm = 6.7"),
+    FIGURES.replace("verify_kohm = 43.1\nverify_kohm = 43.1", "verify_kohm = inf\nverify_kohm = 43.1"),
+    FIGURES + "read_errors = 0\n",
     FIGURES.replace("read_errors = 0\n", ""),
 ])
 def test_corner_samples_fail_on_a_run_with_no_value_or_a_garbled_log(tmp_path, second):
     sample_logs(tmp_path, [FIGURES, second])
     with pytest.raises(SystemExit):
         corner_mc.samples(tmp_path, "ss_cold", count=2)
+
+
+def test_corner_table_names_the_edges_and_the_middles():
+    row = corner_mc.summary([(32.0, 50.0), (40.0, 62.5)], VERIFY, count=2)
+    text = corner_mc.table({("ss_cold", "verify"): (row, 0)})
+    assert "geometric middle" in text
+    assert "     - 32.00\n     - 62.50\n     - 45.00\n" in text
 
 
 def test_corner_samples_fail_on_a_missing_sample(tmp_path):
@@ -307,7 +365,7 @@ def test_corner_run_reads_the_samples_of_its_project(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     sample_logs(folder, [FIGURES, FIGURES])
     runs = corner_mc.run("ss_cold", count=2, root=tmp_path / "project")
-    assert [found["verify_kohm"] for found in runs] == [43.1, 43.1]
+    assert [found["verify_kohm"] for found in runs] == [(43.1, 43.1), (43.1, 43.1)]
 
 
 @pytest.mark.parametrize("printed", ["trip ss_cold mismatch: 1 of 2 runs failed: the command exited with 1",
@@ -328,11 +386,14 @@ import subprocess  # noqa: E402
 
 import crossings  # noqa: E402
 
-TYPICAL_FIGURES = {"normal_kohm": 6.4, "verify_kohm": 38.0, "peak_link_current_ua": 49.1, "read_errors": 0.0}
+TYPICAL_FIGURES = {"normal_kohm": (6.4, 6.41), "verify_kohm": (38.0, 38.0), "peak_link_current_ua": (49.1, 49.1),
+                   "read_errors": (0.0, 0.0)}
 
-TRIP_LOG = """trip: normal read trips at 6.403 kOhm after 12 reads
+TRIP_LOG = """trip: normal read trips between 6.4026 and 6.4101 kOhm
 map_error_pct = 0.0000
 normal_kohm = 6.4026
+normal_kohm = 6.4101
+verify_kohm = 37.9714
 verify_kohm = 37.9714
 read_errors = 0
 peak_link_current_ua = 49.143
@@ -356,42 +417,84 @@ def test_crossing_rows_carry_the_locked_limits():
                       ("trip.peak_link_current_ua", None, 100), ("trip.read_errors", None, 0)}
 
 
-@pytest.mark.parametrize("figure, value, held", [
-    ("normal_kohm", 29.99, True), ("normal_kohm", 30.01, False), ("normal_kohm", 1.0, True),
-    ("normal_kohm", 0.99, False), ("normal_kohm", math.inf, False),
-    ("verify_kohm", 60.99, True), ("verify_kohm", 61.01, False), ("verify_kohm", 30.01, True),
-    ("verify_kohm", 29.99, False), ("verify_kohm", math.inf, False),
-    ("peak_link_current_ua", 100.0, True), ("peak_link_current_ua", 100.01, False),
-    ("read_errors", 1.0, False),
+@pytest.mark.parametrize("figure, band, missed", [
+    ("normal_kohm", (29.99, 29.99), []), ("normal_kohm", (30.01, 30.01), ["normal_read_blown"]),
+    ("normal_kohm", (1.0, 1.0), []), ("normal_kohm", (0.99, 0.99), ["normal_read_intact"]),
+    ("normal_kohm", (math.inf, math.inf), ["normal_read_blown"]),
+    ("normal_kohm", (1.0, 30.0), []),
+    # one edge just past its end of the window, the other inside
+    ("normal_kohm", (0.999, 5.0), ["normal_read_intact"]), ("normal_kohm", (5.0, 30.001), ["normal_read_blown"]),
+    ("normal_kohm", (0.999, 1.0), ["normal_read_intact"]), ("normal_kohm", (30.0, 30.001), ["normal_read_blown"]),
+    ("normal_kohm", (0.999, 30.001), ["normal_read_blown", "normal_read_intact"]),
+    ("normal_kohm", (5.0, math.inf), ["normal_read_blown"]),
+    ("verify_kohm", (60.99, 60.99), []), ("verify_kohm", (61.01, 61.01), ["verify_read_blown"]),
+    ("verify_kohm", (30.01, 30.01), []), ("verify_kohm", (29.99, 29.99), ["verify_read_intact"]),
+    ("verify_kohm", (math.inf, math.inf), ["verify_read_blown"]),
+    ("verify_kohm", (30.0, 61.0), []),
+    ("verify_kohm", (29.999, 40.0), ["verify_read_intact"]), ("verify_kohm", (40.0, 61.001), ["verify_read_blown"]),
+    ("verify_kohm", (29.999, 30.0), ["verify_read_intact"]), ("verify_kohm", (61.0, 61.001), ["verify_read_blown"]),
+    ("verify_kohm", (40.0, math.inf), ["verify_read_blown"]),
+    ("peak_link_current_ua", (100.0, 100.0), []), ("peak_link_current_ua", (100.01, 100.01), ["read_current"]),
+    ("read_errors", (1.0, 1.0), ["read_errors"]),
 ])
-def test_crossing_limit_edges(figure, value, held):
-    missed = crossings.misses(TYPICAL_FIGURES | {figure: value}, locked_rows())
-    assert [crossings.figure_of(row) for row in missed] == ([] if held else [figure])
+def test_crossing_limit_edges(figure, band, missed):
+    found = crossings.misses(TYPICAL_FIGURES | {figure: band}, locked_rows())
+    assert sorted(row["name"] for row in found) == missed
+
+
+@pytest.mark.parametrize("band, text", [
+    ((0.999, 5.0), "normal_read_intact 0.999 kOhm, at least 1"),
+    ((5.0, 30.001), "normal_read_blown 30.001 kOhm, at most 30"),
+])
+def test_crossing_miss_names_the_edge_that_missed(band, text):
+    found = TYPICAL_FIGURES | {"normal_kohm": band}
+    assert [crossings.miss_text(found, row) for row in crossings.misses(found, locked_rows())] == [text]
 
 
 def test_crossing_figures_read_from_a_log():
-    assert crossings.figures(TRIP_LOG, "tt_bcs") == {"normal_kohm": 6.4026, "verify_kohm": 37.9714,
-                                                     "peak_link_current_ua": 49.143, "read_errors": 0.0}
+    assert crossings.figures(TRIP_LOG, "tt_bcs") == {"normal_kohm": (6.4026, 6.4101), "verify_kohm": (37.9714, 37.9714),
+                                                     "peak_link_current_ua": (49.143, 49.143),
+                                                     "read_errors": (0.0, 0.0)}
 
 
-def test_crossing_figures_take_an_open_link_trip_as_inf():
-    found = crossings.figures(TRIP_LOG.replace("verify_kohm = 37.9714", "verify_kohm = inf"), "ss_hot_bcs")
-    assert found["verify_kohm"] == math.inf
+@pytest.mark.parametrize("edges, missed", [("inf\nverify_kohm = inf", (math.inf, math.inf)),
+                                           ("37.9714\nverify_kohm = inf", (37.9714, math.inf))])
+def test_crossing_figures_take_an_open_link_trip_as_inf(edges, missed):
+    found = crossings.figures(TRIP_LOG.replace("37.9714\nverify_kohm = 37.9714", edges), "ss_hot_bcs")
+    assert found["verify_kohm"] == missed
     assert [row["name"] for row in crossings.misses(found, locked_rows())] == ["verify_read_blown"]
 
 
 @pytest.mark.parametrize("text", [
     TRIP_LOG.replace("read_errors = 0\n", ""),
     TRIP_LOG.replace("normal_kohm = 6.4026", "normal_kohm = 6.40.26"),
+    TRIP_LOG.replace("normal_kohm = 6.4101", "normal_kohm = 6.41O1"),
     TRIP_LOG.replace("normal_kohm = 6.4026", "normal_kohm = nan"),
     TRIP_LOG.replace("normal_kohm = 6.4026", "normal_kohm = -inf"),
     TRIP_LOG.replace("peak_link_current_ua = 49.143", "peak_link_current_ua = inf"),
-    TRIP_LOG.replace("verify_kohm = 37.9714", "verify_kohm = 1e999"),
+    TRIP_LOG.replace("verify_kohm = 37.9714\n", "verify_kohm = 1e999\n", 1),
+    # a trip printed once or three times
+    TRIP_LOG.replace("normal_kohm = 6.4101\n", ""),
+    TRIP_LOG.replace("verify_kohm = 37.9714\nverify_kohm = 37.9714\n", "verify_kohm = 37.9714\n"),
     TRIP_LOG + "verify_kohm = 38.0\n",
+    TRIP_LOG + "read_errors = 0\n",
+    # lower edge above the upper
+    TRIP_LOG.replace("normal_kohm = 6.4026\nnormal_kohm = 6.4101", "normal_kohm = 6.4101\nnormal_kohm = 6.4026"),
+    TRIP_LOG.replace("verify_kohm = 37.9714\nverify_kohm = 37.9714", "verify_kohm = inf\nverify_kohm = 37.9714"),
     "trip.py: verify read at 43016 Ohm left Q at 0.471 V when sense ended, neither 0 nor 1\n",
 ])
 def test_crossing_figures_fail_on_a_missing_garbled_or_doubled_figure(text):
     assert failure_code(crossings.figures, text, "tt_bcs") == 2
+
+
+@pytest.mark.parametrize("name, band, missed, text", [
+    ("normal_kohm", (6.4026, 6.4101), set(), "6.403 to 6.410 (holds)"),
+    ("verify_kohm", (37.9714, 37.9714), set(), "37.971 (holds)"),
+    ("verify_kohm", (37.9714, math.inf), {"verify_kohm"}, "37.971 to inf (misses)"),
+    ("read_errors", (0.0, 0.0), set(), "0 (holds)"),
+])
+def test_crossing_cell_shows_a_band_where_the_edges_differ(name, band, missed, text):
+    assert crossings.cell_text(name, band, missed) == text
 
 
 OTP64 = """include = "signoff/small.limits.toml"
@@ -428,6 +531,11 @@ SMALL_LIMITS = """kind = "analog"
 name = "normal_read_blown"
 figure = "trip.normal_kohm"
 max = 30
+
+[[spec]]
+name = "normal_read_intact"
+figure = "trip.normal_kohm"
+min = 1
 
 [[spec]]
 name = "verify_read_blown"
@@ -467,8 +575,8 @@ def test_crossing_configuration_follows_the_column_views(tmp_path, layout):
                        "schematic": ["netlists/otp_column.spice", "netlists/otp_replica.spice"]}]
     assert settings["library"]["layout"] == "build/gds/{cell}.gds"
     assert [bench["name"] for bench in settings["bench"]] == ["trip"]
-    assert [row["name"] for row in settings["spec"]] == ["read_errors", "normal_read_blown", "verify_read_blown",
-                                                         "read_current"]
+    assert [row["name"] for row in settings["spec"]] == ["read_errors", "normal_read_blown", "normal_read_intact",
+                                                         "verify_read_blown", "read_current"]
     assert [corner["name"] for corner in settings["corner"]] == ["tt", "ss_hot_bcs", "ff_cold_wcs", "tt_wcs", "tt_bcs"]
     assert f'layout = "{layout}"' in crossings.toml_text(settings)
 
@@ -497,9 +605,13 @@ HEADER = """* tt_bcs
 .param vddhv=3.3
 """
 
+# signoff writes a line for each different value that a run printed under the row's figure
 VALUES = """row,where,value,unit,netlist
 read_errors,tt_bcs,0.0,reads,schematic
 normal_read_blown,tt_bcs,6.4026,kOhm,schematic
+normal_read_blown,tt_bcs,6.4101,kOhm,schematic
+normal_read_intact,tt_bcs,6.4026,kOhm,schematic
+normal_read_intact,tt_bcs,6.4101,kOhm,schematic
 verify_read_blown,tt_bcs,37.9714,kOhm,schematic
 read_current,tt_bcs,49.143,uA,schematic
 """
@@ -507,26 +619,40 @@ read_current,tt_bcs,49.143,uA,schematic
 TT_BCS = crossings.CROSSINGS[3]
 
 
-def crossing_run(tmp_path, monkeypatch, printed, header=HEADER, values=VALUES):
+def crossing_run(tmp_path, monkeypatch, printed, header=HEADER, values=VALUES, log=TRIP_LOG):
     stand_in_signoff(tmp_path, monkeypatch, printed)
     root = tmp_path / "project"
     folder = root / crossings.RUNS / "trip" / "tt_bcs"
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text(TRIP_LOG)
+    (folder / "command.log").write_text(log)
     (folder / "header.spice").write_text(header)
     (root / crossings.RUNS / "values.csv").write_text(values)
     rows = small_project(tmp_path / "project", "")["spec"]
     return crossings.run(TT_BCS, rows, root=root)
 
 
-SUMMARY = ("trip tt_bcs: map_error_pct=0, normal_kohm=6.4026, verify_kohm=37.971, read_errors=0, "
+SUMMARY = ("trip tt_bcs: map_error_pct=0, normal_kohm=6.4026..6.4101, verify_kohm=37.971, read_errors=0, "
            "peak_link_current_ua=49.143")
 
 
-def test_crossing_run_reads_its_figures(tmp_path, monkeypatch):
-    found, netlists = crossing_run(tmp_path, monkeypatch, SUMMARY)
-    assert found["verify_kohm"] == 37.9714
+@pytest.mark.parametrize("values", [
+    VALUES,
+    # only the edge that each row binds on
+    VALUES.replace("normal_read_blown,tt_bcs,6.4026,kOhm,schematic\n", "")
+          .replace("normal_read_intact,tt_bcs,6.4101,kOhm,schematic\n", ""),
+])
+def test_crossing_run_reads_its_figures(tmp_path, monkeypatch, values):
+    found, netlists = crossing_run(tmp_path, monkeypatch, SUMMARY, values=values)
+    assert found["verify_kohm"] == (37.9714, 37.9714)
+    assert found["normal_kohm"] == (6.4026, 6.4101)
     assert netlists == {"schematic"}
+
+
+def test_crossing_run_needs_no_value_for_an_open_link_trip(tmp_path, monkeypatch):
+    log = TRIP_LOG.replace("verify_kohm = 37.9714\nverify_kohm = 37.9714", "verify_kohm = 37.9714\nverify_kohm = inf")
+    values = VALUES.replace("verify_read_blown,tt_bcs,37.9714,kOhm,schematic\n", "")
+    found, _ = crossing_run(tmp_path, monkeypatch, SUMMARY, values=values, log=log)
+    assert found["verify_kohm"] == (37.9714, math.inf)
 
 
 @pytest.mark.parametrize("printed, header, values", [
@@ -538,12 +664,27 @@ def test_crossing_run_reads_its_figures(tmp_path, monkeypatch):
     (SUMMARY, HEADER.replace(".param vddhv=3.3\n", ""), VALUES),
     (SUMMARY, HEADER, VALUES.replace("37.9714", "39.0")),
     (SUMMARY, HEADER, VALUES.replace("read_current,tt_bcs,49.143,uA,schematic\n", "")),
+    # a row without the edge it binds on, or with a value that is neither edge
+    (SUMMARY, HEADER, VALUES.replace("normal_read_blown,tt_bcs,6.4101,kOhm,schematic\n", "")),
+    (SUMMARY, HEADER, VALUES.replace("normal_read_intact,tt_bcs,6.4026,kOhm,schematic\n", "")),
+    (SUMMARY, HEADER, VALUES.replace("normal_read_intact,tt_bcs,6.4101", "normal_read_intact,tt_bcs,6.4064")),
+    (SUMMARY, HEADER, VALUES.replace("normal_read_blown,tt_bcs,6.4101", "normal_read_blown,tt_bcs,nan")),
+    (SUMMARY, HEADER, VALUES.replace("normal_read_blown,tt_bcs,6.4101", "normal_read_blown,tt_bcs,6.41x")),
 ])
 def test_crossing_run_fails_on_a_failed_run_or_a_wrong_corner(tmp_path, monkeypatch, printed, header, values):
     assert failure_code(crossing_run, tmp_path, monkeypatch, printed, header, values) == 2
 
 
-@pytest.mark.parametrize("verify, status", [(60.99, 0), (61.01, 1), (math.inf, 1)])
+@pytest.mark.parametrize("log", [
+    TRIP_LOG.replace("normal_kohm = 6.4101\n", ""),
+    TRIP_LOG.replace("normal_kohm = 6.4026\nnormal_kohm = 6.4101", "normal_kohm = 6.4101\nnormal_kohm = 6.4026"),
+])
+def test_crossing_run_fails_on_a_trip_printed_once_or_reversed(tmp_path, monkeypatch, log):
+    assert failure_code(crossing_run, tmp_path, monkeypatch, SUMMARY, HEADER, VALUES, log) == 2
+
+
+@pytest.mark.parametrize("verify, status", [((60.99, 60.99), 0), ((60.9, 61.01), 1), ((40.0, math.inf), 1),
+                                            ((29.99, 40.0), 1)])
 def test_crossing_study_exit_status(tmp_path, monkeypatch, capsys, verify, status):
     monkeypatch.setattr(crossings.spice, "ROOT", tmp_path)
 
@@ -554,8 +695,11 @@ def test_crossing_study_exit_status(tmp_path, monkeypatch, capsys, verify, statu
     monkeypatch.setattr(crossings, "run", run)
     assert crossings.main([]) == status
     printed = capsys.readouterr().out
-    assert ("Misses at tt_wcs: verify_read_blown" in printed) == bool(status)
-    assert "schematic of otp_column" in (tmp_path / crossings.TABLE).read_text()
+    row = "verify_read_intact" if verify[0] < 30 else "verify_read_blown"
+    assert (f"Misses at tt_wcs: {row}" in printed) == bool(status)
+    document = (tmp_path / crossings.TABLE).read_text()
+    assert "schematic of otp_column" in document
+    assert "6.400 to 6.410 (holds)" in document
 
 
 # Bit line capacitance

@@ -1,0 +1,13 @@
+* Copied from the header that signoff sim signoff/otp64.toml trip --corner ss_cold wrote, with the kit's model folder as {models}
+* ss_cold
+.lib {models}/cornerMOSlv.lib mos_ss
+.lib {models}/cornerMOShv.lib mos_ss
+.lib {models}/cornerRES.lib res_wcs
+.lib {models}/cornerCAP.lib cap_wcs
+.lib {models}/cornerHBT.lib hbt_typ
+.lib {models}/cornerDIO.lib dio_ss
+.include {models}/sg13g2_bondpad.lib
+.option seed=1 
+.temp -40
+.param vdd=1.08
+.param vddhv=2.97
