@@ -8,6 +8,7 @@ from pathlib import Path
 
 import column
 import netlist
+import overstress
 from session import Session, SimulationError
 
 # The loop is broken at the gates of the replica pull-downs. Every loop through the amplifier's
@@ -176,6 +177,7 @@ def measure(session, folder, mode, vdd, nodes, step=SETTLE_STEP):
 
 def main():
     cells, header, folder, vdd = column.environment()
+    overstress.start(header, folder)
     try:
         text = cells.read_text()
         ports, devices = netlist.flatten(text, column.CELL)
@@ -203,6 +205,7 @@ def main():
         print(f"{mode}_settle_ns = {settles[mode]:.2f}")
     print(f"phase_margin_deg = {min(margins.values()):.2f}")
     print(f"settle_ns = {max(settles.values()):.2f}")
+    overstress.report("loop", [session], header, folder)
 
 
 if __name__ == "__main__":

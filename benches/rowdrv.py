@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import drivers
 import netlist
+import overstress
 from session import Session, SimulationError
 
 CELL = "otp_rowdrv"
@@ -176,10 +177,14 @@ def bench_deck(header, cells, nets, walk, extra=()):
                         [drivers.BITCELL])
 
 
-def simulate(folder, header, cells, nets, vdd, vddhv, step=STEP, rows=range(ROWS), extra=()):
-    """(walk, waveforms, standby current in A, whether the transient was repeated) of one ngspice run."""
+def simulate(folder, header, cells, nets, vdd, vddhv, step=STEP, rows=range(ROWS), extra=(), sessions=None):
+    """(walk, waveforms, standby current in A, whether the transient was repeated) of one ngspice run.
+
+    The session is added to sessions, if given, for its SOA warnings."""
     walk = stimulus(vdd, vddhv, rows)
     with Session(folder, bench_deck(header, cells, nets, walk, extra), "rowdrv") as session:
+        if sessions is not None:
+            sessions.append(session)
         session.ask([drivers.INTEGRATION])
         current = drivers.standby(session, SUPPLIES)
         found, repeated = drivers.transient(session, folder, OUTPUTS, walk.line.stop(), step)
@@ -220,6 +225,7 @@ DIGITS = {"decode_errors": 0, "wwlb_drop_mv": 1, "rwlb_fall_ns": 3, "replica_lag
 
 def main():
     cells, header, folder, vdd, vddhv = drivers.environment()
+    overstress.start(header, folder)
     try:
         subcircuits = netlist.subcircuits(cells.read_text())
         if CELL not in subcircuits:
@@ -229,7 +235,8 @@ def main():
         sys.exit(f"rowdrv.py: {error}")
 
     try:
-        walk, found, current, repeated = simulate(folder, header, cells, nets, vdd, vddhv)
+        sessions = []
+        walk, found, current, repeated = simulate(folder, header, cells, nets, vdd, vddhv, sessions=sessions)
         figures, rows, failed = measure(walk, found, vdd, current)
         text = drivers.lines({name: (value, DIGITS[name]) for name, value in figures.items()})
     except SimulationError as error:
@@ -243,6 +250,7 @@ def main():
     for check in failed:
         print(f"rowdrv: wrong level, {check.label}: {check.net} at {check.time:g} ns")
     print("\n".join(text))
+    overstress.report("rowdrv", sessions, header, folder)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import overstress
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Lines after which ngspice's answers mean nothing. A failed measure prints
@@ -92,11 +94,15 @@ class Session:
         deck = self.folder / f"{name}.sp"
         deck.write_text(deck_text)
         self.log = open(self.folder / f"{name}.log", "w")
+
+        # SOA warnings, tallied as they arrive
+        self.overstress = overstress.Tally()
         environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
                                         env=environment)
         self.marks = itertools.count()
+        self.soa_accepted = None
         try:
             self.ask(["set num_threads=1"])
         except SimulationError:
@@ -109,7 +115,7 @@ class Session:
         """Run commands; each name in names must come back from an 'echo VALUE name ...' line."""
         return values(self.answer(commands), names)
 
-    def answer(self, commands):
+    def answer(self, commands, tally=True):
         """Run commands and return what ngspice printed, which must hold no fault."""
         mark = f"END_OF_STEP_{next(self.marks)}"
         text = "\n".join([*commands, f"echo {mark}"]) + "\n"
@@ -120,7 +126,14 @@ class Session:
         except BrokenPipeError:
             raise SimulationError(f"ngspice has stopped; see {self.log.name}") from None
         answer = []
+        tallied, dropped, unconfirmed = self.overstress.count, self.overstress.dropped, self.overstress.unconfirmed
         for line in self.process.stdout:
+            # With SWSOA at 1 the models repeat each warning at every evaluation, which can come to
+            # millions of lines in a transient. A readable one is tallied and logged only the first time.
+            if tally and (seen := self.overstress.take(line)):
+                if seen == "new":
+                    self.log.write(line)
+                continue
             self.log.write(line)
             if line.strip() == mark:
                 break
@@ -128,6 +141,10 @@ class Session:
         else:
             self.log.flush()
             raise SimulationError(f"ngspice stopped before answering; see {self.log.name}")
+        if tallied != self.overstress.count:
+            self.log.write(f"### {self.overstress.count - tallied} SOA warnings tallied, "
+                           f"{self.overstress.dropped - dropped} dropped with a stepped operating point, "
+                           f"{self.overstress.unconfirmed - unconfirmed} unconfirmed\n")
         self.log.flush()
         answer = "".join(answer)
         if found := faults(answer):
@@ -139,7 +156,18 @@ class Session:
         self.answer(["op"])
         return node_voltages(self.answer(["print allv"]))
 
+    def measure_overstress(self):
+        """With SOA checking asked for, the warnings of this run measured at its accepted points; kept, with any
+        failure, for overstress.report()."""
+        if not overstress.requested() or self.process.poll() is not None:
+            return
+        try:
+            self.soa_accepted = overstress.accepted(self, self.overstress.found())
+        except (overstress.OverstressError, SimulationError) as error:
+            self.soa_accepted = overstress.OverstressError(f"{error}")
+
     def close(self):
+        self.measure_overstress()
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.close()
@@ -154,4 +182,5 @@ class Session:
     def __exit__(self, *exception):
         if exception[0] is not None:
             self.process.kill()
+            self.process.wait()
         self.close()

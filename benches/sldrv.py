@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import drivers
 import netlist
+import overstress
 from session import Session, SimulationError
 
 CELL = "otp_sldrv"
@@ -149,10 +150,14 @@ def bench_deck(header, cells, nets, walk, extra=()):
     return drivers.deck("SL driver bench of otp_sldrv", header, cells, CELL, nets, walk.line, loads() + list(extra))
 
 
-def simulate(folder, header, cells, nets, vdd, vddhv, step=STEP, columns=range(COLUMNS), extra=()):
-    """(walk, waveforms, standby current in A, whether the transient was repeated) of one ngspice run."""
+def simulate(folder, header, cells, nets, vdd, vddhv, step=STEP, columns=range(COLUMNS), extra=(), sessions=None):
+    """(walk, waveforms, standby current in A, whether the transient was repeated) of one ngspice run.
+
+    The session is added to sessions, if given, for its SOA warnings."""
     walk = stimulus(vdd, vddhv, columns)
     with Session(folder, bench_deck(header, cells, nets, walk, extra), "sldrv") as session:
+        if sessions is not None:
+            sessions.append(session)
         session.ask([drivers.INTEGRATION])
         current = drivers.standby(session, SUPPLIES)
         found, repeated = drivers.transient(session, folder, SL, walk.line.stop(), step)
@@ -178,6 +183,7 @@ DIGITS = {"decode_errors": 0, "drop_mv": 1, "standby_na": 3}
 
 def main():
     cells, header, folder, vdd, vddhv = drivers.environment()
+    overstress.start(header, folder)
     try:
         subcircuits = netlist.subcircuits(cells.read_text())
         if CELL not in subcircuits:
@@ -187,7 +193,8 @@ def main():
         sys.exit(f"sldrv.py: {error}")
 
     try:
-        walk, found, current, repeated = simulate(folder, header, cells, nets, vdd, vddhv)
+        sessions = []
+        walk, found, current, repeated = simulate(folder, header, cells, nets, vdd, vddhv, sessions=sessions)
         figures, drops, failed = measure(walk, found, current)
         text = drivers.lines({name: (value, DIGITS[name]) for name, value in figures.items()})
     except SimulationError as error:
@@ -200,6 +207,7 @@ def main():
     for check in failed:
         print(f"sldrv: wrong level, {check.label}: {check.net}")
     print("\n".join(text))
+    overstress.report("sldrv", sessions, header, folder)
 
 
 if __name__ == "__main__":
