@@ -23,6 +23,8 @@ make        # builds every layout, then runs signoff on signoff/otp64.toml
 make test   # runs the pytest suite
 ```
 
+Each KLayout run of the Makefile and of the tests gets its own TMPDIR (under `build/tmp/` for the Makefile), because the kit's PCell library writes and deletes `<module>_pre.py` files in the temp folder as it loads, and two runs that share one can break each other.
+
 Either one creates the virtual environment `build/venv` on first use and installs laygo2 0.6.9, matplotlib and pytest into it from PyPI. KLayout does not use the venv's interpreter. It runs the system Python 3.13 and picks up the venv's site-packages through `KLAYOUT_PYTHONPATH`, which the Makefile sets.
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` (`make` still succeeds), and SIGNOFF FAIL or SIGNOFF ERROR makes `make` fail. The reports and every tool's log are kept in `build/signoff/otp64/`.
@@ -62,7 +64,9 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 
 | row | figure | limit |
 |---|---|---|
-| read_errors | trip.read_errors, wrong bits at the fixed reads on both sides of each window | at most 0 |
+| read_errors | trip.read_errors, wrong bits at the fixed reads on both sides of each window, and reads of the fine search that are undecided or wrong more than 0.1 percent from the trip | at most 0 |
+| verify_read_centre | trip.verify_kohm at tt, which the verify reference string sets | 40.85 to 45.15 kOhm |
+| trip_lv_overstress, loop_lv_overstress, rowdrv_lv_overstress, sldrv_lv_overstress | BENCH.lv_overstress, sg13_lv devices over the model's 1.6 V limits at accepted points, in one run of each bench at ff_hot with SWSOA on | at most 0 |
 | loop_phase_margin | loop.phase_margin_deg, the reference amplifier's loop in normal and verify read | at least 45 deg |
 | loop_settle | loop.settle_ns, VPD within 1 mV after the reference is enabled | at most 100 ns |
 | rowdrv_decode | rowdrv.decode_errors, RWLb or WWLb at the wrong level over every row in program mode and in a read, standby, ISO high and HOLD high | at most 0 |
@@ -75,7 +79,7 @@ Each bench is a Python command (`build/venv/bin/python benches/NAME.py`) that si
 | sldrv_standby | sldrv.standby_na, as rowdrv_standby | at most 2 nA |
 | powerup_disturb_supply | powerup.hv_backfeed_ua, the current from VDDLV into VDDHV held at 0 V | at most 1 uA |
 
-`signoff/pending` holds the rows that are not met yet, one per line with its reason. It starts as the locked list, and a row is removed as soon as nothing under it fails, because signoff fails on a pending row that covers nothing. We may drop or narrow rows, but the only rows we may add are those whose reason starts with `tool:`. `signoff lock` checks both files against the locked copies. The trip rows, read_errors and the loop rows are met on the extracted column and are off the list. What stays is the block and its load, program and powerup benches, and the mode-change study.
+`signoff/pending` holds the rows that are not met yet, one per line with its reason. It starts as the locked list, and a row is removed as soon as nothing under it fails, because signoff fails on a pending row that covers nothing. We may drop or narrow rows, but the only rows we may add are those whose reason starts with `tool:`. `signoff lock` checks both files against the locked copies. The trip rows, read_errors and the loop rows are met on the extracted column and are off the list. The cells otp_colslice, otp_ref, otp_vpgm, otp_seq and otp_latch are declared in the configuration with no layout or schematic yet, so each stands on the list until it is drawn. What stays is the block and its load, program and powerup benches, and the mode-change study.
 
 ## Repository
 
