@@ -7,6 +7,28 @@ class SearchError(Exception):
     pass
 
 
+class Reads(dict):
+    """Reads by resistance, each made once, with at most steps new reads and only the allowed answers."""
+
+    def __init__(self, read, known, steps, allowed, spent):
+        super().__init__(known or {})
+        if bad := {resistance: value for resistance, value in self.items() if value not in allowed}:
+            raise SearchError(f"known reads that are not one of {allowed}: {bad}")
+        self.read, self.steps, self.allowed, self.spent = read, steps, allowed, spent
+        self.count = 0
+
+    def at(self, resistance):
+        if resistance not in self:
+            if self.count >= self.steps:
+                raise SearchError(self.spent())
+            self.count += 1
+            value = self.read(resistance)
+            if value not in self.allowed:
+                raise SearchError(f"a read at {resistance:g} Ohm gave {value!r}, not one of {self.allowed}")
+            self[resistance] = value
+        return self[resistance]
+
+
 def trip(read, low, high, resolution=0.01, steps=40, known=None, smallest=None, largest=None):
     """Bisect in log(R) from the window edges low and high, searching outward first when the trip lies outside.
 
@@ -16,28 +38,14 @@ def trip(read, low, high, resolution=0.01, steps=40, known=None, smallest=None, 
     """
     if not 0 < low < high or resolution <= 0:
         raise SearchError(f"a window from {low} to {high} at a resolution of {resolution} can't be searched")
-    reads = dict(known or {})
-    if bad := {resistance: value for resistance, value in reads.items() if value not in (0, 1)}:
-        raise SearchError(f"known reads that are neither 0 nor 1: {bad}")
-    count = 0
-
-    def bit(resistance):
-        nonlocal count
-        if resistance not in reads:
-            if count >= steps:
-                raise SearchError(f"no trip within {steps} reads; the last bracket was {bracket}")
-            count += 1
-            value = read(resistance)
-            if value not in (0, 1):
-                raise SearchError(f"a read at {resistance:g} Ohm gave {value!r}, neither 0 nor 1")
-            reads[resistance] = value
-        return reads[resistance]
+    reads = Reads(read, known, steps, (0, 1), lambda: f"no trip within {steps} reads; the last bracket was {bracket}")
+    bit = reads.at
 
     bracket = (low, high)
     # outward, never clamped to the window
     while bit(high) == 1:
         if largest is not None and high >= largest:
-            return math.inf, reads
+            return math.inf, dict(reads)
         low, high = high, high * 2 if largest is None else min(high * 2, largest)
         bracket = (low, high)
     while bit(low) == 0:
@@ -53,7 +61,7 @@ def trip(read, low, high, resolution=0.01, steps=40, known=None, smallest=None, 
         else:
             high = middle
         bracket = (low, high)
-    return math.sqrt(low * high), reads
+    return math.sqrt(low * high), dict(reads)
 
 
 def band(read, low, high, resolution=0.001, steps=30, known=None):
@@ -66,23 +74,10 @@ def band(read, low, high, resolution=0.001, steps=30, known=None):
     """
     if not 0 < low < high or resolution <= 0:
         raise SearchError(f"a bracket from {low} to {high} at a resolution of {resolution} can't be searched")
-    reads = dict(known or {})
-    if bad := {resistance: value for resistance, value in reads.items() if value not in (0, 1, None)}:
-        raise SearchError(f"known reads that are neither 0, 1 nor undecided: {bad}")
-    count = 0
+    reads = Reads(read, known, steps, (0, 1, None),
+                  lambda: f"no band within {steps} reads, from a bracket of {low:g} to {high:g} Ohm")
+    value = reads.at
     ratio = high / low
-
-    def value(resistance):
-        nonlocal count
-        if resistance not in reads:
-            if count >= steps:
-                raise SearchError(f"no band within {steps} reads, from a bracket of {low:g} to {high:g} Ohm")
-            count += 1
-            found = read(resistance)
-            if found not in (0, 1, None):
-                raise SearchError(f"a read at {resistance:g} Ohm gave {found!r}, neither 0, 1 nor undecided")
-            reads[resistance] = found
-        return reads[resistance]
 
     def edge(below):
         """The edge between reads for which below() holds and, above it, reads for which it does not."""
@@ -103,7 +98,7 @@ def band(read, low, high, resolution=0.001, steps=30, known=None):
 
     ones = edge(lambda found: found == 1)
     zeros = edge(lambda found: found != 0)
-    return min(ones, zeros), max(ones, zeros), reads
+    return min(ones, zeros), max(ones, zeros), dict(reads)
 
 
 def misreads(reads, lower, upper, margin=0.001):
