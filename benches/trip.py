@@ -19,9 +19,10 @@ WINDOW = {"normal": (1e3, 30e3), "verify": (30e3, 61e3)}
 STEPS = 40
 
 # The search runs in two stages. A coarse bisection at ngspice's default tolerances brackets the trip
-# within COARSE_RESOLUTION, then the band around it is searched at FINE tolerances. Near the trip the
-# bit line is discharged by a small difference current, and at the default tolerances the normal trip
-# at ss and -40 C moved by up to 3 % with the time step or the tolerances, against 0.6 % at FINE.
+# within COARSE_RESOLUTION, then the band around it is searched at the fine tolerances. Near the trip
+# the bit line is discharged by a small difference current, and at the default tolerances the normal
+# trip at ss and -40 C moved by up to 3 % with the time step or the tolerances, against 0.6 % between
+# the fine tolerances and ten times tighter ones.
 COARSE_RESOLUTION = 0.02
 COARSE_STEP = 0.5
 FINE_BRACKET = 1.03
@@ -30,7 +31,8 @@ FINE_STEPS = 30
 TOLERANCES = {"coarse": "reltol=1e-3 vntol=1e-6 abstol=1e-12", "fine": "reltol=1e-5 vntol=1e-8 abstol=1e-14"}
 
 # Largest time step (ns) of a read. The reads that give the peak link current resolve its spike at
-# the start of evaluate; the search reads only need the bit line's level at the end of evaluate.
+# the start of evaluate, the fine search needs the bit line's level at the end of evaluate, and the
+# coarse reads and the fixed reads far from the trip need only the bit.
 # Gear integration, because the trapezoidal rule rings on the sense latch's edges at these steps.
 PEAK_STEP = 0.1
 SEARCH_STEP = 0.2
@@ -198,7 +200,7 @@ def main():
                 known = {}
                 for ohms, expected in FIXED[mode].items():
                     intact = ohms <= PEAK_OHMS
-                    bit, current = read(session, link, mode, ohms, vdd, PEAK_STEP if intact else SEARCH_STEP)
+                    bit, current = read(session, link, mode, ohms, vdd, PEAK_STEP if intact else COARSE_STEP)
                     errors += bit != expected
                     known[ohms] = bit
                     if intact:

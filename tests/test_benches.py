@@ -948,7 +948,7 @@ def fake_read(trips, currents, steps=None, band=None):
     """A read with a sharp trip per mode, or reads left undecided inside band[mode] (a pair of Ohms)."""
     def read(session, link, mode, ohms, vdd, step=trip.SEARCH_STEP, tolerance="coarse"):
         if steps is not None:
-            steps[ohms] = step
+            steps[ohms] = (step, tolerance)
         if ohms == trip.DRAWN:
             return 1, currents[mode]
         if band and tolerance == "fine" and band[mode][0] <= ohms <= band[mode][1]:
@@ -974,10 +974,10 @@ def test_trip_figures_are_the_worst_mode(signoff, monkeypatch, capsys, currents)
         edges = printed(text, f"{mode}_kohm")
         assert len(edges) == 2 and edges[0] <= edges[1]
         assert all(edge == pytest.approx(ohms / 1e3, rel=trip.FINE_RESOLUTION) for edge in edges)
-    # the reads that give the peak take the finer step, the coarse search the coarser one
-    assert {ohms for ohms, step in steps.items() if step == trip.PEAK_STEP} == {trip.DRAWN, 1e3}
-    assert {step for ohms, step in steps.items() if ohms not in (trip.DRAWN, 1e3)} == {trip.SEARCH_STEP,
-                                                                                       trip.COARSE_STEP}
+    # the reads that give the peak take the finest step, the fine search the search step, the rest the coarse one
+    assert {ohms for ohms, (step, _) in steps.items() if step == trip.PEAK_STEP} == {trip.DRAWN, 1e3}
+    assert {(step, tolerance) for ohms, (step, tolerance) in steps.items() if ohms not in (trip.DRAWN, 1e3)} == {
+        (trip.COARSE_STEP, "coarse"), (trip.SEARCH_STEP, "fine")}
 
 
 @pytest.mark.parametrize("width, errors", [(0.0005, 0), (0.003, 1)])
