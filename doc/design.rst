@@ -760,19 +760,41 @@ to a copy of the schematic and expects these checks, and the trip bench, to
 refuse it.
 
 Each read starts from BL at 0. The bench first reads fixed points on both sides
-of each window and counts wrong bits as trip.read_errors. Then it bisects in
-log(R) from the window edges to 1 %. A trip outside the window is searched for
-outward, by doubling or halving, and printed as it is. If a read is still 1
-with the link at 1 TOhm, which stands for an open link, the trip is printed as
-inf and fails its row. A read fails the whole run when Q lies more than 10 % of
-VDDLV away from a rail as the sense phase ends, because the latch bank takes Q
-as it stands, or when Q moves by more than that before the read ends.
+of each window and counts wrong bits as trip.read_errors. Then it finds the
+trip in two stages. A coarse bisection in log(R) from the window edges, at
+ngspice's default tolerances and a largest step of 0.5 ns, brackets the trip
+to 2 %. A trip outside the window is searched for outward, by doubling or
+halving, and printed as it is. If a read is still 1 with the link at 1 TOhm,
+which stands for an open link, the trip is printed as inf and fails its row.
 
-The reads with the link as drawn and at 1 kOhm give the peak current and take
-a largest time step of 0.1 ns, and the search reads 0.2 ns, both with Gear
-integration. The trapezoidal rule rang on the latch's edges at these steps.
-``tests/test_figures.py`` repeats the reads 1 % on each side of both trips, and
-the peak reads, at a tenth of these steps at tt.
+The fine stage searches a bracket of 3 % around the coarse trip at tight
+tolerances (RELTOL 1e-5, VNTOL 1e-8, ABSTOL 1e-14) and a largest step of
+0.2 ns. Near the trip the bit line is discharged by a small difference
+current, and at the default tolerances the trip depends on the integration.
+At ss_cold the normal trip read 3795 Ohm at the default tolerances and a 0.2 ns
+step, 3677 Ohm at a 0.05 ns step and 3898 Ohm with RELTOL 1e-4, while RELTOL
+1e-5 gave 3832 Ohm and 1e-6 gave 3810 Ohm (runs of the bench's search on the
+extracted column at e242992's layout). The fine stage's bracket ends are read
+only when a bisection ends against one, and a bisection that finds its end on
+the wrong side moves on by the bracket's ratio.
+
+A read is undecided when Q lies more than 10 % of VDDLV away from a rail as the
+sense phase ends, because the latch bank takes Q as it stands, or when Q moves
+by more than that before the read ends. Close to the trip a latch can start
+nearly balanced and resolve late, which is the circuit and not the simulator.
+The fine stage therefore searches the band in which a read can go either way:
+one bisection finds the edge of the reads that return 1, another the edge of
+the reads that return 0, both to 0.2 %, and they share every read. The bench
+prints both edges under the same figure, the lower first, so that the row with
+a minimum (normal_read_intact, verify_read_intact) is judged on the lower edge
+and the row with a maximum on the upper one. Every read of the fine stage that
+is undecided, or on the wrong side, more than 0.1 % away from the middle of the
+band counts in trip.read_errors, as the rule for the sense stage says.
+
+A bisection that reads a 0 moves below it for good. A pocket of wrong reads
+below the trip that no read lands in is never seen, and one that a read lands
+in is taken as the trip. ``tests/test_benches.py`` keeps both cases as listed
+misses.
 
 .. list-table:: Fixed reads
    :header-rows: 1
@@ -788,12 +810,15 @@ the peak reads, at a tenth of these steps at tt.
      - link as drawn, 30 kOhm
      - 61 kOhm, 1 MOhm
 
-trip.peak_link_current_ua is the largest current drawn from SL over the whole
-sequence in the reads with the link as drawn and at 1 kOhm. It comes just after
-RWLb falls, and at tt it lies 1.13 times above the current of the selected
-intact cell with the precharge still on (``tests/test_figures.py``). SL feeds
-all eight links of the column, so the figure also holds the off current of the
-seven unselected cells, which is negligible.
+trip.peak_link_current_ua is the largest current through the selected link
+over the whole sequence, in the reads with the link as drawn and at 1 kOhm. The
+bench reads it from the link's own device (r3_cmc's ibody, taken in the
+direction from SL toward the cell). It comes just after RWLb falls. On the
+extracted column the link carries more than the source VSL supplies at that
+moment, because the nets coupled to SL by wiring capacitance move too.
+``tests/test_trip_extracted.py`` checks at tt that the link's peak equals the
+source's current plus the sum of each coupling capacitor times the slope of its
+far net, within 1.5 %.
 
 The loop bench
 ~~~~~~~~~~~~~~
@@ -1183,8 +1208,10 @@ double injection.
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from ``signoff run signoff/otp64.toml`` at commit af45ddd
-(2026-12-22), on otp_column as extracted by signoff (capacitance only).
+These figures come from the whole ``signoff run signoff/otp64.toml`` that CI
+ran on a fresh clone at 4a668cb (2026-12-22, under ``taskset -c 0,1``), on
+otp_column as extracted by signoff (capacitance only). Each trip's band had
+equal edges at every corner, so the table gives one value.
 
 .. list-table:: Trip bench and loop bench over the corners, extracted column
    :header-rows: 1
@@ -1198,61 +1225,63 @@ These figures come from ``signoff run signoff/otp64.toml`` at commit af45ddd
      - Phase margin (deg)
      - VPD settling (ns)
    * - tt
-     - 6.11
-     - 42.2
-     - 45.7
+     - 6.13
+     - 42.3
+     - 48.0
      - 0
      - 62.9
      - 58.1
    * - ss_cold
-     - 3.79
-     - 43.1
-     - 19.9
+     - 3.84
+     - 43.3
+     - 21.0
      - 0
      - 62.7
      - 76.7
    * - ss_hot
-     - 5.04
+     - 4.97
      - 45.3
-     - 26.7
+     - 28.2
      - 0
      - 69.1
      - 81.1
    * - ff_cold
-     - 5.68
-     - 38.0
-     - 83.1
+     - 5.72
+     - 38.1
+     - 86.6
      - 0
      - 56.7
      - 43.0
    * - ff_hot
-     - 5.83
+     - 5.84
      - 39.0
-     - 75.8
+     - 79.0
      - 0
      - 64.3
      - 84.2
    * - sf
-     - 5.95
-     - 42.2
-     - 51.0
+     - 5.97
+     - 42.3
+     - 53.8
      - 0
      - 63.5
      - 57.3
    * - fs
      - 6.28
-     - 42.0
-     - 40.7
+     - 42.1
+     - 42.6
      - 0
      - 62.2
      - 58.7
 
-Under mismatch (40 samples at tt, same run) the normal trip lies between 5.57
-and 6.53 kOhm (sigma 0.21 kOhm) and the verify trip between 40.4 and 44.6 kOhm
-(sigma 1.05 kOhm), inside the 10 % margins of both windows. In the same run
-signoff planted undersized_pulldown, drew the patched generator, extracted it
-and ran normal_read_blown, which failed at every corner with normal trips of
-73.1 to 96.4 kOhm.
+Under mismatch (40 samples at tt, same run) the normal trip lies between 5.61
+and 6.54 kOhm and the verify trip between 40.4 and 44.8 kOhm, with no read
+error. The peak link current at ff_cold, 86.6 uA, is the current through the
+link. The source VSL supplied 83.1 uA at its own peak in the run at e242992,
+and 45.7 uA at tt against the link's 48.0 uA. In the same run signoff planted
+undersized_pulldown, which failed normal_read_blown at every corner (74.3 to
+99.1 kOhm), and verify_string, which failed verify_read_centre at 39.7 kOhm.
+Earlier runs are in the results record.
 
 .. list-table:: Worst value of each row on the schematic and after extraction
    :header-rows: 1
@@ -2010,10 +2039,9 @@ Benches
 Sign-off is ``signoff run signoff/otp64.toml``, which CI runs on what it has
 just built. Only SIGNOFF PASS is signed off. Every row, cell and fault that is
 not met yet stands on the pending list with its reason. The trip and loop
-benches run today on the schematic of otp_column, which has no layout yet.
-signoff then judges each of their rows on the schematic (the item
-ROW/schematic, which gates) and keeps the row itself open. The load, program
-and powerup benches are not built, so their rows stand pending whole.
+benches run on the extracted otp_column, and the rowdrv and sldrv benches on
+the extracted drivers. The load, program and powerup benches are not built,
+so their rows stand pending whole.
 
 .. list-table::
    :header-rows: 1
@@ -2024,12 +2052,16 @@ and powerup benches are not built, so their rows stand pending whole.
      - Figures
    * - trip
      - otp_column
-     - trip.normal_kohm, trip.verify_kohm, trip.peak_link_current_ua,
-       trip.read_errors (own row read_errors)
+     - trip.normal_kohm, trip.verify_kohm (each printed twice, the lower and
+       upper edge of the band), trip.peak_link_current_ua, trip.read_errors
+       (own row read_errors), trip.lv_overstress
    * - loop
      - otp_column
      - loop.phase_margin_deg, loop.settle_ns (own rows loop_phase_margin and
-       loop_settle)
+       loop_settle), loop.lv_overstress
+   * - rowdrv, sldrv
+     - otp_rowdrv, otp_sldrv
+     - the drivers' own rows, and NAME.lv_overstress
    * - load
      - otp64
      - load.latched_ns, load.bit_errors, load.standby_na
@@ -2087,15 +2119,9 @@ the trip bench at the three crossings of resistor and transistor corners
 otp64-study:mode_changes), and a forced 10 mA DC run of the program path at ss
 and 125 C.
 
-Two faults are planted as patches, each of which says in its first lines that
-it is a deliberate test bug. The product has no switch for either. signoff
-catches both today. undersized_pulldown narrows the column pull-down of
-``netlists/otp_column.spice`` from 2 um to 0.25 um and leaves the replica's as
-it is. On the schematic the normal read then returns 1 even for an open link at
-tt, sf, fs and both ss corners (the trip prints as inf), and trips at 396 and
-407 kOhm at the two ff corners, so normal_read_blown/schematic fails (the
-faults check of ``signoff run signoff/otp64.toml`` at 75f4120). When the
-column's layout lands, the patch must narrow the generator's pull-down too.
+Each planted fault is a patch whose first lines say that it is a deliberate
+test bug, and the product has no switch for any of them. signoff plants each
+in a copy of the project, builds it and expects the row named below to fail.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -2105,11 +2131,67 @@ column's layout lands, the patch must narrow the generator's pull-down too.
      - Patch
      - Must fail
    * - undersized_pulldown
-     - narrows the column pull-down about eightfold against the replica
+     - narrows the column pull-down about 6.7-fold against the replica, in the
+       schematic and the generator
      - row normal_read_blown
    * - removed_guard_ring
      - removes the guard ring of the array
      - ``make latchup``
+   * - verify_string
+     - draws the last unit of the verify reference string at half its length,
+       in the schematic and the generator (7.5 units in place of 8)
+     - own row verify_read_centre
+
+verify_string came out of a random fault draw. It passed every row, because the
+verify trip falls by about 6 % at every corner and stays inside 30 to 61 kOhm
+(39.7 kOhm at tt and 35.7 kOhm at ff_cold against 42.2 and 38.0 kOhm clean, in
+``signoff sim signoff/otp64.toml trip`` on the patched layout at e242992). The
+verify reference string sets the verify trip, centred at 43 kOhm, so the own
+row verify_read_centre holds the trip at tt within 5 % of that centre (40.85 to
+45.15 kOhm). A string a unit short, or one whose units are all drawn short,
+fails it.
+
+A fourth patch, ``tests/faults/lv_shifter.patch``, draws the shifter's HOLD
+pull-down as a thin-oxide NMOS in both drivers. It is not yet entered as a
+fault, because the drivers' own overstress rows do not pass on the clean cells
+(below), and a fault must turn a passing row into a failing one.
+
+Thin-oxide overstress
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit's PSP models check their terminal voltages when the parameter SWSOA is
+1 and print a warning for every evaluation over a limit (1.6 V on every pair for
+sg13_lv devices). Each bench has an own row NAME_lv_overstress, judged in one
+extra run at ff_hot (the highest supplies) with ``at = {swsoa = 1}``, in which
+signoff writes ``.param swsoa=1`` after the model libraries. The bench first
+checks the header and simulates one thin-oxide NMOS at 1.7 V, which must warn,
+and then counts the sg13_lv devices over a limit as NAME.lv_overstress.
+
+The models warn at Newton iterates too, where nodes of the column reached 37 V
+in an operating point and Q reached 2.3 V in a read whose accepted waveform
+peaks at 1.33 V. Warnings of an operating point that ngspice abandons for gmin
+or source stepping are dropped, and so is a warning that the same device and
+quantity did not repeat within 10 mV. Every warning left is then measured
+again on the solved plots of the run, from the device's terminal nodes in
+ngspice's expanded listing, and it counts only when the accepted points exceed
+the limit as well.
+
+Thick-oxide devices are rated 3.3 V by the SG13G2 process specification, while
+the model's own limits for them are 3.0 V across the gate and drain and 1.6 V
+on the junctions. They are listed on each run's standard error, with any value
+over 3.3 V marked, and not counted.
+
+The loop and trip benches have no thin-oxide device over its limit. The row
+and SL drivers do, and both rows stand pending. In their walks HOLD swings
+3.3 V in 0.1 ns, and its Metal3 spine runs beside a decode line of each driver:
+the SL driver's C0 falls to -0.71 V when HOLD falls and rises to 1.60 V when it
+rises, which puts about 2.0 V across the C0 pull-up and the decode devices that
+C0 gates, and the row driver's ER falls to -0.57 V (values at accepted points,
+``signoff sim signoff/otp64.toml loop rowdrv sldrv --corner ff_hot --at
+swsoa=1`` at d426807: loop 0, rowdrv 16 and sldrv 28 devices). The same edges
+take thick-oxide nodes above their rating, to 4.02 V in the row driver's
+replica shifter and 3.67 V on the SL driver's shifter outputs. Part of it may
+be the bench's ideal edge on HOLD, and the drivers' repair must settle which.
 
 Two checks of our own run today. ``make latchup`` runs ``checks/latchup.py``
 on ``build/gds/otp_array.gds``, as described under the layout kit, and signoff's
