@@ -2192,6 +2192,12 @@ swsoa=1`` at d426807: loop 0, rowdrv 16 and sldrv 28 devices). The same edges
 take thick-oxide nodes above their rating, to 4.02 V in the row driver's
 replica shifter and 3.67 V on the SL driver's shifter outputs. Part of it may
 be the bench's ideal edge on HOLD, and the drivers' repair must settle which.
+In a scratch copy of the benches with HOLD's edges at 1 ns in place of 0.1 ns
+(the same command at 4a39adb, rowdrv and sldrv), neither driver had a
+thin-oxide device over its limit, while thick-oxide nodes still reached
+3.62 V in the row driver and 3.49 V in the SL driver. The coupling itself is
+large: the SL driver's extracted HOLD spine has 30 fF to C0, whose own
+capacitance is 108 fF, and 100 fF to ISOB.
 
 Two checks of our own run today. ``make latchup`` runs ``checks/latchup.py``
 on ``build/gds/otp_array.gds``, as described under the layout kit, and signoff's
