@@ -2,7 +2,6 @@
 """The trip bench under mismatch at tt and the four extreme corners, 40 fixed-seed samples each."""
 
 import math
-import re
 import statistics
 import subprocess
 import sys
@@ -25,7 +24,6 @@ SIGMAS = 3.0
 # either way. The low end of a window binds on the lower edge and the high end on the upper edge.
 BANDS = ("normal_kohm", "verify_kohm")
 FIGURES = (*BANDS, "read_errors")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def summary(bands, window, count=SAMPLES, margin=MARGIN):
@@ -61,28 +59,11 @@ def holds(row, sigmas=SIGMAS):
 
 def figures(text, where):
     """The bench's printed figures, each trip as (lower, upper) and read_errors as one number."""
-    found = {}
-    for name in FIGURES:
-        printed = re.findall(rf"^{name} = (\S+)$", text, re.M)
-        wanted = 2 if name in BANDS else 1
-        if len(printed) != wanted:
-            sys.exit(f"corner_mc: {where} printed {name} {len(printed)} times, not {wanted}")
-        values = []
-        for value in printed:
-            if re.fullmatch(NUMBER, value) and math.isfinite(float(value)):
-                values.append(float(value))
-            elif value == "inf" and name in BANDS:
-                values.append(math.inf)
-            else:
-                sys.exit(f"corner_mc: {where} printed {name} = {value}")
-        if name not in BANDS:
-            found[name] = values[0]
-        elif values[0] > values[1]:
-            sys.exit(f"corner_mc: {where} printed {name} with its lower edge {values[0]:g} above its upper edge "
-                     f"{values[1]:g}")
-        else:
-            found[name] = tuple(values)
-    return found
+    try:
+        found = spice.bench_figures(text, FIGURES, BANDS)
+    except spice.FigureError as error:
+        sys.exit(f"corner_mc: {where} {error}")
+    return {name: value if name in BANDS else value[0] for name, value in found.items()}
 
 
 def samples(folder, corner, count=SAMPLES):

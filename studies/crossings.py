@@ -145,28 +145,12 @@ def toml_text(settings):
 
 # Figures of one run
 
-def number(name, value, where):
-    if re.fullmatch(NUMBER, value) and math.isfinite(float(value)):
-        return float(value)
-    if value == "inf" and name in BANDS:
-        return math.inf
-    fail(f"{where} printed {name} = {value}")
-
-
 def figures(text, where):
     """The bench's four figures as (lower, upper), the trips printed twice and the others once with both the same."""
-    found = {}
-    for name in FIGURES:
-        printed = [value.strip() for value in re.findall(rf"^{name} = (.*)$", text, re.M)]
-        wanted = 2 if name in BANDS else 1
-        if len(printed) != wanted:
-            fail(f"{where} printed {name} {len(printed)} times, not {wanted}")
-        values = [number(name, value, where) for value in printed]
-        lower, upper = values[0], values[-1]
-        if lower > upper:
-            fail(f"{where} printed {name} with its lower edge {lower:g} above its upper edge {upper:g}")
-        found[name] = (lower, upper)
-    return found
+    try:
+        return spice.bench_figures(text, FIGURES, BANDS)
+    except spice.FigureError as error:
+        fail(f"{where} {error}")
 
 
 def check_header(text, crossing):

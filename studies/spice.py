@@ -1,5 +1,6 @@
 """ngspice runs for the studies, one thread and one folder each."""
 
+import math
 import os
 import re
 import shutil
@@ -8,6 +9,34 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class FigureError(Exception):
+    pass
+
+
+def bench_figures(text, names, bands):
+    """{name: (lower, upper)} of a bench's printed figures: each name in bands printed twice, lower edge first,
+    and may be inf; every other name printed once, with both the same."""
+    found = {}
+    for name in names:
+        printed = [value.strip() for value in re.findall(rf"^{name} = (.*)$", text, re.M)]
+        wanted = 2 if name in bands else 1
+        if len(printed) != wanted:
+            raise FigureError(f"printed {name} {len(printed)} times, not {wanted}")
+        values = []
+        for value in printed:
+            if re.fullmatch(NUMBER, value) and math.isfinite(float(value)):
+                values.append(float(value))
+            elif value == "inf" and name in bands:
+                values.append(math.inf)
+            else:
+                raise FigureError(f"printed {name} = {value}")
+        if values[0] > values[-1]:
+            raise FigureError(f"printed {name} with its lower edge {values[0]:g} above its upper edge {values[-1]:g}")
+        found[name] = (values[0], values[-1])
+    return found
 
 
 def pdk_root():

@@ -7,6 +7,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 import primitives  # noqa: E402
 import vpgm_backfeed  # noqa: E402
+import spice  # noqa: E402
 
 RESISTOR = """* 1 V across 2 kOhm
 V1 a 0 1
@@ -770,3 +771,25 @@ def test_probe_holds_the_bit_line_inside_the_cell():
 def test_probe_fails_on_a_port_it_has_no_level_for():
     with pytest.raises(SystemExit, match="BL_PORT"):
         bitline.probe(FLAT)
+
+
+# Shared reader of the bench's figures
+
+@pytest.mark.parametrize("text, found", [
+    ("normal_kohm = 4.037\nnormal_kohm = 4.0395\nread_errors = 0\n", {"normal_kohm": (4.037, 4.0395), "read_errors": (0.0, 0.0)}),
+    ("normal_kohm = 4.0\nnormal_kohm = inf\nread_errors = 2\n", {"normal_kohm": (4.0, math.inf), "read_errors": (2.0, 2.0)}),
+])
+def test_bench_figures_reads_bands(text, found):
+    assert spice.bench_figures(text, ("normal_kohm", "read_errors"), ("normal_kohm",)) == found
+
+
+@pytest.mark.parametrize("text", [
+    "normal_kohm = 4.0\nread_errors = 0\n",
+    "normal_kohm = 4.1\nnormal_kohm = 4.0\nread_errors = 0\n",
+    "normal_kohm = 4.0\nnormal_kohm = 4.1\nread_errors = inf\n",
+    "normal_kohm = 4.0\nnormal_kohm = 4.x\nread_errors = 0\n",
+    "normal_kohm = 4.0\nnormal_kohm = 4.1\n",
+], ids=["once", "edges swapped", "inf single", "garbled", "missing"])
+def test_bench_figures_fails(text):
+    with pytest.raises(spice.FigureError):
+        spice.bench_figures(text, ("normal_kohm", "read_errors"), ("normal_kohm",))
