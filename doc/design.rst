@@ -645,8 +645,16 @@ corner, and the trip bench uses them as they stand here.
      - SEN low, Q held by the sense latch, the row's latches take Q
 
 The shortest phase at any corner is 5 ns, against about 7 ns at tt. A verify
-load then takes 64 phases plus the reference's settling, which the load time
-row must cover at the slowest corner.
+load then takes 64 phases, the row driver's eight delays from RSEL to RWLR and
+the reference's settling, which the load time row must cover at the slowest
+corner.
+
+The drawn row driver does not fit this table. RWLR crosses 10 percent up to
+25.2 ns after RSEL rises on the extracted otp_rowdrv at ss_cold, so evaluate
+must last until PRE_B has risen on RWLR. The figure is the slowest of the
+eight reads in ``signoff sim signoff/otp64.toml rowdrv --corner ss_cold`` at
+b833d75, read from that run's waveforms from RSEL's 50 percent point. The trip
+bench's 1 ns RWLb edge at the start of evaluate is not the drawn driver's.
 
 The column as drawn
 ~~~~~~~~~~~~~~~~~~~
@@ -1869,8 +1877,9 @@ decode and the column periphery. The latch bank and the DONE holder stay
 powered.
 
 All 64 bits must be latched within 1 us of EN. The budget allows about 100 ns
-for the reference to settle and 32 phases of about 7 ns at tt. The row
-load_time judges the result at every corner.
+for the reference to settle, 32 phases of about 7 ns at tt, and the row
+driver's delay from RSEL to RWLR in each of the 8 rows (see the read sequence
+under Read path). The row load_time judges the result at every corner.
 
 Standby from all supplies must stay within 50 nA at 27 C. The budget is split
 as below, and each line is checked with a short operating-point run at ff,
